@@ -1,0 +1,333 @@
+"""Measures of the whole-circuit benches, as pure functions on numpy arrays.
+
+Waveforms are ngspice samples (t non-decreasing, not uniform); between
+samples a waveform is taken as linear, so every window mean, integral, time
+above a level and band entry is exact for the piecewise-linear record.
+
+Every window is a whole number of periods, must be covered by the record,
+and is checked for settling before use (R9).  A measure that cannot be made
+raises MeasureError; it never returns a default.
+"""
+
+import math
+
+import numpy as np
+
+SLACK = 1e-6          # relative slack on window ends and period counts (float rounding)
+MIN_POINTS = 3        # raw samples a window must hold
+LOOP_GRID = 64        # resampling points per period of the highest loop tone
+LOOP_MIN_RAW = 8      # raw samples per period of the highest tone, on average
+
+
+class MeasureError(Exception):
+    """A figure cannot be measured from the record."""
+
+
+class NotSettled(MeasureError):
+    """A window or baseline is still moving."""
+
+
+# --- windows -----------------------------------------------------------------
+
+def whole_window(t0, t1, period):
+    """Window of whole periods starting at t0 and ending at or before t1: (a, b, n)."""
+    if not period > 0:
+        raise MeasureError(f"period {period!r} is not positive")
+    n = math.floor((t1 - t0) / period + SLACK)
+    if n < 1:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] holds no whole period of {period:g} s")
+    return t0, t0 + n * period, n
+
+
+def whole_window_before(t_end, span, period):
+    """Window of whole periods ending at t_end and starting at or after t_end - span."""
+    _, b, n = whole_window(0.0, span, period)
+    return t_end - b, t_end, n
+
+
+def check_cover(t, a, b, tol, what):
+    """Fail unless the record covers [a, b] (within tol): a truncated file fails."""
+    if t[0] > a + tol or t[-1] < b - tol:
+        raise MeasureError(
+            f"{what}: record spans [{t[0]:g}, {t[-1]:g}] s, window needs [{a:g}, {b:g}] s (truncated?)")
+
+
+def clip(t, y, a, b, what="window"):
+    """Samples of y in [a, b], with the end values interpolated at a and b."""
+    i = np.searchsorted(t, a, "right")
+    j = np.searchsorted(t, b, "left")
+    if j - i + 2 < MIN_POINTS:
+        raise MeasureError(f"{what}: too few points in [{a:g}, {b:g}] s ({max(j - i, 0)} inside)")
+    ts = np.concatenate(([a], t[i:j], [b]))
+    ys = np.concatenate(([np.interp(a, t, y)], y[i:j], [np.interp(b, t, y)]))
+    return ts, ys
+
+
+def window_mean(t, y, a, b, what="window"):
+    """Time average of y over [a, b] (trapezoid on the linear record)."""
+    ts, ys = clip(t, y, a, b, what)
+    return np.trapezoid(ys, ts) / (b - a)
+
+
+def window_min(t, y, a, b, what="window"):
+    return clip(t, y, a, b, what)[1].min()
+
+
+def window_max(t, y, a, b, what="window"):
+    return clip(t, y, a, b, what)[1].max()
+
+
+def check_settled(t, y, a, b, period, settle, what):
+    """Fail (NotSettled) unless the means of the two whole-period halves of
+    [a, b] agree within `settle` (same unit as y)."""
+    n = round((b - a) / period)
+    if n < 2:
+        raise MeasureError(f"{what}: {n} period(s), need 2 to check settling")
+    mid = a + (n // 2) * period
+    m1 = window_mean(t, y, a, mid, what)
+    m2 = window_mean(t, y, mid, b, what)
+    if abs(m1 - m2) > settle:
+        raise NotSettled(
+            f"{what}: not settled: half-window means {m1:.6g} and {m2:.6g} differ by "
+            f"{abs(m1 - m2):.4g} > {settle:.4g}")
+
+
+def settled_window(t, y, a, b, period, settle, what):
+    """Check that [a, b] is covered and settled; return it."""
+    check_cover(t, a, b, SLACK * period, what)
+    check_settled(t, y, a, b, period, settle, what)
+    return a, b
+
+
+# --- integrals over a piecewise-linear record --------------------------------
+
+def positive_integral(t, y, a, b, what="window"):
+    """Integral of max(y, 0) over [a, b], exact for the linear record."""
+    ts, ys = clip(t, y, a, b, what)
+    dt = np.diff(ts)
+    y0, y1 = ys[:-1], ys[1:]
+    hi, lo = np.maximum(y0, y1), np.minimum(y0, y1)
+    both = lo >= 0
+    cross = (hi > 0) & (lo < 0)
+    area = np.where(both, 0.5 * (y0 + y1) * dt, 0.0)
+    area[cross] = 0.5 * hi[cross] ** 2 / (hi[cross] - lo[cross]) * dt[cross]
+    return area.sum()
+
+
+def time_above(t, v, level):
+    """Total time the linear record of v spends above `level`."""
+    d = v - level
+    d0, d1, dt = d[:-1], d[1:], np.diff(t)
+    frac = np.where((d0 > 0) & (d1 > 0), 1.0, 0.0)
+    down = (d0 > 0) & (d1 <= 0)
+    up = (d0 <= 0) & (d1 > 0)
+    frac[down] = d0[down] / (d0[down] - d1[down])
+    frac[up] = d1[up] / (d1[up] - d0[up])
+    return float((frac * dt).sum())
+
+
+def last_band_entry(t, v, lo, hi, t_from):
+    """Time of the last entry of v into [lo, hi] at or after t_from.
+
+    The record must leave the band at some sample at or after t_from and be
+    inside it at its last sample; the entry is interpolated on the crossed edge.
+    """
+    k0 = np.searchsorted(t, t_from, "left")
+    out = np.flatnonzero((v[k0:] < lo) | (v[k0:] > hi)) + k0
+    if out.size == 0:
+        raise MeasureError(f"vout inside [{lo:.6g}, {hi:.6g}] V from {t_from:g} s on: no entry to time")
+    k = out[-1]
+    if k == len(t) - 1:
+        raise NotSettled(f"not settled: vout = {v[k]:.6g} V, outside [{lo:.6g}, {hi:.6g}] V at the end of the record")
+    edge = lo if v[k] < lo else hi
+    return t[k] + (edge - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+
+
+# --- benches -------------------------------------------------------------------
+
+def rail(t, vout, idd, *, t0, t1, period, vnom, band_mv, settle_mv):
+    """Regulated rail over the whole periods from t0 to at most t1."""
+    a, b, _ = whole_window(t0, t1, period)
+    settled_window(t, vout, a, b, period, settle_mv / 1e3, "rail window")
+    v = clip(t, vout, a, b, "rail window")[1]
+    error_mv = np.abs(v - vnom).max() * 1e3
+    return {
+        "error_mv": error_mv,
+        "ripple_mv": (v.max() - v.min()) * 1e3,
+        "idd_ma": window_mean(t, idd, a, b, "rail window") * 1e3,
+        "within": 1 if error_mv <= band_mv else 0,
+        "vout_v": window_mean(t, vout, a, b, "rail window"),
+    }
+
+
+def step(t, vout, vdiff, *, t_up, t_down, t_end, period, t_base, settle_mv):
+    """Load step 10 -> 100 uA at t_up and back at t_down.
+
+    undershoot = baseline before t_up - min(vout over [t_up, t_down]);
+    overshoot = max(vout over [t_down, t_end]) - baseline before t_down;
+    each baseline is the mean over the whole periods of t_base ending at the edge.
+    """
+    if not t_up < t_down < t_end:
+        raise MeasureError(f"step: need t_up < t_down < t_end, got {t_up:g}, {t_down:g}, {t_end:g}")
+    check_cover(t, t_up, t_end, SLACK * period, "step record")
+    a1, b1 = settled_window(t, vout, *whole_window_before(t_up, t_base, period)[:2],
+                            period, settle_mv / 1e3, "baseline before t_up")
+    a2, b2 = settled_window(t, vout, *whole_window_before(t_down, t_base, period)[:2],
+                            period, settle_mv / 1e3, "baseline before t_down")
+    base1 = window_mean(t, vout, a1, b1)
+    base2 = window_mean(t, vout, a2, b2)
+    return {
+        "undershoot_mv": (base1 - window_min(t, vout, t_up, t_down, "step up")) * 1e3,
+        "overshoot_mv": (window_max(t, vout, t_down, t_end, "step down") - base2) * 1e3,
+        "vdiff_peak_mv": np.abs(clip(t, vdiff, t_up, t_end, "step vdiff")[1]).max() * 1e3,
+    }
+
+
+def startup(t, vout, pa, pb, *, t_en, vnom, band_pct, hold, dis_t0, dis_t1, t_end):
+    """Start-up from EN rise, and the plates while EN is low.
+
+    settle_us: t_en to the last entry of vout into vnom*(1 +- band_pct/100);
+    the record must stay in band for at least `hold` after it.
+    plates_off_v: worst of pa and pb over [dis_t0, dis_t1].
+    """
+    check_cover(t, min(t_en, dis_t0), max(t_end, dis_t1), SLACK * (t_end - t_en), "startup record")
+    lo, hi = vnom * (1 - band_pct / 100), vnom * (1 + band_pct / 100)
+    entry = last_band_entry(t, vout, lo, hi, t_en)
+    if t[-1] - entry < hold:
+        raise NotSettled(f"too short: record ends {t[-1] - entry:.4g} s after the last band entry, hold is {hold:g} s")
+    return {
+        "settle_us": (entry - t_en) * 1e6,
+        "plates_off_v": plates_max(t, pa, pb, dis_t0, dis_t1),
+    }
+
+
+def startup2(t, vout, pa, pb, *, hi_level, dis_t0, dis_t1):
+    """Power-up with EN tied high: time vout spends above hi_level, and the plates."""
+    return {
+        "above_us": time_above(t, vout, hi_level) * 1e6,
+        "plates_off2_v": plates_max(t, pa, pb, dis_t0, dis_t1),
+    }
+
+
+def plates_max(t, pa, pb, a, b):
+    """Worst (highest) of the two pump plates over [a, b]."""
+    if not a < b:
+        raise MeasureError(f"plate window [{a:g}, {b:g}] is empty")
+    check_cover(t, a, b, SLACK * (b - a), "plate window")
+    return max(window_max(t, pa, a, b, "plate pa"), window_max(t, pb, a, b, "plate pb"))
+
+
+def loop_drift(grid, y, t0, b, f0, tones):
+    """Drift of y over [t0, b] in volts: |slope| * (b - t0), the slope from a
+    least-squares fit of y on the uniform grid with the columns 1, (t - t_mid)
+    and cos, sin of every tone h*f0 (the tones are fitted, not taken as drift)."""
+    x = grid - 0.5 * (t0 + b)
+    w = 2 * math.pi * f0 * (grid - t0)
+    cols = [np.ones_like(grid), x]
+    for h in tones:
+        cols += [np.cos(h * w), np.sin(h * w)]
+    coef = np.linalg.lstsq(np.column_stack(cols), y, rcond=None)[0]
+    return abs(coef[1]) * (b - t0)
+
+
+def loop_gain(t, vx, vy, *, t0, t1, f0, tones, settle_mv):
+    """Loop gain T = -Vy/Vx at each tone h*f0, from one DFT over the whole
+    base periods in [t0, t1].
+
+    Both waveforms are interpolated linearly onto the same uniform grid of
+    LOOP_GRID points per period of the highest tone.  Each must not drift by
+    more than settle_mv over the window (loop_drift; R9): a drift leaks into
+    the lowest tones.  The ratio is taken bin by bin.  Returns (frequencies
+    in Hz, complex T).
+    """
+    tones = sorted(tones)
+    if len(set(tones)) != len(tones) or tones[0] < 1:
+        raise MeasureError(f"tones {tones} must be distinct positive harmonics")
+    cycles = (t1 - t0) * f0
+    n = round(cycles)
+    if n < 1 or abs(cycles - n) > 1e-3:
+        raise MeasureError(f"loop window holds {cycles:.6g} base periods: not a whole number")
+    b = t0 + n / f0
+    check_cover(t, t0, b, SLACK / f0, "loop window")
+    npts = n * tones[-1] * LOOP_GRID
+    raw = np.count_nonzero((t >= t0) & (t <= b))
+    if raw < LOOP_MIN_RAW * n * tones[-1]:
+        raise MeasureError(f"loop window: too few points ({raw}) for tone {tones[-1]}*f0")
+    grid = t0 + np.arange(npts) * (b - t0) / npts
+    gx = np.interp(grid, t, vx)
+    gy = np.interp(grid, t, vy)
+    for name, g in (("vy", gy), ("vx", gx)):
+        drift = loop_drift(grid, g, t0, b, f0, tones)
+        if drift > settle_mv / 1e3:
+            raise NotSettled(f"loop window not settled: drift {drift * 1e3:.4g} mV over the window "
+                             f"> settle_mv = {settle_mv:g} mV ({name})")
+    X = np.fft.rfft(gx)
+    Y = np.fft.rfft(gy)
+    bins = n * np.array(tones)
+    if np.any(X[bins] == 0):
+        raise MeasureError("loop: a tone is absent from vx")
+    return f0 * np.array(tones, dtype=float), -Y[bins] / X[bins]
+
+
+def phase_margin(f, T):
+    """Crossover and phase margin of T at tones f (ascending).
+
+    R1: the phase at the lowest tone must lie in (-170, +10) deg, else the
+    loop has the wrong sign.  |T| must cross 1 going down exactly once; at
+    the crossing log|T| and the phase (unwrapped from the lowest tone) are
+    interpolated linearly in log f.  p2 = ugf / tan(90 deg - pm) from a
+    one-pole-plus-p2 view, given only for 0 < pm < 89 deg (else None).
+    """
+    mag = np.abs(T)
+    ph = np.degrees(np.unwrap(np.angle(T)))
+    if not -170 < ph[0] < 10:
+        raise MeasureError(f"wrong loop sign (R1): phase of T at {f[0]:g} Hz is {ph[0]:.1f} deg, "
+                           "outside (-170, +10)")
+    down = np.flatnonzero((mag[:-1] >= 1) & (mag[1:] < 1))
+    if down.size == 0:
+        raise MeasureError(f"|T| does not cross 1 going down between {f[0]:g} and {f[-1]:g} Hz "
+                           f"(|T| from {mag[0]:.4g} to {mag[-1]:.4g})")
+    if down.size > 1:
+        raise MeasureError(f"|T| crosses 1 going down {down.size} times, near "
+                           + ", ".join(f"{f[i]:g}" for i in down) + " Hz")
+    i = down[0]
+    lf, lm = np.log(f), np.log(mag)
+    x = -lm[i] / (lm[i + 1] - lm[i])
+    fc = math.exp(lf[i] + x * (lf[i + 1] - lf[i]))
+    pm = 180 + ph[i] + x * (ph[i + 1] - ph[i])
+    p2 = fc / math.tan(math.radians(90 - pm)) if 0 < pm < 89 else None
+    return {
+        "pm_deg": pm,
+        "ugf_khz": fc / 1e3,
+        "dc_sign": 1,
+        "gain_low_db": 20 * math.log10(mag[0]),
+        "p2_khz": None if p2 is None else p2 / 1e3,
+    }
+
+
+def loop(t, vx, vy, *, t0, t1, f0, tones, settle_mv):
+    """Loop figures from the injected-tone record."""
+    return phase_margin(*loop_gain(t, vx, vy, t0=t0, t1=t1, f0=f0, tones=tones, settle_mv=settle_mv))
+
+
+def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settle_mv):
+    """Open-loop pump at load i_a (window A) and i_b (window B).
+
+    rp_kohm = (mean_B - mean_A) / (i_a - i_b); qrev_pc = charge of the
+    positive part of irev over window A per period.
+    """
+    if i_a == i_b:
+        raise MeasureError("pump: i_a equals i_b, no output resistance to measure")
+    a0, a1, na = whole_window(t_a0, t_a1, period)
+    b0, b1, _ = whole_window(t_b0, t_b1, period)
+    settled_window(t, vres, a0, a1, period, settle_mv / 1e3, "pump window A")
+    settled_window(t, vres, b0, b1, period, settle_mv / 1e3, "pump window B")
+    mean_a = window_mean(t, vres, a0, a1)
+    mean_b = window_mean(t, vres, b0, b1)
+    return {
+        "vout_min_v": window_min(t, vres, a0, a1),
+        "rp_kohm": (mean_b - mean_a) / (i_a - i_b) / 1e3,
+        "qrev_pc": positive_integral(t, irev, a0, a1) / na * 1e12,
+        "vfwd_max_v": vfwd.max(),
+        "vres_mean_v": mean_a,
+    }

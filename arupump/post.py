@@ -1,0 +1,87 @@
+"""Post-processing of a whole-circuit bench: ``python -m arupump.post BENCH [--dir DIR]``.
+
+Reads BENCH.dat and BENCH.par from the run folder ($SIGNOFF_DIR if set,
+else --dir, else the current directory) and prints one ``name = value``
+line per figure on stdout.  Any failure prints no figure for the bench, a
+message on stderr, and exits 1.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .waves import WaveError, read_par, read_wrdata
+
+# bench -> files it reads: (stem, columns required, columns passed to the
+# measure, float par keys, integer-list par keys, measure)
+BENCHES = {
+    "rail": [("rail", ["vout", "idd"], ["vout", "idd"],
+              ["t0", "t1", "period", "vnom", "band_mv", "settle_mv"], [], measure.rail)],
+    "step": [("step", ["vout", "vdiff"], ["vout", "vdiff"],
+              ["t_up", "t_down", "t_end", "period", "t_base", "settle_mv"], [], measure.step)],
+    "startup": [("startup", ["vout", "en", "pa", "pb"], ["vout", "pa", "pb"],
+                 ["t_en", "vnom", "band_pct", "hold", "dis_t0", "dis_t1", "t_end"], [], measure.startup),
+                ("startup2", ["vout", "pa", "pb"], ["vout", "pa", "pb"],
+                 ["hi_level", "dis_t0", "dis_t1"], [], measure.startup2)],
+    "loop": [("loop", ["vx", "vy"], ["vx", "vy"], ["t0", "t1", "f0", "settle_mv"], ["tones"], measure.loop)],
+    "pump": [("pump", ["vres", "irev", "vfwd"], ["vres", "irev", "vfwd"],
+              ["t_a0", "t_a1", "i_a", "t_b0", "t_b1", "i_b", "period", "settle_mv"], [], measure.pump)],
+}
+
+
+def run_dir(arg):
+    """$SIGNOFF_DIR if set, else --dir, else the current directory."""
+    return Path(os.environ.get("SIGNOFF_DIR") or arg or ".")
+
+
+def fmt(value):
+    """Plain float format, 7 significant digits; integers (flags) as integers."""
+    if isinstance(value, int):
+        return str(value)
+    return np.format_float_positional(float(value), precision=7, unique=False,
+                                      fractional=False, trim="0")
+
+
+def figures(bench, folder):
+    """All figures of `bench` from the files in `folder`, with notes for stderr."""
+    out, notes = {}, []
+    for stem, columns, passed, keys, int_keys, fn in BENCHES[bench]:
+        data = read_wrdata(folder / f"{stem}.dat", columns)
+        par = read_par(folder / f"{stem}.par")
+        kwargs = {k: par.float(k) for k in keys} | {k: par.ints(k) for k in int_keys}
+        result = fn(data["time"], *(data[c] for c in passed), **kwargs)
+        for name, value in result.items():
+            if value is None:
+                notes.append(f"# note: {name} omitted: pm outside (0, 89) deg, "
+                             "the one-pole-plus-p2 estimate does not apply")
+                continue
+            if not np.isfinite(value):
+                raise measure.MeasureError(f"{name} is not finite")
+            out[name] = value
+    return out, notes
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m arupump.post", description=__doc__.split("\n")[0])
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("--dir", help="run folder (ignored when $SIGNOFF_DIR is set)")
+    args = ap.parse_args(argv)
+    folder = run_dir(args.dir)
+    try:
+        out, notes = figures(args.bench, folder)
+    except (WaveError, measure.MeasureError) as e:
+        print(f"arupump.post {args.bench}: FAIL: {e}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note, file=sys.stderr)
+    for name, value in out.items():
+        print(f"{name} = {fmt(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+* nolclk: plate drivers for the doubler's flying caps (bottom plates PA, PB).
+* ENS low: PA = PB = low (rest). ENS high: PA = CLKG, PB = not CLKG, driven as
+* complementary edges that cross near VDD/2 with no interval where both plates are low
+* or both high (both low turns the waiting PMOS switch on backwards, both high the
+* delivering NMOS). Both paths have the same five stages:
+*   PA: CLKG -> pass gate -> NAND(.,ENS) -> INV -> INV -> INV (plate driver)
+*   PB: CLKG -> INV       -> NAND(.,ENS) -> INV -> INV -> INV (plate driver)
+* The always-on pass gate stands in for the inverter of the other path, so that each
+* plate edge passes through one stage of each kind. Tapered by about 4 per stage from
+* the kit clock-gate output to the plate driver. 1.8 V devices, L = 0.15 um throughout.
+* Junction areas: single finger per instance, ad = as = W*0.29, pd = ps = 2*(W+0.29);
+* m = copies of one finger (no matching needed: the paths are matched by design, not
+* by device pairs).
+.subckt nolclk VDD VSS CLKG ENS PA PB
+
+* stage 0: split. Inverter on the PB side; always-on pass gate of equal size on the
+* PA side (its delay into the NAND's input is close to the inverter's).
+XM0BN cb CLKG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM0BP cb CLKG VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM0AN ca VDD CLKG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM0AP ca VSS CLKG VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* stage 1: gating with ENS (ENS low -> both NAND outputs high -> both plates low).
+* Series NMOS 2x width for the same pull-down as the inverters.
+XM1AN1 na ca n1a VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1AN2 n1a ENS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1AP1 na ca VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM1AP2 na ENS VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM1BN1 nb cb n1b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1BN2 n1b ENS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1BP1 nb cb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM1BP2 nb ENS VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* stage 2: x4 taper (N 4 um, P 10 um: P/N 2.5 for equal rise and fall)
+XM2AN a2 na VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2AP a2 na VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XM2BN b2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2BP b2 nb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+
+* stage 3: x4 taper (N 16 um, P 40 um)
+XM3AN a3 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XM3AP a3 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
+XM3BN b3 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XM3BP b3 b2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
+
+* stage 4: plate drivers (N 64 um, P 160 um). The plate carries 40 pF whose top plate
+* is clamped by a switch near the end of each edge: about 60 ohm at ss/1.62 V/-40 C
+* gives a 10-90 % edge of a few ns (<= 5 ns) and settles the charge transfer well
+* within the 50 ns half period.
+XM4AN PA a3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+XM4AP PA a3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32
+XM4BN PB b3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+XM4BP PB b3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32
+
+* wire loads on internal nets (equal on both paths)
+* estimate: short local wire
+CWA2 a2 VSS 5f
+* estimate: short local wire
+CWB2 b2 VSS 5f
+* estimate: wire fanning out to the 64 + 160 um plate driver
+CWA3 a3 VSS 20f
+* estimate: wire fanning out to the 64 + 160 um plate driver
+CWB3 b3 VSS 20f
+.ends nolclk

@@ -1,0 +1,138 @@
+# Design failures
+
+## pump bench: reverse charge read as exactly zero (pump bench, first version with kit buffers in place of ctrl, schematic)
+- Symptom: qrev_pc = 0 and the peak reverse current 0 at every corner, while the
+  sum of the two PMOS currents averaged exactly to the load current.
+- Cause: ngspice reports a BSIM4 device's [id] as the channel current's magnitude in
+  both directions. A DC probe (pfet_g5v0d10v5, 240 um, tt) gave [id] = +1.869 mA
+  with the current leaving the drain (reverse) and +1.286 mA with it entering
+  (forward). Taking the reverse part as max(0, -[id]) never finds any.
+- Fix: the direction comes from the terminals (a channel carries current from its
+  higher terminal to its lower one): reverse current = |[id]| while V(Tk) < V(VRES).
+  The bench prints the net delivered current (forward minus reverse) beside the load
+  current as a check (176.33 against 176.32 uA at ss).
+
+## pump bench: edge figures wrong at a 0.2 ns step (pump bench, first version with kit buffers in place of ctrl, schematic)
+- Symptom: with tran 0.2n (max step 0.2 ns) the plates seemed to cross at 1.23 and
+  1.47 V at tt (VDD/2 = 0.90 V), the NMOS reverse charge read 1.2 pC a cycle and the
+  PMOS reverse charge 0.0046 pC. With 0.05 ns: 1.14/0.90 V, 0.38 and 0.083 pC.
+- Cause: the plate edges take 0.1-0.2 ns (the top plate floats for most of each
+  edge, so the driver sees about 1 pF), shorter than the step; the error control at
+  reltol 1e-3 does not shorten the step enough across them.
+- Fix: max step 0.05 ns and reltol 1e-4. At tt this agrees with a 0.02 ns run within
+  10 % on the reverse charges and within 4 mV on the crossings (qrev 0.072 against
+  0.079 pC, NMOS 0.30 against 0.31 pC, crossings 1.053/0.983 against 1.049/0.986 V).
+  VRES minimum and Rp moved by less than 0.3 % between 0.2 and 0.02 ns. A run takes
+  about 45 s instead of 14 s.
+
+## Pump: drain-to-well forward bias at rest and at start-up (pump bench, first version with kit buffers in place of ctrl, schematic)
+- Symptom: with ENS low and the 175 uA sink on, VRES rests at 0.01-0.69 V and the
+  sink's current (7 uA ss, 115 uA tt, 163 uA ff) flows from VDD through the NMOS
+  source/p-well junctions and the PMOS drain/n-well junctions (0.73-0.90 V forward).
+  After ENS rises, the first plate edges forward bias the PMOS drain-to-n-well
+  junctions by 1.05-1.17 V, with model junction peaks of 15 mA (ss), 27 mA (tt),
+  39 mA (ff) and 25 mA (ff at 1.62 V, 85 C); above 0.5 V for 89-354 ns in all during
+  the start. In steady operation the same junction sees at most 0.14-0.17 V.
+- Cause: the n-well sits on VRES while a top plate jumps VDD above it; the 0.1-0.2 ns
+  plate edges are faster than the PMOS channel and CRES can follow.
+- Fix tried (not adopted; 0.2 ns step): each delivery PMOS in its own n-well biased
+  to the higher of its top plate and VRES by two cross-coupled auxiliary PMOS. With
+  10 um ones at tt: rest junction current 115 uA -> 0, start-up peak 33 -> 4.6 mA,
+  time above 0.5 V 186 -> 4.9 ns, but each start-up edge still reaches 0.6-1.0 V for
+  0.2-0.9 ns while the well lags. Open: a faster well switch, or a start-up that
+  limits the plate swing until VRES is up. The substrate current of the parasitic
+  PNP is not in the models.
+
+## Pump: NMOS overdrive at the end of charge below 0.4 V at ss (pump bench, first version with kit buffers in place of ctrl, schematic)
+- Symptom: at ss_1v62_m40, 1 ns before the plate edge, MN1 has VGS = 1.346 V and
+  Vth = 0.964 V: 0.38 V of overdrive against the 0.4 V asked of a body-effect fix.
+- Cause: with the p-well on VDD the body term is gone (VSB = 0); what remains is the
+  ss/-40 C threshold of nfet_g5v0d10v5 against a gate drive of VRES - VDD.
+- Fix: none by sizing (L is at its 0.5 um minimum; the native device may not sit on
+  these nodes). The charge still completes: Rp at ss is 1.262 kohm against 1.20 kohm
+  for ideal switches at cap low (1/(2 f C) - 1/(4 f (C + CRES)) for the mean of
+  VRES), about 11 mV at 175 uA. Open as a review point.
+
+## bias: NBIAS switch too weak at ss/-40 C (reg_model bench, schematic, averaged pump)
+- Symptom: after EN rose, VOUT stayed at 0.32 V at ss_1v62_m40 with 100 uA load; NBIAS
+  crept up at ~10 mV/us (0.09 V at 8 us after EN) and the tails carried almost nothing.
+- Cause: the NBIAS switch was a pfet_01v8 1/0.5 with V_SG = V_IBIAS = 0.93 V; at ss/-40 C
+  its |Vth| is ~1 V and it passed 15 nA at V_DS = 0.1 V (op point).
+- Fix: pfet_01v8_lvt 2/0.35 (an lvt 1/0.35 passes 5.3 uA there); start-up then 12.5 us
+  with the first regulator cut.
+
+## regulator: slew boost winds up while the pump ramps (reg_model bench, schematic, averaged pump)
+- Symptom: at start-up (ss) the down boost pulled G to 0.63 V while VRES still held VOUT
+  down; when the averaged pump finished its ramp VOUT followed VRES to 2.82 V, then dipped
+  to 2.33 V after the up boost; 2 % band reached 12.5 us after EN.
+- Cause: the boost acts on FB - VREF alone; while the pass is in dropout behind the
+  ramping reservoir, the error never closes and G keeps falling (integrator wind-up on Cc).
+- Fix: a pass replica (MREP on G) adds a sink to the comparator's output node, so the down
+  boost fades once the pass drive reaches ~200 uA; the replica also scales the up boost.
+  Start-up monotonic (peak 2.503 V at ss), 7.1-12.6 us after EN over the corners.
+
+## regulator: both slew boosts on in regulation at ff/85 C (reg_model bench, schematic; model effect)
+- Symptom: at ff_1v98_85 VOUT sat 27-46 mV low and the amplifier drew 10 uA; the down and
+  up boost switches each carried ~3.5 uA against each other, with the comparator outputs Y
+  and Z at 0.65 V instead of VSS.
+- Cause: the comparators' PMOS mirror outputs (pfet_g5v0d10v5 2/2 on VRES) had V_SD of
+  3.2 V; the model's impact-ionisation current there ([isub] = 196 nA) equalled the channel
+  current (206 nA), so each output sourced twice its mirrored current and beat its 0.3 uA sink.
+- Fix: the comparator mirrors moved to VDD (V_SD <= 2 V); Y and Z now sit at 3-24 mV in
+  regulation and through the steps at every corner. The one PMOS on VRES still at high V_SD,
+  the pass replica MREP (2.2-3.2 V), shows [isub] < 0.01 nA at ss and ff (op points, 0 uA).
+
+## regulator: replica holds the block in dropout (loop_model bench, schematic, averaged pump)
+- Symptom: with V0 = 2*VDD - 0.45 V (VRES 2.55 V at 100 uA, ss) the op point fell into
+  dropout: VOUT 2.460 V, G 0.27 V, 62 uA drawn from VRES by the regulator itself.
+- Cause: with G near VSS the unlimited pass replica drew tens of uA (and the down boost
+  16 uA); the extra load pulled VRES further down, which holds the state.
+- Fix: MPL (PMOS current limit, ~8 uA) in series with the replica. Same case now: VOUT
+  2.503 V, VRES 2.551 V, 2.8 uA from VRES; at VRES 2.50 V it is in dropout with 4.9 uA.
+
+## regulator: a capacitor from VRES to G as the fast path (loop_model and reg_model, schematic, averaged pump)
+- Symptom: meant to let G follow VRES's droop; with 3.2/8/16 pF (MIM) the 10 -> 100 uA
+  undershoot at ss rose from 114 to 119/125/136 mV and PM at ss/0 uA fell from 62.6 to
+  61.4/59.8/57.4 deg.
+- Cause: the capacitor loads G (non-Miller); the drop in the output pole outweighs the
+  degeneration it removes.
+- Fix: not adopted. The divider's feed-forward capacitor raised to 3 pF as a phase lead instead
+  (final: PM 73.0 deg at ss/0 uA and 108 mV undershoot at ss).
+
+## loop_model bench: a failed measure voided the run (loop_model bench)
+- Symptom: with the 3 pF phase lead the run at 100 uA returned no figures: "measure f135 ...
+  out of interval".
+- Cause: the bench estimated p2 from the frequency where the loop phase reaches -135 deg;
+  with the phase lead the phase never gets there, and a failed measure voids the figures.
+- Fix: the bench prints p2 from the op point (gm_eff/(2 pi CL)) and a gain margin that
+  reads 400 dB when the phase never reaches -180 deg in the band, instead of a measure
+  that can fail.
+
+## ctrl: a mismatch sample's synchroniser never released ENS (rail bench, schematic, tt)
+- Symptom: in one of 40 mismatch samples at tt (seed 39), ENS stayed low for 11 us after
+  EN rose: no plate clock, the pass held off, VOUT fell to 0 V and came back only at 12 us;
+  the rail measure refused the window as not settled.
+- Cause: numerical, not the cell: the same sample captures at the second clock edge with a
+  0.1 ns maximum step, with reltol 1e-4, or with Gear integration; with the trapezoidal
+  rule, a 0.5 ns maximum step and 30 us of run, the flop's master latch (0.36 um
+  transmission gates) lost its capture. A shorter run of the same deck, whose step
+  sequence differs, did not show it.
+- Fix: `.option method=gear` in the whole-circuit bench fixture (benches/fixture.spice).
+
+## step bench: baseline before the falling edge not settled (step bench, schematic, tt and ff)
+- Symptom: the measure refused the 2 us baseline before the 100 -> 10 uA edge: its halves
+  differed by 4.6 mV (tt, 8 us after the rising edge) and 3.7 mV (ff, 10 us after).
+- Cause: after the undershoot VOUT recovers with the loop's time constant, 1/(2 pi f_u) =
+  2.5 us at tt and 3.3 us at ff (f_u = 65 and 48 kHz), so 10 us is too short for a
+  2 mV-settled baseline.
+- Fix: 15 us at 100 uA before the falling edge (the deck runs 45 us). The settle limit
+  (2 mV) is unchanged.
+
+## ctrl netlist: kit cells missing from the included netlist (make rtl)
+- Symptom: ngspice stopped on `unknown subckt ... sky130_fd_sc_hd__and2_0` when the
+  configuration included the generated ctrl netlist as it is; earlier, conb_1's unused LO
+  output was refused as an unconnected pin.
+- Cause: a netlist given to signoff by path is included as it is, so the kit cells it
+  instantiates are not supplied; the Liberty view of conb_1 lists only HI.
+- Fix: tools/netlist_spice.py copies the kit's .subckt text of each cell it uses after the
+  module, and gives an unused output a net of its own (inputs must still be connected).
