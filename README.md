@@ -27,7 +27,36 @@ together in use and opened only by the loop bench.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from run S1 unless it names another: `signoff run
+signoff/arupump.toml` of 2026-12-25 on the schematic (no block is drawn or extracted yet),
+at the three corners of signoff/arupump.limits.toml with the estimated wire loads in the
+cells. The rows that the specification asks of the extracted core (output accuracy, phase
+margin, model agreement) are therefore not yet signed off: they are met on the schematic
+only. Verdict of S1: SIGNOFF OPEN (every transistor row met; the model and the logic's
+bench and flow are not built yet, see signoff/pending).
+
+| row | limit | worst (where) | range over corners | source |
+|---|---|---|---|---|
+| function_tt: VOUT error, 100 uA, tt | <= 50 mV | 4.20 mV (tt_1v80_27) | - | S1, schematic |
+| function: VOUT error, 100 uA | <= 50 mV | 4.73 mV (ff_1v98_85) | 3.71-4.73 mV | S1, schematic |
+| output_accuracy: VOUT error, 0 and 100 uA | <= 50 mV | 4.74 mV (ff_1v98_85, 0 uA) | 3.13-4.74 mV | S1, schematic (extracted core not built) |
+| mismatch_yield: share of 40 samples within +-50 mV, ss_1v62_m40 | >= 0.975 | 1.000 (40 of 40) | error 1.2-18.0 mV, VOUT sigma 5.8 mV | S1, schematic, 40 fixed-seed samples |
+| phase_margin: 0, 10, 100 uA | >= 50 deg | 75.5 deg (ss_1v62_m40, 0 uA) | 75.5-88.7 deg; f_u 48.9-86.6 kHz | S1, schematic (injection at FB, transient) |
+| undershoot: 10 -> 100 uA, 100 ns edges | <= 150 mV | 97.7 mV (ff_1v98_85) | 94.2-97.7 mV | S1, schematic |
+| overshoot: 100 -> 10 uA, 100 ns edges | <= 150 mV | 96.4 mV (ff_1v98_85) | 91.2-96.4 mV | S1, schematic |
+| ripple: peak to peak, 100 uA | <= 15 mV | 2.27 mV (ss_1v62_m40) | 1.29-2.27 mV | S1, schematic |
+| startup: EN to VOUT within +-2 %, 100 uA | <= 20 us | 11.7 us (ff_1v98_85) | 6.0-11.7 us | S1, schematic |
+| supply_current: VDD current, 100 uA, tt | <= 0.85 mA | 0.384 mA (tt_1v80_27) | - | S1, schematic |
+| pump_headroom: VRES minimum at 175 uA, ss_1v62_m40 | >= 2.65 V | 2.944 V | Rp 1.24 kohm | S1, schematic (pump bench, open loop) |
+| model_agreement: error model against the whole circuit | <= 10 mV | not measured | - | not built yet |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | see the limits | not measured | - | not built yet |
+| phase_margin_stretch (stretch) | >= 60 deg | 75.5 deg | - | S1, schematic |
+| ripple_stretch (stretch) | <= 5 mV | 2.27 mV | - | S1, schematic |
+
+Model figures (labelled model, judged by no row): the averaged-pump AC view of the
+regulator (benches/loop_model.sp, `signoff sim`, 2026-12-25) gives a phase margin of
+73-87 deg over the corners and 0-100 uA. Noise is not yet estimated (it comes with the
+error model, from .noise, and will be labelled an estimate).
 
 ## Commands
 

@@ -117,7 +117,13 @@
   rule, a 0.5 ns maximum step and 30 us of run, the flop's master latch (0.36 um
   transmission gates) lost its capture. A shorter run of the same deck, whose step
   sequence differs, did not show it.
-- Fix: `.option method=gear` in the whole-circuit bench fixture (benches/fixture.spice).
+- Fix, first: `.option method=gear` in the whole-circuit bench fixture (benches/fixture.spice).
+  The first whole signoff run with it still gave mismatch_yield 0.925: at ss_1v62_m40 three
+  samples (8, 12, 14) lost a latched level (ENS or the gated clock) part-way through the run.
+- Fix, final: `.option method=gear chgtol=1e-16` in the fixture. The latches' internal nodes
+  (a few fF) hold charges below the default 1e-14 C tolerance, so the step control did not
+  watch them; with 1e-16 C it does. The same three samples then regulate at 2.4963,
+  2.4991 and 2.4896 V (rail bench, schematic, ss_1v62_m40, mismatch samples 8/12/14).
 
 ## step bench: baseline before the falling edge not settled (step bench, schematic, tt and ff)
 - Symptom: the measure refused the 2 us baseline before the 100 -> 10 uA edge: its halves
