@@ -11,7 +11,7 @@ Held for the plan. Output accuracy, phase margin and model agreement are require
 extracted regulator core, yet the whole-circuit decks include the schematic top level, and
 the plan dropped the core's estimated wire loads once it was drawn. A 0.6 pF FB wire
 (about a 1 MHz pole on the 250 kohm divider node) costs some 4 to 5 degrees near an 85 kHz
-crossover, enough to turn a marginal pass into a miss.
+crossover (a hand estimate from the case, not a run), enough to turn a marginal pass into a miss.
 
 Rule for the drawn core (not built yet; on signoff/pending as ``review_case_1``): once the
 regulator is drawn, it gets its layout key in signoff/arupump.toml, so the rail, loop and

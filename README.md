@@ -1,14 +1,15 @@
 # arupump
 
-A regulated 2.5 V charge-pump supply for the pixel reset and transfer-gate drivers of a
-CMOS image sensor, in SKY130 (sky130A), as analog IP. From the 1.62 to 1.98 V core supply a
-cross-coupled voltage doubler charges a reservoir (VRES, about 2.9 to 3.9 V), and a
-two-stage Miller-compensated post-regulator, whose second stage is the PMOS pass device,
-holds VOUT at 2.5 V from 0 to 100 uA with 500 pF of MIM decoupling. The regulator's
-nulling resistor Rz (res_high_po) in series with Cc is set to 1/gm of the pass device at
-the 52.5 uA minimum load: it cancels the right-half-plane zero there and moves it into the
-left half-plane at heavier load. Circuits are hand-written SPICE for ngspice 45; the
-enable logic is SystemVerilog mapped to the kit's standard cells.
+A regulated 2.5 V charge-pump supply for the pixel reset and transfer-gate drivers of a CMOS
+image sensor, in SKY130 (sky130A), as analog IP. From the 1.62 to 1.98 V core supply a
+cross-coupled voltage doubler charges a reservoir, VRES (its mean while delivering 175 uA:
+2.98 V at ss_1v62_m40 in run S1 below, 3.75 V at ff_1v98_85 in run P3 of docs/review.md;
+pump bench, schematic), and a two-stage Miller-compensated post-regulator, whose second
+stage is the PMOS pass device, holds VOUT at 2.5 V from 0 to 100 uA with 500 pF of MIM
+decoupling. The regulator's nulling resistor Rz (res_high_po) in series with Cc is set to
+1/gm of the pass device at the 52.5 uA minimum load: it cancels the right-half-plane zero
+there and moves it into the left half-plane at heavier load. Circuits are hand-written SPICE
+for ngspice 45; the enable logic is SystemVerilog mapped to the kit's standard cells.
 
 ```
 CLK ─►┌──────┐ CLKG ┌────────┐ PA ┌──────────────────┐ VRES ┌─────────── regulator ─────────────┐ VOUT
@@ -54,8 +55,8 @@ bench and flow are not built yet, see signoff/pending).
 | ripple_stretch (stretch) | <= 5 mV | 2.27 mV | - | S1, schematic |
 
 Model figures (labelled model, judged by no row): the averaged-pump AC view of the
-regulator (benches/loop_model.sp, `signoff sim`, 2026-12-25) gives a phase margin of
-73-87 deg over the corners and 0-100 uA. Noise is not yet estimated (it comes with the
+regulator (benches/loop_model.sp, run M1 of docs/review.md) gives a phase margin of
+73.0-86.8 deg over the corners at 0, 10 and 100 uA. Noise is not yet estimated (it comes with the
 error model, from .noise, and will be labelled an estimate).
 
 ## Commands
