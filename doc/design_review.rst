@@ -1,20 +1,122 @@
-Design review: cases from the second reading of the plan
-=========================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, each checked against the design as
-it now stands. A case that held is kept here in a line or two with what answers it.
+One table for every finding of the design review: the plan's review (R1-R9), the second
+reading of the plan (case 1) and the review of the drawn-core and model steps (S1-S5). Each
+line gives the failing case, its severity, the fix (or the reason for none) and the test or
+run that covers it, with its result now. Severity: *high* breaks a binding row or the
+sign-off itself; *medium* costs margin, CI time or a review point; *low* is a matter of
+reporting. The runs named in the last column are listed under the table; every figure says
+whether it comes from the schematic, the extracted core or the model.
 
-Case 1: rows on the extracted core could pass on a schematic core with no wire loads
--------------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
 
-Held for the plan. Output accuracy, phase margin and model agreement are required on the
-extracted regulator core, yet the whole-circuit decks include the schematic top level, and
-the plan dropped the core's estimated wire loads once it was drawn. A 0.6 pF FB wire
-(about a 1 MHz pole on the 250 kohm divider node) costs some 4 to 5 degrees near an 85 kHz
-crossover (a hand estimate from the case, not a run), enough to turn a marginal pass into a miss.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and result now
+   * - R1
+     - Loop polarity: FB on the pair's mirror-output side makes the loop positive and VOUT
+       latches at a rail.
+     - high
+     - FB on M1 (the mirror's diode side), VREF on M2, G at M2/M4.
+     - RESULT_R1
+   * - R2
+     - Start-up slews Cc at I_tail/Cc (~0.1 V/us): 20-29 us against 20 us; with EN high at
+       power-up VOUT follows VRES for 15-25 us.
+     - high
+     - Slew boosts that act only on a large FB-VREF difference, with a pass replica
+       against wind-up.
+     - RESULT_R2
+   * - R3
+     - Phase margin taken on an ideal V0 + Rp stand-in for the pump.
+     - high
+     - Multi-tone injection at FB on the whole transistor circuit, loop gain by DFT over
+       whole periods; the averaged AC bench (loop_model) stays a labelled model figure.
+     - RESULT_R3
+   * - R4
+     - Enable ports missing: bias could not invert EN, nolclk had no enable.
+     - medium
+     - ctrl gives ENS to nolclk and ENB to bias; the pump has no enable.
+     - RESULT_R4
+   * - R5
+     - Body effect on the pump's NMOS switches: the flying caps stall short of VDD at ss.
+     - medium
+     - NMOS pair in an isolated p-well tied to VDD (VSB = 0 at the end of charge).
+     - RESULT_R5
+   * - R6
+     - Reverse conduction at the plate edges; drain-to-n-well junctions of the delivery
+       PMOS forward biased (a latch-up trigger the models do not show).
+     - high
+     - Complementary plate edges crossing near VDD/2 with matched paths; start-up
+       repair in the pump.
+     - RESULT_R6
+   * - R7
+     - Pump resistance at ss taken from typical: undershoot up to 159 mV.
+     - medium
+     - Rp(ss) <= 1.5 kohm as a budget line; the step bench prints the pair's peak input
+       difference.
+     - RESULT_R7
+   * - R8
+     - Loop centred at typical: 32-48 deg at ss/-40 C/cap low/0 uA.
+     - high
+     - Loop centred at ss/0 uA (f_u <= 0.6 p2); 3 pF feed-forward across the divider's
+       top half.
+     - RESULT_R8
+   * - R9
+     - Ideal loads pull nodes below ground; baselines and windows on a ramp read a false
+       pass; rest states over bistable cells undefined.
+     - medium
+     - Kit-transistor loads fed from the bench; explicit rest states; every measure
+       refuses an unsettled window and measures a settled out-of-band VOUT.
+     - RESULT_R9
+   * - case 1
+     - Rows asked of the extracted core could pass on a schematic core with no wire loads
+       (a 0.6 pF FB wire costs some 4-5 deg near an 85 kHz crossover: a hand estimate).
+     - medium
+     - The regulator has its layout key in signoff/arupump.toml: the whole-circuit benches
+       simulate the extraction made in the same run, and fail without it. Schematic runs
+       (``--schematic``) of the top level keep the estimates between blocks.
+     - RESULT_C1
+   * - S1
+     - With the regulator drawn, the R1 patch to the schematic alone no longer reaches the
+       simulated (extracted) core; the faults check would fail CI.
+     - high
+     - R1 planted in both cells/regulator.spice and layout/regulator.tcl, with
+       ``build = "make layout"``.
+     - RESULT_S1
+   * - S2
+     - Rail, step and loop benches spent 10 us recovering from their EN-low start (VOUT
+       dip to 2.06-2.19 V); CI did not fit a 2-core machine.
+     - medium
+     - Those benches start with EN high and ``.ic`` on the synchroniser, latch, G, the
+       Rz-Cc node, VOUT, VRES and the flying-capacitor plates; shorter windows.
+     - RESULT_S2
+   * - S3
+     - A crossing cannot be a corner for one row (an added corner runs every row; ``at``
+       reaches only vdd, temp and parameters).
+     - medium
+     - Crossings run outside CI by ``make crossings``, recorded in the README's table;
+       a failing one is mended or listed.
+     - RESULT_S3
+   * - S4
+     - A model-moving fault aimed at model_agreement passes: a correct model follows a
+       divider slip.
+     - medium
+     - The slip is caught by a project row on the model's predicted error; agreement is
+       recorded under it.
+     - Not built yet: comes with the error model (signoff/pending fault_model).
+   * - S5
+     - Agreement at nominal cannot tell a good model from none (errors are 3-5 mV).
+     - medium
+     - Signed mean against signed prediction, ripple apart; the model shown under the
+       fault and by predicted against measured sigma.
+     - Not built yet: comes with the error model (signoff/pending error_model).
 
-Rule for the drawn core (not built yet; on signoff/pending as ``review_case_1``): once the
-regulator is drawn, it gets its layout key in signoff/arupump.toml, so the rail, loop and
-model benches simulate the netlist that the same ``signoff run`` extracts from it, and fail
-if the layout or its extraction is missing. Every run on the schematic core keeps the
-estimated wire loads, FB's among them (cells/regulator.spice, cells/arupump.spice).
+Runs
+----
+
+RUNS
