@@ -1,6 +1,7 @@
 # arupump: build, simulate and sign off.
 #
-#   make sim CORNER=tt_1v80_27   every bench at one corner (signoff sim), figures in build/sim/CORNER/
+#   make sim CORNER=tt_1v80_27   every bench at one corner (signoff sim, JOBS runs at a time),
+#                                one table of figures in build/sim/CORNER/figures.txt
 #   make test                    builds from source, runs pytest and signoff run on each
 #                                configuration in signoff/, prints signoff/pending
 #
@@ -19,9 +20,12 @@ HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-# Benches and the loads they run at in `make sim` (the rows' own loads).
-SIM_RUNS := pump:iload=175u rail:iload=100u rail:iload=0 step startup \
-            loop:iload=0 loop:iload=10u loop:iload=100u loop_model:iload=0
+JOBS       ?= $(shell nproc)
+
+# Benches of `make sim`: one signoff sim call runs each at the corner, every row at its own
+# loads (rail at 0 and 100 uA, loop at 0, 10 and 100 uA, pump at 175 uA), JOBS runs at a
+# time, each run in its own folder under build/sim/CORNER/runs/spec/BENCH/.
+SIM_BENCHES := pump rail step startup loop loop_model
 
 .PHONY: all venv rtl sim test pytest signoff mc layout extract budget datasheet clean
 
@@ -46,15 +50,14 @@ build/rtl/ctrl.spice: rtl/ctrl.sv tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py build/rtl/ctrl.json ctrl $(HD_SPICE) $@ CLK EN CLKG ENS ENB
 
 sim: venv rtl
+	rm -rf build/sim/$(CORNER)
 	mkdir -p build/sim/$(CORNER)
-	: > build/sim/$(CORNER)/figures.txt
-	for run in $(SIM_RUNS); do \
-	  bench=$${run%%:*}; at=$${run#*:}; args=""; \
-	  [ "$$at" != "$$run" ] && args="--at $$at"; \
-	  signoff sim signoff/arupump.toml $$bench --corner $(CORNER) --samples 0 $$args \
-	    | tee -a build/sim/$(CORNER)/figures.txt; \
-	done
-	@echo "figures: build/sim/$(CORNER)/figures.txt"
+	status=0; \
+	signoff sim signoff/arupump.toml $(SIM_BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
+	  --out build/sim/$(CORNER)/runs 2>&1 | tee build/sim/$(CORNER)/sim.log || status=$$?; \
+	$(PY) -m arupump.simtable build/sim/$(CORNER) || status=1; \
+	echo "table: build/sim/$(CORNER)/figures.txt"; \
+	exit $$status
 
 pytest: venv
 	$(PY) -m pytest -q tests

@@ -27,6 +27,9 @@ class NotSettled(MeasureError):
     """A window or baseline is still moving."""
 
 
+START_MV = 1.0        # largest summed deviation of the .ic nodes from their values at t = 0
+
+
 # --- windows -----------------------------------------------------------------
 
 def whole_window(t0, t1, period):
@@ -144,6 +147,14 @@ def last_band_entry(t, v, lo, hi, t_from):
 
 
 # --- benches -------------------------------------------------------------------
+
+def check_start(start_dev_mv):
+    """Refuse a run whose .ic nodes did not start at their values (benches/start.spice):
+    start_dev_mv is the sum over those nodes of |v(t = 0) - value| in mV."""
+    if not 0 <= start_dev_mv <= START_MV:
+        raise MeasureError(f"settled start not applied: the .ic nodes deviate by {start_dev_mv:.4g} mV "
+                           f"in all at t = 0 (at most {START_MV:g} mV; a node missing or misnamed?)")
+
 
 def rail(t, vout, idd, *, t0, t1, period, vnom, band_mv, settle_mv):
     """Regulated rail over the whole periods from t0 to at most t1."""
@@ -331,3 +342,31 @@ def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settl
         "vfwd_max_v": vfwd.max(),
         "vres_mean_v": mean_a,
     }
+
+
+SETTLE_NODES = ("vout", "vres", "g", "nz", "t1", "t2")
+
+
+def settle(t, vout, vres, g, nz, t1, t2, *, t_end, span, period, settle_mv, agree_mv):
+    """State of a long, settled run at the clock edge t_end (the seed of the
+    other decks' .ic): each node's value at t_end, as <node>_ic_v.
+
+    Refused unless the record reaches t_end, vout has settled over the whole
+    periods of [t_end - span, t_end] (halves within settle_mv), and each
+    node's value at t_end agrees within agree_mv with its value a whole
+    number of periods earlier, at t_end - span (the same clock phase).
+    """
+    _, b, n = whole_window(0.0, span, period)
+    a = t_end - b
+    check_cover(t, a, t_end, SLACK * period, "settle record")
+    if t[-1] > t_end + SLACK * period:
+        raise MeasureError(f"settle record runs past t_end = {t_end:g} s to {t[-1]:g} s")
+    check_settled(t, vout, a, t_end, period, settle_mv / 1e3, "settle window")
+    out = {}
+    for name, y in zip(SETTLE_NODES, (vout, vres, g, nz, t1, t2)):
+        now, before = np.interp(t_end, t, y), np.interp(a, t, y)
+        if abs(now - before) > agree_mv / 1e3:
+            raise NotSettled(f"{name}: not settled: {before:.6g} V at {a:g} s and {now:.6g} V at "
+                             f"{t_end:g} s differ by more than {agree_mv:g} mV")
+        out[f"{name}_ic_v"] = float(now)
+    return out

@@ -30,7 +30,13 @@ BENCHES = {
     "loop": [("loop", ["vx", "vy"], ["vx", "vy"], ["t0", "t1", "f0", "settle_mv"], ["tones"], measure.loop)],
     "pump": [("pump", ["vres", "irev", "vfwd"], ["vres", "irev", "vfwd"],
               ["t_a0", "t_a1", "i_a", "t_b0", "t_b1", "i_b", "period", "settle_mv"], [], measure.pump)],
+    "settle": [("settle", list(measure.SETTLE_NODES), list(measure.SETTLE_NODES),
+                ["t_end", "span", "period", "settle_mv", "agree_mv"], [], measure.settle)],
 }
+
+
+# benches that start from benches/start.spice and write start.par (their start check)
+STARTS = ("rail", "step", "loop")
 
 
 def run_dir(arg):
@@ -49,6 +55,8 @@ def fmt(value):
 def figures(bench, folder):
     """All figures of `bench` from the files in `folder`, with notes for stderr."""
     out, notes = {}, []
+    if bench in STARTS:
+        measure.check_start(read_par(folder / "start.par").float("start_dev_mv"))
     for stem, columns, passed, keys, int_keys, fn in BENCHES[bench]:
         data = read_wrdata(folder / f"{stem}.dat", columns)
         par = read_par(folder / f"{stem}.par")

@@ -12,8 +12,10 @@ arupump pump: ctrl, nolclk and pump from rest, {iload} then {iload}/2 on VRES
 * at 0.01-0.7 V under the sink (it draws through the forward-biased junctions), so the
 * run also covers the pump's start from near zero under full load.
 * The row figures (vout_min_v, rp_kohm, qrev_pc, vfwd_max_v) come from the post
-* script on pump.dat; the deck's own diagnostics are echoed from measured vectors: a measure that fails leaves its
-* vector undefined and the echo or let that reads it stops the run with an error.
+* script on pump.dat, and are the only figures the bench prints; the deck's own
+* diagnostics go to pump_diag.log in the run folder, echoed from measured vectors: a
+* measure that fails leaves its vector undefined and the echo or let that reads it stops
+* the run with an error.
 .param vsup={vdd}
 VDDN vddn 0 {vsup}
 VDDP vddp 0 {vsup}
@@ -57,6 +59,10 @@ set num_threads=1
 * reverse charge 17 times low. VRES and Rp move by < 0.3 % between the steps.
 option reltol=1e-4
 tran 0.05n 9u 0 0.05n
+* The design diagnostics (measures and the figures derived from them) go to pump_diag.log
+* in the run folder, not to the printed line: the bench prints only the figures of its
+* post script (VRES minimum and mean, Rp, reverse charge, forward bias).
+echo "* pump bench diagnostics, name = value (SI units unless the name says)" > pump_diag.log
 
 * windows: whole clock periods; A at 175 uA after 2.8 us of pumping, B at 90 uA 2 us
 * after the load step (the pump settles with Rp*CRES ~ 0.15 us)
@@ -100,39 +106,39 @@ let pmax = (v(pa) + v(pb) + abs(v(pa) - v(pb)))/2
 let pmin = (v(pa) + v(pb) - abs(v(pa) - v(pb)))/2
 let iddt = -(i(vddn) + i(vddp))
 
-meas tran vres_min_a min v(vres) from=3u to=5u
-meas tran vm_a avg v(vres) from=3u to=5u
-meas tran vm_a1 avg v(vres) from=3u to=4u
-meas tran vm_a2 avg v(vres) from=4u to=5u
-meas tran vm_b avg v(vres) from=7u to=9u
-meas tran vm_b1 avg v(vres) from=7u to=8u
-meas tran vm_b2 avg v(vres) from=8u to=9u
-meas tran i_a avg i(vam) from=3u to=5u
-meas tran i_b avg i(vam) from=7u to=9u
-meas tran qrev_a integ irev from=3u to=5u
-meas tran qrev_b integ irev from=7u to=9u
-meas tran irev_pk max irev from=3u to=9u
-meas tran inet_a avg inet from=3u to=5u
-meas tran vfwd_run_max max vfwd from=3u to=9u
-meas tran vfwd_rest_v max vfwd from=0 to=200n
-meas tran vfwd_start_v max vfwd from=200n to=3u
+meas tran vres_min_a min v(vres) from=3u to=5u >> pump_diag.log
+meas tran vm_a avg v(vres) from=3u to=5u >> pump_diag.log
+meas tran vm_a1 avg v(vres) from=3u to=4u >> pump_diag.log
+meas tran vm_a2 avg v(vres) from=4u to=5u >> pump_diag.log
+meas tran vm_b avg v(vres) from=7u to=9u >> pump_diag.log
+meas tran vm_b1 avg v(vres) from=7u to=8u >> pump_diag.log
+meas tran vm_b2 avg v(vres) from=8u to=9u >> pump_diag.log
+meas tran i_a avg i(vam) from=3u to=5u >> pump_diag.log
+meas tran i_b avg i(vam) from=7u to=9u >> pump_diag.log
+meas tran qrev_a integ irev from=3u to=5u >> pump_diag.log
+meas tran qrev_b integ irev from=7u to=9u >> pump_diag.log
+meas tran irev_pk max irev from=3u to=9u >> pump_diag.log
+meas tran inet_a avg inet from=3u to=5u >> pump_diag.log
+meas tran vfwd_run_max max vfwd from=3u to=9u >> pump_diag.log
+meas tran vfwd_rest_v max vfwd from=0 to=200n >> pump_diag.log
+meas tran vfwd_start_v max vfwd from=200n to=3u >> pump_diag.log
 let ofw = pos(vfwd - 0.5)
-meas tran ofw_st integ ofw from=200n to=3u
-meas tran vm_rest avg v(vres) from=100n to=200n
-meas tran idd_rest avg iddt from=100n to=200n
-meas tran vbs_max_v max vbs from=3u to=9u
-meas tran idd_a avg iddt from=3u to=5u
-meas tran idn_a avg i(vddn) from=3u to=5u
-meas tran idp_a avg i(vddp) from=3u to=5u
-meas tran vmin_b min v(vres) from=7u to=9u
-meas tran pmax_min min pmax from=3u to=9u
-meas tran qrevn_a integ irevn from=3u to=5u
-meas tran prest_max max pmax from=0 to=200n
-meas tran jp_pk max jp from=3u to=9u
-meas tran jp_start_pk max jp from=200n to=3u
-meas tran jp_rest max jp from=100n to=200n
-meas tran jn_pk max jn from=3u to=9u
-meas tran pmin_max max pmin from=3u to=9u
+meas tran ofw_st integ ofw from=200n to=3u >> pump_diag.log
+meas tran vm_rest avg v(vres) from=100n to=200n >> pump_diag.log
+meas tran idd_rest avg iddt from=100n to=200n >> pump_diag.log
+meas tran vbs_max_v max vbs from=3u to=9u >> pump_diag.log
+meas tran idd_a avg iddt from=3u to=5u >> pump_diag.log
+meas tran idn_a avg i(vddn) from=3u to=5u >> pump_diag.log
+meas tran idp_a avg i(vddp) from=3u to=5u >> pump_diag.log
+meas tran vmin_b min v(vres) from=7u to=9u >> pump_diag.log
+meas tran pmax_min min pmax from=3u to=9u >> pump_diag.log
+meas tran qrevn_a integ irevn from=3u to=5u >> pump_diag.log
+meas tran prest_max max pmax from=0 to=200n >> pump_diag.log
+meas tran jp_pk max jp from=3u to=9u >> pump_diag.log
+meas tran jp_start_pk max jp from=200n to=3u >> pump_diag.log
+meas tran jp_rest max jp from=100n to=200n >> pump_diag.log
+meas tran jn_pk max jn from=3u to=9u >> pump_diag.log
+meas tran pmin_max max pmin from=3u to=9u >> pump_diag.log
 
 * switch overdrive at the end of a phase (R5, R7): 1 ns before PA rises at 3.025 us,
 * T1 ends its charge through MN1 and T2 its delivery through MP2
@@ -140,10 +146,10 @@ let vthn = @m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let vthp = @m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vth]
 let vgsn = v(x1.t2) - v(x1.t1)
 let vsgp = v(x1.t2) - v(x1.t1)
-meas tran vthn_e find vthn at=3.024u
-meas tran vgsn_e find vgsn at=3.024u
-meas tran vthp_e find vthp at=3.024u
-meas tran vsgp_e find vsgp at=3.024u
+meas tran vthn_e find vthn at=3.024u >> pump_diag.log
+meas tran vgsn_e find vgsn at=3.024u >> pump_diag.log
+meas tran vthp_e find vthp at=3.024u >> pump_diag.log
+meas tran vsgp_e find vsgp at=3.024u >> pump_diag.log
 
 * plate edges: first full period after ta0 (PA rises and PB falls, then the reverse)
 let v10 = 0.1*vs
@@ -153,26 +159,26 @@ set v10 = "$&v10"
 * time per edge with both plates above 90 % or both below 10 % of VDD
 let ohi = pos(pmin - v90)
 let olo = pos(v10 - pmax)
-meas tran ohi_a integ ohi from=3u to=9u
-meas tran olo_a integ olo from=3u to=9u
+meas tran ohi_a integ ohi from=3u to=9u >> pump_diag.log
+meas tran olo_a integ olo from=3u to=9u >> pump_diag.log
 set v50 = "$&v50"
 set v90 = "$&v90"
-meas tran par10 when v(pa)=$v10 rise=1 td=3u
-meas tran par90 when v(pa)=$v90 rise=1 td=3u
-meas tran par50 when v(pa)=$v50 rise=1 td=3u
-meas tran pbf90 when v(pb)=$v90 fall=1 td=3u
-meas tran pbf10 when v(pb)=$v10 fall=1 td=3u
-meas tran pbf50 when v(pb)=$v50 fall=1 td=3u
-meas tran paf90 when v(pa)=$v90 fall=1 td=3u
-meas tran paf10 when v(pa)=$v10 fall=1 td=3u
-meas tran paf50 when v(pa)=$v50 fall=1 td=3u
-meas tran pbr10 when v(pb)=$v10 rise=1 td=3u
-meas tran pbr90 when v(pb)=$v90 rise=1 td=3u
-meas tran pbr50 when v(pb)=$v50 rise=1 td=3u
-meas tran tx1 when v(pa)=v(pb) rise=1 td=3u
-meas tran tx2 when v(pa)=v(pb) fall=1 td=3u
-meas tran vx1 find v(pa) at=tx1
-meas tran vx2 find v(pa) at=tx2
+meas tran par10 when v(pa)=$v10 rise=1 td=3u >> pump_diag.log
+meas tran par90 when v(pa)=$v90 rise=1 td=3u >> pump_diag.log
+meas tran par50 when v(pa)=$v50 rise=1 td=3u >> pump_diag.log
+meas tran pbf90 when v(pb)=$v90 fall=1 td=3u >> pump_diag.log
+meas tran pbf10 when v(pb)=$v10 fall=1 td=3u >> pump_diag.log
+meas tran pbf50 when v(pb)=$v50 fall=1 td=3u >> pump_diag.log
+meas tran paf90 when v(pa)=$v90 fall=1 td=3u >> pump_diag.log
+meas tran paf10 when v(pa)=$v10 fall=1 td=3u >> pump_diag.log
+meas tran paf50 when v(pa)=$v50 fall=1 td=3u >> pump_diag.log
+meas tran pbr10 when v(pb)=$v10 rise=1 td=3u >> pump_diag.log
+meas tran pbr90 when v(pb)=$v90 rise=1 td=3u >> pump_diag.log
+meas tran pbr50 when v(pb)=$v50 rise=1 td=3u >> pump_diag.log
+meas tran tx1 when v(pa)=v(pb) rise=1 td=3u >> pump_diag.log
+meas tran tx2 when v(pa)=v(pb) fall=1 td=3u >> pump_diag.log
+meas tran vx1 find v(pa) at=tx1 >> pump_diag.log
+meas tran vx2 find v(pa) at=tx2 >> pump_diag.log
 
 let nper_a = (ta1 - ta0)/period
 let nper_b = (tb1 - tb0)/period
@@ -210,50 +216,50 @@ let skew_f_ns = (paf50 - pbr50)*1e9
 let vcross_r_v = vx1
 let vcross_f_v = vx2
 
-echo "vout_mean_a_v = $&vm_a"
-echo "vout_mean_b_v = $&vm_b"
-echo "vout_min_b_v = $&vmin_b"
-echo "i_a_ua = $&i_a_ua"
-echo "i_b_ua = $&i_b_ua"
-echo "qrev_b_pc = $&qrev_b_pc"
-echo "irev_mean_a_ua = $&irev_a_ua"
-echo "irev_peak_ma = $&irev_pk_ma"
-echo "inet_a_ua = $&inet_a_ua"
-echo "vfwd_start_v = $&vfwd_start_v"
-echo "vfwd_rest_v = $&vfwd_rest_v"
-echo "fwd_start_ns = $&fwd_st_ns"
-echo "vres_rest_v = $&vm_rest"
-echo "idd_rest_ua = $&idd_rest_ua"
-echo "jdrain_p_rest_ua = $&jp_rest_ua"
-echo "vbs_max_v = $&vbs_max_v"
-echo "jdrain_p_peak_ua = $&jp_pk_ua"
-echo "jdrain_p_start_peak_ua = $&jp_st_ua"
-echo "jsource_n_peak_ua = $&jn_pk_ua"
-echo "qrev_nmos_pc = $&qrevn_pc"
-echo "both_high_ps = $&both_high_ps"
-echo "both_low_ps = $&both_low_ps"
-echo "plate_rest_max_v = $&prest_max"
-echo "idd_ma = $&idd_ma"
-echo "idd_nolclk_ma = $&idd_nolclk_ma"
-echo "idd_pump_ma = $&idd_pump_ma"
-echo "idd_over_ua = $&idd_over_ua"
-echo "settle_a_mv = $&settle_a_mv"
-echo "settle_b_mv = $&settle_b_mv"
-echo "vgs_n_end_v = $&vgsn_e"
-echo "vth_n_end_v = $&vthn_e"
-echo "overdrive_n_v = $&ovn_v"
-echo "vth_p_end_v = $&vthp_e"
-echo "overdrive_p_v = $&ovp_v"
-echo "tr_pa_ns = $&tr_pa_ns"
-echo "tf_pb_ns = $&tf_pb_ns"
-echo "tf_pa_ns = $&tf_pa_ns"
-echo "tr_pb_ns = $&tr_pb_ns"
-echo "skew_r_ns = $&skew_r_ns"
-echo "skew_f_ns = $&skew_f_ns"
-echo "vcross_r_v = $&vcross_r_v"
-echo "vcross_f_v = $&vcross_f_v"
-echo "plate_max_min_v = $&pmax_min"
-echo "plate_min_max_v = $&pmin_max"
+echo "vout_mean_a_v = $&vm_a" >> pump_diag.log
+echo "vout_mean_b_v = $&vm_b" >> pump_diag.log
+echo "vout_min_b_v = $&vmin_b" >> pump_diag.log
+echo "i_a_ua = $&i_a_ua" >> pump_diag.log
+echo "i_b_ua = $&i_b_ua" >> pump_diag.log
+echo "qrev_b_pc = $&qrev_b_pc" >> pump_diag.log
+echo "irev_mean_a_ua = $&irev_a_ua" >> pump_diag.log
+echo "irev_peak_ma = $&irev_pk_ma" >> pump_diag.log
+echo "inet_a_ua = $&inet_a_ua" >> pump_diag.log
+echo "vfwd_start_v = $&vfwd_start_v" >> pump_diag.log
+echo "vfwd_rest_v = $&vfwd_rest_v" >> pump_diag.log
+echo "fwd_start_ns = $&fwd_st_ns" >> pump_diag.log
+echo "vres_rest_v = $&vm_rest" >> pump_diag.log
+echo "idd_rest_ua = $&idd_rest_ua" >> pump_diag.log
+echo "jdrain_p_rest_ua = $&jp_rest_ua" >> pump_diag.log
+echo "vbs_max_v = $&vbs_max_v" >> pump_diag.log
+echo "jdrain_p_peak_ua = $&jp_pk_ua" >> pump_diag.log
+echo "jdrain_p_start_peak_ua = $&jp_st_ua" >> pump_diag.log
+echo "jsource_n_peak_ua = $&jn_pk_ua" >> pump_diag.log
+echo "qrev_nmos_pc = $&qrevn_pc" >> pump_diag.log
+echo "both_high_ps = $&both_high_ps" >> pump_diag.log
+echo "both_low_ps = $&both_low_ps" >> pump_diag.log
+echo "plate_rest_max_v = $&prest_max" >> pump_diag.log
+echo "idd_ma = $&idd_ma" >> pump_diag.log
+echo "idd_nolclk_ma = $&idd_nolclk_ma" >> pump_diag.log
+echo "idd_pump_ma = $&idd_pump_ma" >> pump_diag.log
+echo "idd_over_ua = $&idd_over_ua" >> pump_diag.log
+echo "settle_a_mv = $&settle_a_mv" >> pump_diag.log
+echo "settle_b_mv = $&settle_b_mv" >> pump_diag.log
+echo "vgs_n_end_v = $&vgsn_e" >> pump_diag.log
+echo "vth_n_end_v = $&vthn_e" >> pump_diag.log
+echo "overdrive_n_v = $&ovn_v" >> pump_diag.log
+echo "vth_p_end_v = $&vthp_e" >> pump_diag.log
+echo "overdrive_p_v = $&ovp_v" >> pump_diag.log
+echo "tr_pa_ns = $&tr_pa_ns" >> pump_diag.log
+echo "tf_pb_ns = $&tf_pb_ns" >> pump_diag.log
+echo "tf_pa_ns = $&tf_pa_ns" >> pump_diag.log
+echo "tr_pb_ns = $&tr_pb_ns" >> pump_diag.log
+echo "skew_r_ns = $&skew_r_ns" >> pump_diag.log
+echo "skew_f_ns = $&skew_f_ns" >> pump_diag.log
+echo "vcross_r_v = $&vcross_r_v" >> pump_diag.log
+echo "vcross_f_v = $&vcross_f_v" >> pump_diag.log
+echo "plate_max_min_v = $&pmax_min" >> pump_diag.log
+echo "plate_min_max_v = $&pmin_max" >> pump_diag.log
 
 set wr_singlescale
 set wr_vecnames

@@ -39,6 +39,11 @@ def par(**kv):
     return HEADER + "\n\n" + "\n".join(body) + "\n"
 
 
+def start(dev_mv=0.0125):
+    """start.par of a deck with the settled start (benches/start.spice)."""
+    return {"start.par": par(start_dev_mv=dev_mv)}
+
+
 # --- waveform pieces -----------------------------------------------------------
 
 def grid(*spans):
@@ -99,7 +104,7 @@ def rail_case(shape, idd_peak, vout=None):
     # supply current: 0.1 mA floor and a 0.5 us-wide triangle pulse each period, 1 mA before 0.9 us
     idd = 0.1e-3 + cyclic(t, [0, 0.25, 0.5, 0.75], [0, 0, idd_peak, 0])
     idd += pwl(t, (0, 0.9e-3), (0.9 * US, 0.9e-3), (0.95 * US, 0))
-    return {"rail.dat": dat(["time", "vout", "idd"], t, vout, idd), "rail.par": par(**RAIL_PAR)}
+    return {"rail.dat": dat(["time", "vout", "idd"], t, vout, idd), "rail.par": par(**RAIL_PAR), **start()}
 
 
 def rail_tri():
@@ -155,7 +160,7 @@ def step_case(under, over, d_up, d_down, ramp=False):
     vout += -under / g1 * ring(t - up, *UP_RING) + over / g2 * ring(t - dn, *DOWN_RING)
     vdiff = d_up / g1 * ring(t - up, *UP_RING) - d_down / g2 * ring(t - dn, *DOWN_RING)
     vdiff += pwl(t, (0, 0), (0.2 * US, 0.05), (0.4 * US, 0))     # power-up spike before the windows
-    return {"step.dat": dat(["time", "vout", "vdiff"], t, vout, vdiff), "step.par": par(**STEP_PAR)}
+    return {"step.dat": dat(["time", "vout", "vdiff"], t, vout, vdiff), "step.par": par(**STEP_PAR), **start()}
 
 
 def step_a():
@@ -288,7 +293,7 @@ def loop_case(scale=1.0, flip=False, drift=0.0):
     line = drift * (t - LOOP_PAR["t0"]) / (LOOP_PAR["t1"] - LOOP_PAR["t0"])
     vx += line
     vy += line
-    return {"loop.dat": dat(["time", "vx", "vy"], t, vx, vy), "loop.par": par(**LOOP_PAR)}
+    return {"loop.dat": dat(["time", "vx", "vy"], t, vx, vy), "loop.par": par(**LOOP_PAR), **start()}
 
 
 def loop_pm55():
@@ -368,7 +373,7 @@ def _rail_lines():
 
 def bad_nofile():
     """rail.par without rail.dat."""
-    return {"rail.par": rail_tri()["rail.par"]}
+    return {"rail.par": rail_tri()["rail.par"], **start()}
 
 
 def bad_column():
@@ -376,35 +381,35 @@ def bad_column():
     lines = _rail_lines()
     cut = ["time vout\n"] + ["".join(f"{f: .8e} " for f in map(float, ln.split()[:2])) + "\n"
                              for ln in lines[1:]]
-    return {"rail.dat": "".join(cut), "rail.par": rail_tri()["rail.par"]}
+    return {"rail.dat": "".join(cut), "rail.par": rail_tri()["rail.par"], **start()}
 
 
 def bad_garbled():
     """One row with a field that is not a number."""
     lines = _rail_lines()
     lines[200] = lines[200].replace("e-0", "x-0", 1)
-    return {"rail.dat": "".join(lines), "rail.par": rail_tri()["rail.par"]}
+    return {"rail.dat": "".join(lines), "rail.par": rail_tri()["rail.par"], **start()}
 
 
 def bad_short_row():
     """One row with a field missing."""
     lines = _rail_lines()
     lines[200] = " ".join(lines[200].split()[:2]) + "\n"
-    return {"rail.dat": "".join(lines), "rail.par": rail_tri()["rail.par"]}
+    return {"rail.dat": "".join(lines), "rail.par": rail_tri()["rail.par"], **start()}
 
 
 def bad_truncated():
     """Record stops at 2.0 us, before the window ends at 3.0 us."""
     lines = _rail_lines()
     keep = [ln for ln in lines[1:] if float(ln.split()[0]) <= 2.0 * US + 1e-15]
-    return {"rail.dat": lines[0] + "".join(keep), "rail.par": rail_tri()["rail.par"]}
+    return {"rail.dat": lines[0] + "".join(keep), "rail.par": rail_tri()["rail.par"], **start()}
 
 
 def bad_decreasing():
     """Two rows inside the window swapped: time decreases."""
     lines = _rail_lines()
     lines[300], lines[301] = lines[301], lines[300]
-    return {"rail.dat": "".join(lines), "rail.par": rail_tri()["rail.par"]}
+    return {"rail.dat": "".join(lines), "rail.par": rail_tri()["rail.par"], **start()}
 
 
 def bad_nan():
@@ -412,7 +417,7 @@ def bad_nan():
     lines = _rail_lines()
     f = lines[250].split()
     lines[250] = f" {f[0]}  nan  {f[2]} \n"
-    return {"rail.dat": "".join(lines), "rail.par": rail_tri()["rail.par"]}
+    return {"rail.dat": "".join(lines), "rail.par": rail_tri()["rail.par"], **start()}
 
 
 def bad_parkey():
@@ -423,7 +428,7 @@ def bad_parkey():
 
 def bad_parline():
     """rail.par with a line that is not key = value."""
-    return {"rail.dat": rail_tri()["rail.dat"], "rail.par": rail_tri()["rail.par"] + "t2 3e-06\n"}
+    return {"rail.dat": rail_tri()["rail.dat"], "rail.par": rail_tri()["rail.par"] + "t2 3e-06\n", **start()}
 
 
 CASES = {f.__name__: f for f in [

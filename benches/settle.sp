@@ -1,0 +1,37 @@
+arupump settle: the whole circuit regulating at {iload}, run long from an EN-low start
+* The source of benches/settled.spice (make settled): the state of the circuit at a clock
+* edge after 40 us of regulation, which the rail, step and loop decks take as their .ic.
+* Start as the first circuit's rail bench did: EN low for 50 ns (the operating point is
+* solved with the synchroniser cleared, G clamped to VRES), VOUT and VRES from rough .ic
+* values; the loop has recovered within 2 mV by 25 us at every corner (run S1).
+* The record ends on a rising clock edge (t_end, a whole number of clock periods), the
+* instant at which the other decks start: CLK is at 0 V there, PA low, PB high.
+* The post script prints each node's value at t_end and refuses the record unless VOUT has
+* settled over the last 5 us (halves within 0.2 mV) and each node's phase-0 samples 5 us
+* apart agree within 1 mV.
+.param iload=100u
+.include benches/fixture.spice
+VEN en_src 0 pwl(0 0 50n 0 51n {vdd})
+ILD 0 ldref {iload}
+XDUT vdd 0 clk en ibias vref vout vres fb fb arupump
+.ic v(vout)=2.5 v(vres)={2*vdd-0.35}
+.save v(vout) v(vres) v(xdut.xreg.g) v(xdut.xreg.nz) v(xdut.xpump.t1) v(xdut.xpump.t2)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 40u 0 0.5n
+let vout = v(vout)
+let vres = v(vres)
+let g = v(xdut.xreg.g)
+let nz = v(xdut.xreg.nz)
+let t1 = v(xdut.xpump.t1)
+let t2 = v(xdut.xpump.t2)
+wrdata settle.dat vout vres g nz t1 t2
+echo "t_end = 40e-6" > settle.par
+echo "span = 5e-6" >> settle.par
+echo "period = 100e-9" >> settle.par
+echo "settle_mv = 0.2" >> settle.par
+echo "agree_mv = 1" >> settle.par
+.endc
+.end
