@@ -157,11 +157,19 @@ def check_start(start_dev_mv):
 
 
 def rail(t, vout, idd, *, t0, t1, period, vnom, band_mv, settle_mv):
-    """Regulated rail over the whole periods from t0 to at most t1."""
+    """Regulated rail over the whole periods from t0 to at most t1.
+
+    The window must have settled, unless VOUT stays outside vnom +- band over all
+    of it: a rail that is latched or still far off fails its band wherever it
+    ends, so its worst deviation in the window is printed, not refused.
+    """
     a, b, _ = whole_window(t0, t1, period)
-    settled_window(t, vout, a, b, period, settle_mv / 1e3, "rail window")
+    check_cover(t, a, b, SLACK * period, "rail window")
     v = clip(t, vout, a, b, "rail window")[1]
-    error_mv = np.abs(v - vnom).max() * 1e3
+    dev = np.abs(v - vnom)
+    if dev.min() * 1e3 <= band_mv:
+        check_settled(t, vout, a, b, period, settle_mv / 1e3, "rail window")
+    error_mv = dev.max() * 1e3
     return {
         "error_mv": error_mv,
         "ripple_mv": (v.max() - v.min()) * 1e3,

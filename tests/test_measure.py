@@ -82,6 +82,12 @@ RAIL = {
     "rail_neg": dict(error_mv=7.0, ripple_mv=10.0, idd_ma=0.2, within=1, vout_v=2.499),
     # settled far out of band: measured, not refused (R9)
     "rail_flat1v": dict(error_mv=1500.0, ripple_mv=0.0, idd_ma=0.2, within=0, vout_v=1.0),
+    # drifting but out of band over the whole window: measured (a latched rail, R1's fault);
+    # worst at the window's end (low) or at its start (high)
+    "rail_drift_low": dict(error_mv=285.7142857, ripple_mv=57.1428571, idd_ma=0.2, within=0,
+                           vout_v=2.2428571),
+    "rail_drift_high": dict(error_mv=271.4285714, ripple_mv=57.1428571, idd_ma=0.2, within=0,
+                            vout_v=2.7428571),
 }
 
 
@@ -236,6 +242,7 @@ def test_loop_sign_flip_fails_function():
 
 def test_loop_not_whole_periods(tmp_path):
     shutil.copy(CASES / "loop_pm55" / "loop.dat", tmp_path)
+    shutil.copy(CASES / "loop_pm55" / "start.par", tmp_path)
     text = (CASES / "loop_pm55" / "loop.par").read_text().replace("t1 = 2.2e-05", "t1 = 2.1e-05")
     assert "t1 = 2.1e-05" in text
     (tmp_path / "loop.par").write_text(text)
@@ -299,6 +306,7 @@ def test_loop_drift_refused_on_either_column(column, mv):
 
 def test_loop_without_settle_mv_fails(tmp_path):
     shutil.copy(CASES / "loop_pm55" / "loop.dat", tmp_path)
+    shutil.copy(CASES / "loop_pm55" / "start.par", tmp_path)
     text = (CASES / "loop_pm55" / "loop.par").read_text().replace("settle_mv = 1\n", "")
     assert "settle_mv" not in text
     (tmp_path / "loop.par").write_text(text)
@@ -382,6 +390,9 @@ FAILS = [
     ("rail", "bad_nan", "non-finite"),
     ("rail", "bad_parkey", "no key 'settle_mv'"),
     ("rail", "bad_parline", "not a 'key = value' line"),
+    ("rail", "bad_start", "settled start not applied"),
+    ("rail", "bad_nostart", "start.par: no such file"),
+    ("rail", "bad_startline", "start.par"),
 ]
 
 
@@ -454,6 +465,7 @@ def test_loop_cli_omits_p2_at_90_deg(tmp_path):
         vy += np.imag(-T * inj / (1 + T))
     (tmp_path / "loop.dat").write_text(synth.dat(["time", "vx", "vy"], t, vx, vy))
     (tmp_path / "loop.par").write_text(synth.par(**synth.LOOP_PAR))
+    (tmp_path / "start.par").write_text(synth.start()["start.par"])
     rc, figs, err = cli("loop", tmp_path)
     assert rc == 0, err
     assert list(figs) == ["pm_deg", "ugf_khz", "dc_sign", "gain_low_db"]

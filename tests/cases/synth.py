@@ -137,6 +137,18 @@ def rail_ramp():
     return rail_case(None, 0.4e-3, vout=pwl(rail_grid(), (0, 2.3), (3.5 * US, 2.7)))
 
 
+def rail_drift_low():
+    """Drifting 2.30 -> 2.20 V, below the band all through the window: measured,
+    worst at the window's end (3.0 us, 2.2142857 V)."""
+    return rail_case(None, 0.4e-3, vout=pwl(rail_grid(), (0, 2.3), (3.5 * US, 2.2)))
+
+
+def rail_drift_high():
+    """Drifting 2.80 -> 2.70 V, above the band all through the window: measured,
+    worst at the window's start (1.0 us, 2.7714286 V)."""
+    return rail_case(None, 0.4e-3, vout=pwl(rail_grid(), (0, 2.8), (3.5 * US, 2.7)))
+
+
 # --- step ----------------------------------------------------------------------
 
 STEP_PAR = dict(t_up=2 * US, t_down=7 * US, t_end=10 * US, period=P, t_base=1 * US, settle_mv=1)
@@ -423,7 +435,7 @@ def bad_nan():
 def bad_parkey():
     """rail.par without settle_mv."""
     return {"rail.dat": rail_tri()["rail.dat"],
-            "rail.par": par(**{k: v for k, v in RAIL_PAR.items() if k != "settle_mv"})}
+            "rail.par": par(**{k: v for k, v in RAIL_PAR.items() if k != "settle_mv"}), **start()}
 
 
 def bad_parline():
@@ -431,14 +443,30 @@ def bad_parline():
     return {"rail.dat": rail_tri()["rail.dat"], "rail.par": rail_tri()["rail.par"] + "t2 3e-06\n", **start()}
 
 
+def bad_start():
+    """rail_tri whose settled start was not applied: the .ic nodes sum 5 mV off at t = 0."""
+    return {"rail.dat": rail_tri()["rail.dat"], "rail.par": rail_tri()["rail.par"], **start(5.0)}
+
+
+def bad_nostart():
+    """rail_tri without start.par (the deck's start check did not run)."""
+    return {"rail.dat": rail_tri()["rail.dat"], "rail.par": rail_tri()["rail.par"]}
+
+
+def bad_startline():
+    """start.par whose value is not a number (a node missing leaves it unset)."""
+    return {"rail.dat": rail_tri()["rail.dat"], "rail.par": rail_tri()["rail.par"],
+            "start.par": HEADER + "\n\nstart_dev_mv = \n"}
+
+
 CASES = {f.__name__: f for f in [
-    rail_tri, rail_offset, rail_pos, rail_neg, rail_flat1v, rail_ramp,
+    rail_tri, rail_offset, rail_pos, rail_neg, rail_flat1v, rail_ramp, rail_drift_low, rail_drift_high,
     step_a, step_b, step_ramp,
     startup_a, startup_b, startup_short, startup_never,
     loop_pm55, loop_flip, loop_low, loop_drift, loop_creep,
     pump_a, pump_b, pump_unsettled,
     bad_nofile, bad_column, bad_garbled, bad_short_row, bad_truncated, bad_decreasing, bad_nan,
-    bad_parkey, bad_parline,
+    bad_parkey, bad_parline, bad_start, bad_nostart, bad_startline,
 ]}
 
 
