@@ -4,13 +4,17 @@
 #   make test                    builds from source, runs pytest and signoff run on each
 #                                configuration in signoff/, prints signoff/pending
 #
-# Not built yet (each stands in signoff/pending): make mc, layout, extract, budget, datasheet.
+#   make layout                  draws the regulator core (build/layout/regulator.gds)
+#   make extract                 its C-only extraction through signoff (build/extracted/)
+#
+# Not built yet (each stands in signoff/pending): make mc, budget, datasheet.
 
 SHELL      := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PDK_ROOT   ?= /opt/pdk
 CORNER     ?= tt_1v80_27
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
 VENV       := build/venv
 PY         := $(VENV)/bin/python
 HD         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -23,7 +27,7 @@ export TMPDIR := /tmp
 SIM_RUNS := pump:iload=175u rail:iload=100u rail:iload=0 step startup \
             loop:iload=0 loop:iload=10u loop:iload=100u loop_model:iload=0
 
-.PHONY: all venv rtl sim test pytest signoff mc layout extract budget datasheet clean
+.PHONY: all venv rtl sim test pytest signoff mc layout extract layout-png budget datasheet clean
 
 all: sim
 
@@ -45,7 +49,7 @@ build/rtl/ctrl.spice: rtl/ctrl.sv tools/netlist_spice.py
 	  write_verilog -noattr build/rtl/ctrl.v; write_json build/rtl/ctrl.json"
 	$(PYTHON) tools/netlist_spice.py build/rtl/ctrl.json ctrl $(HD_SPICE) $@ CLK EN CLKG ENS ENB
 
-sim: venv rtl
+sim: venv rtl layout
 	mkdir -p build/sim/$(CORNER)
 	: > build/sim/$(CORNER)/figures.txt
 	for run in $(SIM_RUNS); do \
@@ -59,14 +63,36 @@ sim: venv rtl
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	for c in $(CONFIGS); do signoff run $$c; done
 
 test: venv rtl pytest signoff
 	@echo "== signoff/pending: every row, cell and fault not met or not built yet"
 	@cat signoff/pending
 
-mc layout extract budget datasheet:
+# The drawn regulator core: layout/regulator.tcl draws it with the kit's Magic generators
+# into build/layout/ (regulator.gds and the cells' .mag files; never committed). Magic exits 0
+# on a script error, so the GDS is removed first and must be there, with no error in the log.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/regulator.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/regulator.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -E '^Error|error while|invalid command' build/layout/magic.log; then \
+	  echo "make layout: Magic reported an error (build/layout/magic.log)"; exit 1; fi
+	test -s build/layout/regulator.gds
+	@grep '^regulator:' build/layout/magic.log
+
+# C-only extraction of the drawn core, matched against its schematic (LVS):
+# build/extracted/regulator.spice.
+extract: layout
+	signoff extract signoff/regulator.toml regulator
+
+# The layout picture for the docs (generated: doc/regulator_layout.png, by tools/layout_png.py).
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/regulator.gds doc/regulator_layout.png
+
+mc budget datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -21,6 +21,9 @@ from .waves import WaveError, read_par, read_wrdata
 BENCHES = {
     "rail": [("rail", ["vout", "idd"], ["vout", "idd"],
               ["t0", "t1", "period", "vnom", "band_mv", "settle_mv"], [], measure.rail)],
+    # the regulator alone (signoff/regulator.toml): the same window measure as the rail
+    "reg": [("reg", ["vout", "idd"], ["vout", "idd"],
+             ["t0", "t1", "period", "vnom", "band_mv", "settle_mv"], [], measure.rail)],
     "step": [("step", ["vout", "vdiff"], ["vout", "vdiff"],
               ["t_up", "t_down", "t_end", "period", "t_base", "settle_mv"], [], measure.step)],
     "startup": [("startup", ["vout", "en", "pa", "pb"], ["vout", "pa", "pb"],

@@ -1,11 +1,12 @@
 * divider: VOUT -> FB = 12/25 of VOUT (1.2 V at 2.5 V).
 * 25 equal res_high_po_0p69 units, 13 on top and 12 below, so the ratio is set by unit count
-* (interleaved in layout, one dummy at each end). Unit l = 86 um: 125 squares ~ 41 kohm at tt
+* (drawn interleaved, top and bottom units alternating, with one dummy at each end:
+* layout/regulator.tcl). Unit l = 86 um: 125 squares ~ 41 kohm at tt
 * (33.5 k at ss/res low/-40 C, 49 k at ff/res high/85 C, from an op point of one unit) ->
 * ~1.03 Mohm total, ~2.4 uA at 2.5 V. Unit area 0.69 x 86 um (59 um^2) for the 0.15 % ratio
 * budget; not run alone: the block's mismatch run (40 samples, all devices) gives sigma(VOUT)
 * = 5.5 mV. Thevenin resistance at FB = 13*12/25 units ~ 256 kohm (tt).
-* Feed-forward: CFF = 3.0 pF (MIM, w = l = 38.7 um) across the top half. The FB node carries
+* Feed-forward: CFF = 3.0 pF (MIM, as one 38.7 um square) across the top half. The FB node carries
 * ~0.75 pF (estimate: 0.6 pF wire + pair and boost gates + unit parasitics); CFF = 12/13 of that
 * (0.7 pF) would only cancel its pole (~0.8 MHz). At 3 pF it is a phase lead: zero
 * 1/(2 pi R_top CFF) = 122 kHz (ss, res low) to 83 kHz (ff, res high), pole ~1.7x higher, next
@@ -49,6 +50,9 @@ XR25 b11 VSS VSS sky130_fd_pr__res_high_po_0p69 l=86
 * end dummies (both terminals on VSS)
 XRD1 VSS VSS VSS sky130_fd_pr__res_high_po_0p69 l=86
 XRD2 VSS VSS VSS sky130_fd_pr__res_high_po_0p69 l=86
-* feed-forward (phase lead) across the top half: w = l = 38.7 um ~ 3.0 pF
-XCFF FB VOUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* feed-forward (phase lead) across the top half, ~3.0 pF: drawn as two kit-legal units (the
+* generator's largest side is 30 um) of 27.32 um, 2 x (27.32 + 0.15)^2 = 38.85^2 um^2, the same
+* capacitance as one 38.7 um unit (the kit model adds 0.15 um to each side)
+XCFF1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
+XCFF2 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=27.32 l=27.32
 .ends divider

@@ -7,7 +7,11 @@
 * it into the left half-plane at heavier load (gm2 rises, 1/gm2 - Rz < 0).
 * Every device on VRES, G, VOUT, the pair and its drains is g5v0d10v5 (VRES reaches ~3.9 V).
 * Junction areas: single-finger ad=as=0.29*W, pd=ps=2*(W+0.29); for nf>1 the same formula on
-* the total W (an upper bound until the layout's shared diffusions are extracted).
+* the total W (an upper bound: the extraction of layout/regulator.tcl gives the shared diffusions).
+* Drawn: layout/regulator.tcl draws every device below and the divider's; what sign-off simulates
+* is that extraction, with its wire capacitance (the schematic's estimated wire loads are gone).
+* Dummies drawn beside the input pair and the mirror are written in below, so that LVS compares
+* like with like; each is off (gate on its source's rail) with drain and source on one net.
 * The top level ties FBD (divider tap) to FB (pair input); the loop bench opens it.
 * Currents (loop_model op points, every corner, 0-100 uA): 2.1-2.8 uA from VRES (tail 1.4 uA,
 * mirror, replica and its limit bias), 0.9-1.1 uA from VDD (boost comparators), 0 static in the
@@ -16,8 +20,6 @@
 
 * ---- divider: VOUT -> FBD = 12/25 VOUT ---------------------------------------------------
 XDIV VOUT FBD VSS divider
-* estimate: FB wire from the divider tap to the pair and the slew-boost gates (~300 um)
-CWFB FBD VSS 0.6p
 
 * ---- first stage ------------------------------------------------------------------------
 * Tail: 11.5/2 against the bias diode's 16/2 at 2 uA -> 1.4 uA (1.39-1.42 uA at the corners,
@@ -31,19 +33,26 @@ XM5 S NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=11.5 L=2 ad=3.335 as=3.335 pd
 * Pair: W/L = 20/1 at 0.7 uA each, deep weak inversion (largest gm/I, V_GS ~ Vth so the tail
 * keeps V_DS >= 0.2 V at ss/-40 C). Area 20 um^2: sigma(dVT) = 8.2/sqrt(20) = 1.8 mV, i.e.
 * 3.8 mV at VOUT (/beta). Single devices with nf=2 (one mismatch draw each, no m=). The block's
-* mismatch run (40 samples, loop_model op point) gives sigma(VOUT) = 5.4-5.5 mV at every corner,
-* worst sample 18 mV from 2.5 V.
+* mismatch run (40 samples, loop_model op point, schematic) gives sigma(VOUT) = 5.4-5.5 mV at
+* every corner, worst sample 18 mV from 2.5 V.
+* Drawn in common centroid, one diffusion of six 10/1 fingers: dummy, M1, M2, M2, M1, dummy
+* (ABBA), M1 and M2 sharing the source stripes S; in the extraction each M is two fingers.
 XM1 D1 FB S VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2 G VREF S VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Pair dummies: the two end fingers (10/1 each, the pair's size so that M1's outer fingers see
+* the same neighbours as the inner ones), gate on VSS, both stripes on D1 (shorted).
+XMDP D1 VSS D1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Mirror: W/L = 2/10 at 0.7 uA, strong inversion (estimates: V_ov ~ 0.4 V, so gm3/gm1 ~ 0.2;
 * its sigma(dVT) ~ 1.8 mV on 20 um^2 refers to ~0.4 mV at the input, ~0.8 mV at VOUT; its pole
 * gm3/(Cgs3+Cgs4) ~ 6 MHz, far above the crossover).
+* Drawn as one diffusion of four 2/10 fingers: dummy, M3, M4, dummy, M3 and M4 sharing the
+* VRES source stripe, same orientation.
 XM3 D1 D1 VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 G D1 VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* estimate: G wire (pair drain, mirror, pass gate, Rz, boost and enable devices), ~200 um
-CWG G VSS 0.1p
-* estimate: mirror gate net D1, ~50 um
-CWD1 D1 VSS 20f
+* Mirror dummies: 2/10 like M3/M4 (same neighbours for both), gate on VRES (off), both stripes
+* on the neighbouring drain (D1 beside M3, G beside M4).
+XMDM1 D1 VRES D1 VRES sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDM2 G VRES G VRES sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- second stage: pass device ----------------------------------------------------------
 * MP: W/L = 1000/0.5 (40 fingers of 25 um). At 52.5 uA it is in weak inversion (op point,
@@ -62,13 +71,24 @@ XMP VOUT G VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=40 ad=290 as=2
 * sits in the left half-plane at ss and tt and at +234 MHz (right half-plane, far out) at ff;
 * at 100 uA gm = 2.4-3.3 mS and the zero is at -12 to -20 MHz (left half-plane).
 XRZ G NZ VSS sky130_fd_pr__res_high_po_1p41 l=3.13
-* Cc = 16 pF (w = l = 89.4 um at 2 fF/um^2; 14.2-17.9 pF over the cap corners). Sized so that
+* Cc = 16 pF (one 89.4 um square at 2 fF/um^2; 14.2-17.9 pF over the cap corners). Sized so that
 * a 1.4 uA tail meets the 0.6*p2 budget at ss; the RHP zero gm2/Cc = 7.5-14 MHz at 0 uA
 * (without Rz) is cancelled by Rz. The zero is 100x above the crossover, so Rz moves PM by
 * +0.35 deg only (loop_model with Rz shorted: 72.6/77.0/79.7 deg against 73.0/77.3/80.0 deg at
 * ss/tt/ff, 0 uA).
 * Bottom plate (met3, the parasitic to substrate) on VOUT, the driven side.
-XCC NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
+* Drawn as nine kit-legal units (the generator's largest side is 30 um) of 29.7 um:
+* 9 x (29.7 + 0.15)^2 = 89.55^2 um^2, the same capacitance as one 89.4 um unit (the kit model
+* adds 0.15 um to each side); one mismatch draw each.
+XCC1 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCC2 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCC3 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCC4 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCC5 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCC6 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCC7 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCC8 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCC9 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 
 * ---- slew boost, down (start-up: FB << VREF pulls G down) --------------------------------
 * Offset pair MA (VREF, 2/1) / MB (FB, 32/1, K = 16) on a 0.5 uA tail. MA's current is
