@@ -72,11 +72,12 @@ test: venv rtl pytest signoff
 
 # The drawn regulator core: layout/regulator.tcl draws it with the kit's Magic generators
 # into build/layout/ (regulator.gds and the cells' .mag files; never committed). Magic exits 0
-# on a script error, so the GDS is removed first and must be there, with no error in the log.
+# on a script error, so the folder is emptied first (a .mag left from an earlier build would be
+# loaded and drawn over) and the GDS must be there, with no error in the log.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
+	rm -rf build/layout
 	mkdir -p build/layout
-	rm -f build/layout/regulator.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/regulator.tcl < /dev/null > build/layout/magic.log 2>&1
 	@if grep -E '^Error|error while|invalid command' build/layout/magic.log; then \
 	  echo "make layout: Magic reported an error (build/layout/magic.log)"; exit 1; fi

@@ -51,6 +51,7 @@ IIB 0 ibias 2u
 VENB enb_src 0 0
 RENB enb_src enb 1k
 XBIAS 0 ibias enb nbias vout bias
+.include cells/bias.spice
 
 * --- enable: EN high, a 1.8 V signal ({vdd}) through 1 kohm ---
 VEN en_src 0 {vdd}

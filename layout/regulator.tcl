@@ -27,6 +27,10 @@
 set OUT build/layout
 file mkdir $OUT
 cd $OUT
+# Magic's load reads a cell from disk when a file of its name is there: a .mag left from an
+# earlier build would be drawn over, not replaced (a patched layout then kept the old wiring
+# too). Start from an empty folder.
+foreach old [glob -nocomplain *.mag] { file delete $old }
 set TOP regulator
 
 # ---- painting helpers (um) ----------------------------------------------------------------
