@@ -31,7 +31,7 @@ JOBS       ?= $(shell nproc)
 # time, each run in its own folder under build/sim/CORNER/runs/spec/BENCH/.
 SIM_BENCHES := pump rail step startup loop loop_model
 
-.PHONY: all venv rtl sim test pytest signoff mc layout extract layout-png budget datasheet clean
+.PHONY: all venv rtl sim settled test pytest signoff mc layout extract layout-png budget datasheet clean
 
 all: sim
 
@@ -62,6 +62,17 @@ sim: venv rtl layout
 	$(PY) -m arupump.simtable build/sim/$(CORNER) || status=1; \
 	echo "table: build/sim/$(CORNER)/figures.txt"; \
 	exit $$status
+
+# The settled start of the rail, step and loop decks (benches/start.spice): the settle bench
+# at each corner and load, 40 us from an EN-low start, on the extracted regulator; its state
+# at a clock edge becomes benches/settled.spice (generated, committed with arupump/settled.py).
+# Rerun after any change to the circuit or its layout.
+SETTLE_CORNERS := tt_1v80_27,ss_1v62_m40,ff_1v98_85
+settled: venv rtl layout
+	signoff sim signoff/arupump.toml settle --corner $(SETTLE_CORNERS) --at iload=0,10u,100u \
+	  --samples 0 -j $(JOBS) --out build/settled
+	$(PY) -m arupump.settled build/settled signoff/arupump.limits.toml > build/settled.spice
+	mv build/settled.spice benches/settled.spice
 
 pytest: venv
 	$(PY) -m pytest -q tests

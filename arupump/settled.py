@@ -2,10 +2,10 @@
 
 ``python -m arupump.settled RUNS LIMITS > benches/settled.spice``
 
-RUNS holds one signoff sim run folder of the settle bench (benches/settle.sp)
-for each corner of LIMITS and each load of LOADS, named CORNER_LOAD (as
-``make settled`` writes them); each holds one post.log with the lines
-``NODE_ic_v = value``.  For every node the output defines ``ic_NODE`` as a
+RUNS is the --out folder of one signoff sim call of the settle bench
+(benches/settle.sp) at every corner of LIMITS and every load of LOADS (as
+``make settled`` runs it): RUNS/spec/settle/CORNER_iload_LOAD/post.log holds
+the lines ``NODE_ic_v = value`` of each run.  For every node the output defines ``ic_NODE`` as a
 .param expression in vdd and ic_load that equals the settled value at each
 of the nine (corner, load) points: a quadratic (Lagrange) in vdd through the
 three corners' supplies times a quadratic in ic_load through the three
@@ -43,10 +43,11 @@ def corners(limits):
 
 
 def read_figures(folder):
-    """{name: value} from the one post.log under a run folder."""
-    logs = sorted(Path(folder).glob("spec/settle/*/post.log"))
-    if len(logs) != 1:
-        raise SettledError(f"{folder}: {len(logs)} settle post.log files, need 1")
+    """{name: value} from the post.log of one run folder."""
+    log = Path(folder) / "post.log"
+    if not log.is_file():
+        raise SettledError(f"{log}: no such file")
+    logs = [log]
     out = {}
     for n, line in enumerate(logs[0].read_text().splitlines(), 1):
         if not line.strip():
@@ -81,7 +82,7 @@ def table(runs, limits):
     out = {}
     for corner, _ in corners(limits):
         for load, _ in LOADS:
-            folder = Path(runs) / f"{corner}_{load}"
+            folder = Path(runs) / "spec" / "settle" / f"{corner}_iload_{load}"
             if not folder.is_dir():
                 raise SettledError(f"{folder}: no such run folder")
             figs = read_figures(folder)

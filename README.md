@@ -59,6 +59,15 @@ regulator (benches/loop_model.sp, run M1 of docs/review.md) gives a phase margin
 73.0-86.8 deg over the corners at 0, 10 and 100 uA. Noise is not yet estimated (it comes with the
 error model, from .noise, and will be labelled an estimate).
 
+## Corners at the crossings
+
+Each block's shortest bench at the crossings of the specification's supply, temperature,
+process and passive ranges (`make crossings`, outside CI); the table below is generated.
+
+<!-- crossings:begin -->
+Not run yet.
+<!-- crossings:end -->
+
 ## Commands
 
     make sim CORNER=tt_1v80_27   # the main job: every bench at one corner, figures in build/sim/CORNER/
