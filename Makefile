@@ -7,6 +7,8 @@
 #
 #   make layout                  draws the regulator core (build/layout/regulator.gds)
 #   make extract                 its C-only extraction through signoff (build/extracted/)
+#   make crossings               each block's shortest bench at the crossings of the
+#                                specification's ranges (outside CI); table in the README
 #
 # Not built yet (each stands in signoff/pending): make mc, budget, datasheet.
 
@@ -31,7 +33,7 @@ JOBS       ?= $(shell nproc)
 # time, each run in its own folder under build/sim/CORNER/runs/spec/BENCH/.
 SIM_BENCHES := pump rail step startup loop loop_model
 
-.PHONY: all venv rtl sim settled test pytest signoff mc layout extract layout-png budget datasheet clean
+.PHONY: all venv rtl sim settled crossings test pytest signoff mc layout extract layout-png budget datasheet clean
 
 all: sim
 
@@ -73,6 +75,32 @@ settled: venv rtl layout
 	  --samples 0 -j $(JOBS) --out build/settled
 	$(PY) -m arupump.settled build/settled signoff/arupump.limits.toml > build/settled.spice
 	mv build/settled.spice benches/settled.spice
+
+# Crossings of the specification's ranges (outside CI): the pump bench (schematic), the drawn
+# regulator alone (reg, extracted, 0 and 100 uA) and the whole circuit (rail, extracted
+# regulator, 100 uA) at the corners X1-X4 of crossings/*.toml, which include the signoff/
+# configurations and add those corners. arupump/crossings.py reads each run's post.log,
+# compares its figures with the locked rows they feed and writes build/crossings/table.md
+# and the README's crossings block (generated). A failed run is a row FAILED in the table,
+# and the target then exits non-zero, as it does when a figure misses a row.
+CROSSINGS := X1,X2,X3,X4
+crossings: venv rtl layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	status=0; \
+	signoff sim crossings/arupump.toml pump --corner $(CROSSINGS) --at iload=175u --samples 0 \
+	  -j $(JOBS) --out build/crossings/pump 2>&1 | tee build/crossings/pump.log || status=$$?; \
+	signoff sim crossings/regulator.toml reg --corner $(CROSSINGS) --at iload=0,100u --samples 0 \
+	  -j $(JOBS) --out build/crossings/reg 2>&1 | tee build/crossings/reg.log || status=$$?; \
+	signoff sim crossings/arupump.toml rail --corner $(CROSSINGS) --at iload=100u --samples 0 \
+	  -j $(JOBS) --out build/crossings/rail 2>&1 | tee build/crossings/rail.log || status=$$?; \
+	$(PY) -m arupump.crossings build/crossings --crossings $(CROSSINGS) \
+	  --expect pump:175u --expect reg:0,100u --expect rail:100u \
+	  --limits signoff/arupump.limits.toml --limits signoff/regulator.limits.toml \
+	  --config crossings/arupump.toml --config crossings/regulator.toml \
+	  --readme README.md || status=1; \
+	echo "table: build/crossings/table.md"; \
+	exit $$status
 
 pytest: venv
 	$(PY) -m pytest -q tests
