@@ -85,11 +85,15 @@ def figures(text):
     return out
 
 
-def failure_reason(run):
+def failure_reason(run, simlog=None):
     """What the run's logs say went wrong: the post script's FAIL line, an ngspice
-    error, or what is missing."""
+    error, or what is missing (with the last line signoff sim printed, simlog)."""
     if not run.is_dir():
-        return "no run folder"
+        last = ""
+        if simlog is not None and simlog.is_file():
+            last = next((ln.strip() for ln in reversed(simlog.read_text(errors="replace").splitlines())
+                         if ln.strip()), "")
+        return "no run folder" + (f"; signoff sim ended: {last[:160]}" if last else "")
     for log in ("post.log", "run.log"):
         path = run / log
         if path.is_file():
@@ -237,7 +241,7 @@ def lines(folder, crossings, expect, limits, crossing_corners, root):
                 if not found:
                     failed += 1
                     out.append((crossing, bench, load, "FAILED", "", "", "", "FAILED",
-                                reason or failure_reason(run), shown))
+                                reason or failure_reason(run, folder / f"{bench}.log"), shown))
                     continue
                 for name, value in found:
                     binding, reference, stretch = rows_for(

@@ -103,7 +103,8 @@ def test_missing_folder_is_failed(tmp_path):
     assert code == 1
     for bench, load in (("pump", "175u"), ("rail", "100u"), ("reg", "0"), ("reg", "100u")):
         r = t[("X3", bench, load, "FAILED")]
-        assert (r["verdict"], r["other rows"]) == ("FAILED", "no run folder")
+        assert r["verdict"] == "FAILED"
+        assert r["other rows"].startswith("no run folder; signoff sim ended: Not a sign-off.")
     assert "4 run(s) FAILED" in err
     assert "- X3: not defined in the crossings' configurations" in (tmp_path / "runs" / "table.md").read_text()
 
@@ -111,7 +112,7 @@ def test_missing_folder_is_failed(tmp_path):
 def test_missing_bench_is_failed(tmp_path):
     code, t, err = run(tmp_path, "runs", names="X1", expect=["rail:100u", "step:100u"])
     assert code == 1
-    assert t[("X1", "step", "100u", "FAILED")]["other rows"] == "no run folder"
+    assert t[("X1", "step", "100u", "FAILED")]["other rows"] == "no run folder"  # and no step.log
 
 
 def test_garbled_line_is_failed(tmp_path):
