@@ -207,6 +207,8 @@ def startup(t, vout, pa, pb, *, t_en, vnom, band_pct, hold, dis_t0, dis_t1, t_en
 
     settle_us: t_en to the last entry of vout into vnom*(1 +- band_pct/100);
     the record must stay in band for at least `hold` after it.
+    overshoot_mv: highest vout over [t_en, t_end] less vnom (negative when
+    vout never passes vnom); no row limits it, it is printed for the datasheet.
     plates_off_v: worst of pa and pb over [dis_t0, dis_t1].
     """
     check_cover(t, min(t_en, dis_t0), max(t_end, dis_t1), SLACK * (t_end - t_en), "startup record")
@@ -216,6 +218,7 @@ def startup(t, vout, pa, pb, *, t_en, vnom, band_pct, hold, dis_t0, dis_t1, t_en
         raise NotSettled(f"too short: record ends {t[-1] - entry:.4g} s after the last band entry, hold is {hold:g} s")
     return {
         "settle_us": (entry - t_en) * 1e6,
+        "overshoot_mv": (window_max(t, vout, t_en, t_end, "startup overshoot") - vnom) * 1e3,
         "plates_off_v": plates_max(t, pa, pb, dis_t0, dis_t1),
     }
 

@@ -23,12 +23,12 @@ BINJ fb fbd v = {a}*(sin(2*pi*20k*time) + sin(2*pi*40k*time+1.1) + sin(2*pi*60k*
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n TEND 0 2n
+tran 0.5n 60u 0 4n
 let vx = v(fb)
 let vy = v(fbd)
 wrdata loop.dat vx vy
-echo "t0 = T0S" > loop.par
-echo "t1 = T1S" >> loop.par
+echo "t0 = 10e-6" > loop.par
+echo "t1 = 60e-6" >> loop.par
 echo "f0 = 20e3" >> loop.par
 echo "tones = 1,2,3,4,6,8,12,16,24" >> loop.par
 echo "settle_mv = 1" >> loop.par

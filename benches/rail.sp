@@ -14,7 +14,7 @@ XDUT vdd 0 clk en ibias vref vout vres fb fb arupump
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 20u 0 0.5n
+tran 0.5n 8u 0 1n
 let vout = v(vout)
 let idd = -i(vdd)
 wrdata rail.dat vout idd

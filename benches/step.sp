@@ -7,7 +7,7 @@ arupump step: load 10 -> 100 -> 10 uA with 100 ns edges, from a settled state
 .param ic_load=10u
 .include benches/fixture.spice
 VEN en_src 0 {vdd}
-ILD 0 ldref pwl(0 10u TUP 10u TUPE 100u TDN 100u TDNE 10u)
+ILD 0 ldref pwl(0 10u 3u 10u 3.1u 100u 18u 100u 18.1u 10u)
 XDUT vdd 0 clk en ibias vref vout vres fb fb arupump
 .include benches/start.spice
 .save v(vout) v(fb) v(vref)
@@ -15,13 +15,13 @@ XDUT vdd 0 clk en ibias vref vout vres fb fb arupump
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n TEND 0 1n
+tran 0.5n 23u 0 1n
 let vout = v(vout)
 let vdiff = v(fb) - v(vref)
 wrdata step.dat vout vdiff
-echo "t_up = TUPS" > step.par
-echo "t_down = TDNS" >> step.par
-echo "t_end = TENDS" >> step.par
+echo "t_up = 3e-6" > step.par
+echo "t_down = 18e-6" >> step.par
+echo "t_end = 23e-6" >> step.par
 echo "period = 100e-9" >> step.par
 echo "t_base = 2e-6" >> step.par
 echo "settle_mv = 2" >> step.par

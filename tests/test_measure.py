@@ -148,12 +148,17 @@ def test_step_ring_peaks_are_known():
 
 # --- startup ---------------------------------------------------------------------
 
-STARTUP_TOL = dict(settle_us=1e-3, plates_off_v=1e-6, above_us=1e-4, plates_off2_v=1e-6)
+STARTUP_TOL = dict(settle_us=1e-3, overshoot_mv=1e-3, plates_off_v=1e-6, above_us=1e-4, plates_off2_v=1e-6)
 STARTUP = {
-    # exponential, tau 2 us, band 2 %: last entry tau ln 50 after EN
-    "startup_a": dict(settle_us=2 * math.log(50), plates_off_v=0.12, above_us=9.75, plates_off2_v=0.09),
-    # ringing: first entry 1.885 us after EN, last entry (under the low edge) 4.5833 us after EN
-    "startup_b": dict(settle_us=4.5 + 1 / 12, plates_off_v=0.12, above_us=9.25, plates_off2_v=0.09),
+    # exponential, tau 2 us, band 2 %: last entry tau ln 50 after EN; never above 2.5 V, its
+    # highest point is at the record's end, 2.5 exp(-(t_end - t_en)/tau) V below 2.5 V
+    "startup_a": dict(settle_us=2 * math.log(50),
+                      overshoot_mv=-2.5e3 * math.exp(-(30 - synth.T_EN / synth.US) / 2),
+                      plates_off_v=0.12, above_us=9.75, plates_off2_v=0.09),
+    # ringing: first entry 1.885 us after EN, last entry (under the low edge) 4.5833 us after
+    # EN; peak 2.6 V at 4 us: overshoot 100 mV
+    "startup_b": dict(settle_us=4.5 + 1 / 12, overshoot_mv=100.0, plates_off_v=0.12, above_us=9.25,
+                      plates_off2_v=0.09),
 }
 
 
