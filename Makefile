@@ -81,7 +81,8 @@ settled: venv rtl layout
 # regulator, 100 uA) at the corners X1-X4 of crossings/*.toml, which include the signoff/
 # configurations and add those corners. arupump/crossings.py reads each run's post.log,
 # compares its figures with the locked rows they feed and writes build/crossings/table.md
-# and the README's crossings block (generated). A failed run is a row FAILED in the table,
+# and the README's crossings block (generated; crossings/notes.md, hand-written, below the
+# table). A failed run is a row FAILED in the table,
 # and the target then exits non-zero, as it does when a figure misses a row.
 CROSSINGS := X1,X2,X3,X4
 crossings: venv rtl layout
@@ -98,7 +99,7 @@ crossings: venv rtl layout
 	  --expect pump:175u --expect reg:0,100u --expect rail:100u \
 	  --limits signoff/arupump.limits.toml --limits signoff/regulator.limits.toml \
 	  --config crossings/arupump.toml --config crossings/regulator.toml \
-	  --readme README.md || status=1; \
+	  --notes crossings/notes.md --readme README.md || status=1; \
 	echo "table: build/crossings/table.md"; \
 	exit $$status
 

@@ -142,3 +142,20 @@
   instantiates are not supplied; the Liberty view of conb_1 lists only HI.
 - Fix: tools/netlist_spice.py copies the kit's .subckt text of each cell it uses after the
   module, and gives an unused output a net of its own (inputs must still be connected).
+
+## rail bench at the crossings: window refused or out of band from the start (make crossings, regulator extracted, other blocks schematic)
+- Symptom: at X1, X2 and X3 (crossings/arupump.toml) the rail run at 100 uA was refused:
+  the 3-8 us window's half means differ by 6.2 / 75.0 / 85.7 mV (limit 2 mV). At X4 the
+  window is out of the +-50 mV band all through, so it was measured: error 208 mV, ripple
+  142 mV (make crossings of 2026-12-25).
+- Cause: the settled start (benches/settled.spice) is interpolated by supply alone between
+  the three locked corners, so a crossing starts from the state of the locked corner at its
+  supply, with another process: at X2 and X4 (ff / tt, 85 C, 1.62 V) the pass gate starts at
+  ss_1v62_m40's 1.873 V and VOUT jumps to 2.745 V; at X3 (ss, -40 C, 1.98 V) at ff_1v98_85's
+  3.003 V and VOUT falls to 2.240 V; X1 differs from ss_1v62_m40 in its passives alone (a
+  30 mV bump). The loop then recovers over 6.5-18.5 us.
+- Not a failure to regulate: a 30 us copy of the deck with its window at 25-30 us regulates
+  at all four crossings within 6.3 mV (crossings/notes.md).
+- Fix: none in the bench (its window and settle limit stay). Open: a settled start for each
+  crossing (the settle bench run at X1-X4, picked by a corner parameter rather than by
+  supply), after which make crossings judges the rail from its own window.

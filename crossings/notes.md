@@ -1,0 +1,28 @@
+- Rail at the crossings (make crossings of 2026-12-25): the rail bench starts from
+  benches/settled.spice, whose state is interpolated by supply alone between the three locked
+  corners. A crossing with another process at the same supply starts from that corner's
+  state: X2 and X4 (fast or typical, hot, 1.62 V) from ss_1v62_m40's pass-device gate
+  (G = 1.873 V at 100 uA), so VOUT jumps to 2.745 / 2.744 V within 2 us; X3 (slow, cold,
+  1.98 V) from ff_1v98_85's (G = 3.003 V), so VOUT falls to 2.240 V; X1 (ss_1v62_m40 with
+  passives high) from the low-passive state, a 30 mV bump. The 3-8 us window then has not
+  settled: X1, X2 and X3 are refused by the measure (FAILED above), and X4 is out of the
+  +-50 mV band all through the window, so it is measured and misses function,
+  output_accuracy and ripple. These are figures of the bench's start at a crossing, not of
+  regulation.
+- The same deck run 30 us with its window at 25-30 us (a diagnostic copy of benches/rail.sp,
+  signoff sim at X1-X4 on 2026-12-25, regulator extracted, other blocks schematic; not a
+  product bench) regulates at all four: error 3.37 / 5.75 / 3.45 / 6.30 mV, ripple 1.42 /
+  1.79 / 2.41 / 1.81 mV, VDD current 0.371 / 0.377 / 0.385 / 0.375 mA at X1 / X2 / X3 / X4.
+  A 5 us window's halves first agree within 2 mV from 6.5 / 14.0 / 11.0 / 18.5 us.
+  Until the rail bench has a settled start at each crossing, these long-run figures stand
+  for the rail at the crossings, and the table's rail rows stay as measured.
+- The reg bench takes its pump stand-in (VRES at 175 uA, Rp, ripple) by supply, as at the
+  locked corners: X1, X2 and X4 (1.62 V) use ss_1v62_m40's (2.985 V mean, 1.24 kohm), X3
+  (1.98 V) uses ff_1v98_85's (3.737 V, 0.96 kohm). The pump bench at the crossings (table
+  above) gives 3.034 / 2.984 / 3.698 / 3.034 V mean and 0.99 / 1.22 / 1.20 / 0.98 kohm at
+  X1 / X2 / X3 / X4: the stand-in is within 1 mV of the pump's VRES at X2, 49 mV below it at
+  X1 and X4, and 39 mV above it with 0.24 kohm less Rp at X3, where VRES still sits 1.2 V
+  above VOUT.
+- The pump's drain-to-well forward bias over its run (vfwd_max_v, greatest at start-up; no
+  locked row; on signoff/pending as pump_start_junctions) is 1.03-1.22 V at the crossings,
+  highest at X3 (slow, cold, 1.98 V), against 1.09-1.17 V at the locked corners.
