@@ -138,6 +138,13 @@ def test_missing_limits_fails(tmp_path):
     assert not (tmp_path / "runs" / "table.md").exists()
 
 
+def test_garbled_limits_fails(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(LIMITS.read_text().replace('max = 50', 'max = = 50', 1))
+    code, _, err = run(tmp_path, "runs", limits=bad)
+    assert code == 2 and "bad.toml" in err
+
+
 def test_bad_expect_fails(tmp_path):
     code, _, err = run(tmp_path, "runs", expect=["rail"])
     assert code == 2 and "BENCH:LOAD" in err
