@@ -9,13 +9,23 @@
   +-50 mV band all through the window, so it is measured and misses function,
   output_accuracy and ripple. These are figures of the bench's start at a crossing, not of
   regulation.
-- The same deck run 30 us with its window at 25-30 us (a diagnostic copy of benches/rail.sp,
-  signoff sim at X1-X4 on 2026-12-25, regulator extracted, other blocks schematic; not a
-  product bench) regulates at all four: error 3.37 / 5.75 / 3.45 / 6.30 mV, ripple 1.42 /
-  1.79 / 2.41 / 1.81 mV, VDD current 0.371 / 0.377 / 0.385 / 0.375 mA at X1 / X2 / X3 / X4.
-  A 5 us window's halves first agree within 2 mV from 6.5 / 14.0 / 11.0 / 18.5 us.
-  Until the rail bench has a settled start at each crossing, these long-run figures stand
-  for the rail at the crossings, and the table's rail rows stay as measured.
+- The circuit regulates at all four crossings; three runs outside this table show it:
+  - The settle bench (the source of benches/settled.spice: 40 us from an EN-low start, its
+    last 5 us settled within 0.2 mV) at X1-X4, 100 uA (`signoff sim crossings/arupump.toml
+    settle --corner X1,X2,X3,X4 --at iload=100u --samples 0`, 2026-12-25): VOUT 2.5023 /
+    2.5041 / 2.5013 / 2.5043 V; G 1.923 / 2.219 / 2.605 / 2.214 V, VRES 3.035 / 2.983 /
+    3.695 / 3.035 V at X1 / X2 / X3 / X4.
+  - The rail deck started from those settled values (a diagnostic copy of benches/rail.sp
+    whose start reads them by a corner parameter; same 3-8 us window and 2 mV settle limit;
+    signoff sim, 2026-12-25; not a product bench): every window accepted, error 3.33 /
+    5.62 / 3.43 / 5.08 mV, ripple 1.49 / 1.82 / 2.55 / 1.09 mV, VDD current 0.371 / 0.377 /
+    0.385 / 0.375 mA at X1 / X2 / X3 / X4.
+  - The rail deck from its own start, run 30 us with its window at 25-30 us (a diagnostic
+    copy, signoff sim, 2026-12-25): error 3.37 / 5.75 / 3.45 / 6.30 mV, ripple 1.42 / 1.79 /
+    2.41 / 1.81 mV; a 5 us window's halves first agree within 2 mV from 6.5 / 14.0 / 11.0 /
+    18.5 us.
+  Until the rail bench has a settled start at each crossing, these figures stand for the
+  rail at the crossings, and the table's rail rows stay as measured.
 - The reg bench takes its pump stand-in (VRES at 175 uA, Rp, ripple) by supply, as at the
   locked corners: X1, X2 and X4 (1.62 V) use ss_1v62_m40's (2.985 V mean, 1.24 kohm), X3
   (1.98 V) uses ff_1v98_85's (3.737 V, 0.96 kohm). The pump bench at the crossings (table

@@ -154,8 +154,10 @@
   ss_1v62_m40's 1.873 V and VOUT jumps to 2.745 V; at X3 (ss, -40 C, 1.98 V) at ff_1v98_85's
   3.003 V and VOUT falls to 2.240 V; X1 differs from ss_1v62_m40 in its passives alone (a
   30 mV bump). The loop then recovers over 6.5-18.5 us.
-- Not a failure to regulate: a 30 us copy of the deck with its window at 25-30 us regulates
-  at all four crossings within 6.3 mV (crossings/notes.md).
+- Not a failure to regulate: the settle bench at X1-X4 (40 us from an EN-low start) settles
+  at 2.5013-2.5043 V, and the rail deck started from those states (a diagnostic copy) has
+  its 3-8 us window accepted at all four, error 3.3-5.6 mV (crossings/notes.md).
 - Fix: none in the bench (its window and settle limit stay). Open: a settled start for each
-  crossing (the settle bench run at X1-X4, picked by a corner parameter rather than by
-  supply), after which make crossings judges the rail from its own window.
+  crossing: the settle bench run at X1-X4 and its state picked by a corner parameter of
+  crossings/*.toml (params = {xing = N}) rather than by supply, as the diagnostic copy did;
+  then make crossings judges the rail from its own window.
