@@ -28,7 +28,8 @@ JOBS       ?= $(shell nproc)
 
 # Benches of `make sim`: one signoff sim call runs each at the corner, every row at its own
 # loads (rail at 0 and 100 uA, loop at 0, 10 and 100 uA, pump at 175 uA), JOBS runs at a
-# time, each run in its own folder under build/sim/CORNER/runs/spec/BENCH/.
+# time, each run in its own folder under build/sim/CORNER/runs/spec/BENCH/; a second call
+# runs the drawn regulator's own bench reg (signoff/regulator.toml) into build/sim/CORNER/reg/.
 SIM_BENCHES := pump rail step startup loop loop_model
 
 .PHONY: all venv rtl sim settled test pytest signoff mc layout extract layout-png budget datasheet clean
@@ -59,6 +60,8 @@ sim: venv rtl layout
 	status=0; \
 	signoff sim signoff/arupump.toml $(SIM_BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
 	  --out build/sim/$(CORNER)/runs 2>&1 | tee build/sim/$(CORNER)/sim.log || status=$$?; \
+	signoff sim signoff/regulator.toml reg --corner $(CORNER) --samples 0 -j $(JOBS) \
+	  --out build/sim/$(CORNER)/reg 2>&1 | tee -a build/sim/$(CORNER)/sim.log || status=$$?; \
 	$(PY) -m arupump.simtable build/sim/$(CORNER) || status=1; \
 	echo "table: build/sim/$(CORNER)/figures.txt"; \
 	exit $$status

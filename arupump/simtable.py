@@ -1,8 +1,9 @@
 """The figures of one `make sim` corner as one table: ``python -m arupump.simtable DIR``.
 
 DIR is build/sim/CORNER: DIR/sim.log is what `signoff sim` printed, and
-DIR/runs/spec/BENCH/POINT/ holds each run (POINT is the corner and its load,
-as signoff names the folder).  A bench with a post script gives the figures
+DIR/OUT/spec/BENCH/POINT/ holds each run (OUT is one signoff sim call's --out,
+one for each configuration; POINT is the corner and its load, as signoff names
+the folder).  A bench with a post script gives the figures
 that the script printed (post.log); a deck alone gives the ``name = number``
 lines of its ngspice log (run.log).  The unit is read from the name's suffix
 (error_mv: mV).  Writes DIR/figures.txt and prints it.  A run that printed no
@@ -56,11 +57,10 @@ def deck_load(root, bench):
 
 
 def rows(folder, root):
-    """[(figure, value, unit, bench, load)] of every run under folder/runs/spec."""
-    spec = folder / "runs" / "spec"
-    runs = sorted(p for p in spec.glob("*/*") if p.is_dir()) if spec.is_dir() else []
+    """[(figure, value, unit, bench, load)] of every run under folder/*/spec."""
+    runs = sorted(p for p in folder.glob("*/spec/*/*") if p.is_dir())
     if not runs:
-        raise TableError(f"{spec}: no run folders")
+        raise TableError(f"{folder}: no run folders under */spec/")
     out = []
     for run in runs:
         bench = run.parent.name

@@ -142,3 +142,31 @@
   instantiates are not supplied; the Liberty view of conb_1 lists only HI.
 - Fix: tools/netlist_spice.py copies the kit's .subckt text of each cell it uses after the
   module, and gives an unused output a net of its own (inputs must still be connected).
+
+## layout: a planted fault's layout shorted VREF to FB (signoff run signoff/regulator.toml, faults, 2026-12-25)
+- Symptom: the R1 fault (pair gates FB and VREF traded in layout/regulator.tcl) could not be
+  extracted: "the ports VREF and FB are shorted"; the layout fault shorted VSS to FB. A
+  hierarchical extraction of the same patched GDS by hand showed no short.
+- Cause: signoff rebuilds a fault with `make layout` in a copy of the project that holds the
+  earlier build/layout/*.mag; Magic's `load regulator` read the old top cell from disk and the
+  script drew the patched wiring over the old one, so both gate wirings were there.
+- Fix: `make layout` empties build/layout first and the script deletes any .mag before it
+  draws. Both faults then extract; the layout fault fails LVS on the extra gate on FB.
+
+## reg bench: the R1 fault was refused, not caught (signoff run signoff/regulator.toml, faults, 2026-12-25)
+- Symptom: with FB and VREF swapped the rail latched low (2.12 V and falling at tt), and the
+  rail measure refused the window as not settled: no figure, so the fault was not counted
+  as caught.
+- Cause: the measure asked for a settled window whatever the level; a rail latched far out
+  of its band fails the band wherever it ends.
+- Fix: measure.rail measures a window that lies outside vnom +- band all through without
+  the settling check (its worst deviation is printed); a window that touches the band must
+  still settle (tests/cases rail_drift_low, rail_drift_high, rail_ramp).
+
+## reg bench: bias listed as a cell failed the row (signoff run signoff/regulator.toml, 2026-12-25)
+- Symptom: "output_accuracy: bias has no layout yet; met on the schematic" although the
+  regulator was extracted.
+- Cause: signoff/regulator.toml listed bias among its cells; a listed cell without a
+  layout holds the row to the schematic.
+- Fix: bias is the bench's (benches/reg.sp includes cells/bias.spice), as the 500 pF and
+  the load are; the cells are the regulator and its divider, both in the drawn core.
