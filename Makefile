@@ -29,8 +29,10 @@ JOBS       ?= $(shell nproc)
 # Benches of `make sim`: one signoff sim call runs each at the corner, every row at its own
 # loads (rail at 0 and 100 uA, loop at 0, 10 and 100 uA, pump at 175 uA), JOBS runs at a
 # time, each run in its own folder under build/sim/CORNER/runs/spec/BENCH/; a second call
-# runs the drawn regulator's own bench reg (signoff/regulator.toml) into build/sim/CORNER/reg/.
-SIM_BENCHES := pump rail step startup loop loop_model
+# runs the drawn regulator's own bench reg (signoff/regulator.toml) into build/sim/CORNER/reg/,
+# and a third the model bench loop_model on the schematic (it probes the pass device's
+# small-signal parameters by name, which an extraction renumbers) into build/sim/CORNER/model/.
+SIM_BENCHES := pump rail step startup loop
 
 .PHONY: all venv rtl sim settled test pytest signoff mc layout extract layout-png budget datasheet clean
 
@@ -62,6 +64,8 @@ sim: venv rtl layout
 	  --out build/sim/$(CORNER)/runs 2>&1 | tee build/sim/$(CORNER)/sim.log || status=$$?; \
 	signoff sim signoff/regulator.toml reg --corner $(CORNER) --samples 0 -j $(JOBS) \
 	  --out build/sim/$(CORNER)/reg 2>&1 | tee -a build/sim/$(CORNER)/sim.log || status=$$?; \
+	signoff sim signoff/arupump.toml loop_model --schematic --corner $(CORNER) --samples 0 \
+	  --out build/sim/$(CORNER)/model 2>&1 | tee -a build/sim/$(CORNER)/sim.log || status=$$?; \
 	$(PY) -m arupump.simtable build/sim/$(CORNER) || status=1; \
 	echo "table: build/sim/$(CORNER)/figures.txt"; \
 	exit $$status

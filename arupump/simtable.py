@@ -22,6 +22,7 @@ UNITS = {"mv": "mV", "v": "V", "ma": "mA", "ua": "uA", "us": "us", "ns": "ns", "
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|,|$)")
 LOAD = re.compile(r"_iload_([^_]+)")
+ERROR = re.compile(r"^\s*Error\b|\bError:")   # an ngspice error voids a deck's run
 
 
 class TableError(Exception):
@@ -68,7 +69,12 @@ def rows(folder, root):
         load = m.group(1) if m else deck_load(root, bench)
         post = run / "post.log"
         log = post if post.is_file() else run / "run.log"
-        found = figures(log.read_text(errors="replace")) if log.is_file() else []
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        error = next((ln.strip() for ln in text.splitlines() if ERROR.search(ln)), None)
+        if log.name == "run.log" and error:
+            out.append((f"FAILED: {error[:60]}, see {run}", "", "", bench, load))
+            continue
+        found = figures(text)
         if not found:
             out.append(("FAILED: no figure, see " + str(run), "", "", bench, load))
         for name, value in found:

@@ -58,3 +58,11 @@ def test_garbled_line_is_not_a_figure(tmp_path):
     run(corner, "runs", "rail", "ff_1v98_85_iload_0.0", post="error_mv = 4.x7\nripple_mv 0.3\n")
     rows = simtable.rows(corner, ROOT)
     assert len(rows) == 1 and rows[0][0].startswith("FAILED")
+
+
+def test_deck_with_ngspice_error_is_failed(tmp_path):
+    corner = tmp_path / "ss_1v62_m40"
+    run(corner, "model", "loop_model", "ss_1v62_m40",
+        log="pm_deg = 76.9\nError: no such device or model name m.xreg.xmp\nugf_khz = 79.6\n")
+    rows = simtable.rows(corner, ROOT)
+    assert len(rows) == 1 and rows[0][0].startswith("FAILED: Error: no such device")
