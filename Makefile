@@ -7,8 +7,10 @@
 #
 #   make layout                  draws the regulator core (build/layout/regulator.gds)
 #   make extract                 its C-only extraction through signoff (build/extracted/)
+#   make mc N=40                 fixed-seed mismatch at ss_1v62_m40: output-error histogram
+#                                (build/mc/mc.txt, build/mc/mc_histogram.png)
 #
-# Not built yet (each stands in signoff/pending): make mc, budget, datasheet.
+# Not built yet (each stands in signoff/pending): make budget, datasheet.
 
 SHELL      := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -25,13 +27,14 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
 JOBS       ?= $(shell nproc)
+N          ?= 40
 
 # Benches of `make sim`: one signoff sim call runs each at the corner, every row at its own
 # loads (rail at 0 and 100 uA, loop at 0, 10 and 100 uA, pump at 175 uA), JOBS runs at a
 # time, each run in its own folder under build/sim/CORNER/runs/spec/BENCH/.
 SIM_BENCHES := pump rail step startup loop loop_model
 
-.PHONY: all venv rtl sim settled test pytest signoff mc layout extract layout-png budget datasheet clean
+.PHONY: all venv rtl sim settled test pytest signoff mc mc-png layout extract layout-png budget datasheet clean
 
 all: sim
 
@@ -107,7 +110,27 @@ extract: layout
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/regulator.gds doc/regulator_layout.png
 
-mc budget datasheet:
+# Mismatch: the rail bench at the mismatch_yield row's corner and load, N samples with
+# signoff's fixed seeds, the whole circuit with the regulator extracted (its layout key), in
+# build/mc/spec/rail/; signoff sim also runs the point once without mismatch. arupump.mc reads
+# every sample's post.log, prints the histogram of VOUT - 2.5 V, N, the count within +-50 mV,
+# mean, sigma and worst, and fails if a sample is missing, failed or garbled.
+MC_CORNER := ss_1v62_m40
+MC_LOAD   := 100u
+mc: venv rtl layout
+	status=0; \
+	signoff sim signoff/arupump.toml rail --corner $(MC_CORNER) --samples $(N) --at iload=$(MC_LOAD) \
+	  -j $(JOBS) --out build/mc 2>&1 | tee build/mc.log || status=$$?; \
+	mkdir -p build/mc; mv build/mc.log build/mc/sim.log; \
+	$(PY) -m arupump.mc build/mc --samples $(N) || status=1; \
+	exit $$status
+
+# The histogram for the docs (generated: doc/mc_histogram.png is build/mc/mc_histogram.png of
+# a make mc run, N=40 unless told).
+mc-png: mc
+	cp build/mc/mc_histogram.png doc/mc_histogram.png
+
+budget datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
