@@ -13,3 +13,8 @@ what the generator writes and states the known figure of each case.
 - `bad_*`: `rail_tri` with one defect each (missing file, column or key,
   garbled line, short row, truncated record, decreasing time, NaN); each
   must be refused.
+
+`mc_synth.py` is the generator of the mismatch sets of `tests/test_mc.py`:
+each test writes its set into a temporary folder laid out as `signoff sim
+... rail --samples N` leaves it (`spec/rail/POINT_sample_K/post.log` and
+`cells.spice`), so no set is committed here.
