@@ -330,25 +330,36 @@ def loop(t, vx, vy, *, t0, t1, f0, tones, settle_mv):
 
 
 def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settle_mv):
-    """Open-loop pump at load i_a (window A) and i_b (window B).
+    """Open-loop pump from rest: load i_a in window A, i_b in window B.
 
-    rp_kohm = (mean_B - mean_A) / (i_a - i_b); qrev_pc = charge of the
-    positive part of irev over window A per period.
+    vout_min_v and vres_mean_v: VRES minimum and mean over window A;
+    rp_kohm = (mean_B - mean_A) / (i_a - i_b);
+    qrev_pc: charge of the positive part of irev (PMOS reverse current) over
+    window A per period; irev_peak_ma: its peak in operation, from the start
+    of window A to the end of window B;
+    vfwd_start_v: highest forward voltage of vfwd (p+ to n-well) from the
+    record's start (rest, then start-up) to the start of window A;
+    vfwd_run_v: the same in operation, from the start of A to the end of B.
     """
     if i_a == i_b:
         raise MeasureError("pump: i_a equals i_b, no output resistance to measure")
     a0, a1, na = whole_window(t_a0, t_a1, period)
     b0, b1, _ = whole_window(t_b0, t_b1, period)
+    if not a1 <= b0:
+        raise MeasureError(f"pump: window A [{a0:g}, {a1:g}] s does not end before window B starts at {b0:g} s")
+    check_cover(t, 0.0, a0, SLACK * period, "pump start-up")
     settled_window(t, vres, a0, a1, period, settle_mv / 1e3, "pump window A")
     settled_window(t, vres, b0, b1, period, settle_mv / 1e3, "pump window B")
     mean_a = window_mean(t, vres, a0, a1)
     mean_b = window_mean(t, vres, b0, b1)
     return {
         "vout_min_v": window_min(t, vres, a0, a1),
+        "vres_mean_v": mean_a,
         "rp_kohm": (mean_b - mean_a) / (i_a - i_b) / 1e3,
         "qrev_pc": positive_integral(t, irev, a0, a1) / na * 1e12,
-        "vfwd_max_v": vfwd.max(),
-        "vres_mean_v": mean_a,
+        "irev_peak_ma": window_max(t, irev, a0, b1, "pump operation") * 1e3,
+        "vfwd_start_v": window_max(t, vfwd, 0.0, a0, "pump start-up"),
+        "vfwd_run_v": window_max(t, vfwd, a0, b1, "pump operation"),
     }
 
 

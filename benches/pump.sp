@@ -44,9 +44,10 @@ XML1 nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 XML2 vres_s nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 VAM vres vres_s 0
 
-.save v(vres) v(pa) v(pb) v(clkg) v(ens) v(x1.t1) v(x1.t2) i(vam) i(vddn) i(vddp) v(vddp)
+.save v(vres) v(pa) v(pb) v(clkg) v(ens) v(x1.t1) v(x1.t2) v(x1.w1) v(x1.w2) i(vam) i(vddn) i(vddp) v(vddp)
 .save @m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+.save @m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.x1.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vth]
 .save @m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[ibs] @m.x1.xmn2.msky130_fd_pr__nfet_g5v0d10v5[ibs]
@@ -90,16 +91,23 @@ let inet = id1*(1 - 2*rev1) + id2*(1 - 2*rev2)
 let in1 = abs(@m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id])*pos(v(x1.t1) - v(vddp))
 let in2 = abs(@m.x1.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id])*pos(v(x1.t2) - v(vddp))
 let irevn = in1 + in2
-* drain-to-well forward voltage: max(V(T1) - V(VRES), V(T2) - V(VRES))
-let f1 = v(x1.t1) - v(vres)
-let f2 = v(x1.t2) - v(vres)
-let vfwd = (f1 + f2 + abs(f1 - f2))/2
+* PMOS p+ to n-well forward voltage: each delivery PMOS and its well switches sit in
+* their own well (W1, W2), whose p+ regions are the top plate and VRES; the highest of
+* V(Tk) - V(Wk) and V(VRES) - V(Wk) over both wells
+let f1 = v(x1.t1) - v(x1.w1)
+let f2 = v(x1.t2) - v(x1.w2)
+let f3 = v(vres) - v(x1.w1)
+let f4 = v(vres) - v(x1.w2)
+let f12 = (f1 + f2 + abs(f1 - f2))/2
+let f34 = (f3 + f4 + abs(f3 - f4))/2
+let vfwd = (f12 + f34 + abs(f12 - f34))/2
 * NMOS source (top plate) below its p-well (VDD): body-source forward voltage
 let b1 = v(vddp) - v(x1.t1)
 let b2 = v(vddp) - v(x1.t2)
 let vbs = (b1 + b2 + abs(b1 - b2))/2
-* junction currents: PMOS drain (T) to n-well (VRES), NMOS source (T) to p-well (VDD)
-let jp = abs(@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd]) + abs(@m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd])
+* junction currents: delivery PMOS drain (T) and source (VRES) to their n-well (W),
+* NMOS source (T) to p-well (VDD)
+let jp = abs(@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd]) + abs(@m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]) + abs(@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]) + abs(@m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibs])
 let jn = abs(@m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[ibs]) + abs(@m.x1.xmn2.msky130_fd_pr__nfet_g5v0d10v5[ibs])
 * both plates low / both high: max(PA, PB) and min(PA, PB)
 let pmax = (v(pa) + v(pb) + abs(v(pa) - v(pb)))/2

@@ -8,6 +8,7 @@
 * The always-on pass gate stands in for the inverter of the other path, so that each
 * plate edge passes through one stage of each kind. Tapered by about 4 per stage from
 * the kit clock-gate output to the plate driver. 1.8 V devices, L = 0.15 um throughout.
+* Crossing lock: keepers cross-couple the two paths at stages 2 and 3 (see below).
 * Junction areas: single finger per instance, ad = as = W*0.29, pd = ps = 2*(W+0.29);
 * m = copies of one finger (no matching needed: the paths are matched by design, not
 * by device pairs).
@@ -43,14 +44,50 @@ XM3AP a3 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XM3BN b3 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 XM3BP b3 b2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
 
-* stage 4: plate drivers (N 64 um, P 160 um). The plate carries 40 pF whose top plate
+* stage 4: plate drivers (N 64 um, P 200 um). The plate carries 40 pF whose top plate
 * is clamped by a switch near the end of each edge: about 60 ohm at ss/1.62 V/-40 C
 * gives a 10-90 % edge of a few ns (<= 5 ns) and settles the charge transfer well
-* within the 50 ns half period.
+* within the 50 ns half period. P/N = 3.1, above the 2.5 of the inner stages: with 2.5
+* the rising plate edge was 30 % slower than the falling one at ss and ff (0.128 against
+* 0.095 ns at ss), so the plates crossed below VDD/2 (both low: the waiting PMOS switch
+* conducts backwards); the stronger pull-up moves the crossing to VDD/2 or a little above.
 XM4AN PA a3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-XM4AP PA a3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32
+XM4AP PA a3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40
 XM4BN PB b3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-XM4BP PB b3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32
+XM4BP PB b3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40
+
+* crossing lock (R6): the complementary nodes of stage 2 (a2, b2) and of stage 3 (a3, b3)
+* are cross-coupled by keepers at a quarter of the driving stage's strength. The split at
+* stage 0 (pass gate against inverter) and the NAND left the two paths' delays unequal by
+* up to 0.15 ns at ss (the plates crossed at 0.04 V on one edge and 0.99 V on the other);
+* each keeper pair holds its two nodes complementary, so that neither switches alone and
+* the plate edges start together. At rest (ENS low) a2 = b2 = low and a3 = b3 = high, so
+* the keepers are gates with ENS as their second input, not plain inverters, and agree
+* with the rest state: NOR(., ENSB) on stage 2 and NAND(., ENS) on stage 3, so that no
+* static current flows at rest.
+* ENSB for the stage-2 keepers (minimum inverter; drives four 1 um gates)
+XMEN ensb ENS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEP ensb ENS VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* stage 2 keepers: b2 = NOR(a2, ENSB), a2 = NOR(b2, ENSB); series P 5 um each (the
+* 2.5 um of a quarter-size pull-up), parallel N 1 um
+XK2AP1 k2a ENSB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XK2AP2 b2 a2 k2a VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XK2AN1 b2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK2AN2 b2 ENSB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK2BP1 k2b ENSB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XK2BP2 a2 b2 k2b VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XK2BN1 a2 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK2BN2 a2 ENSB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 3 keepers: b3 = NAND(a3, ENS), a3 = NAND(b3, ENS); series N 8 um each (the 4 um
+* of a quarter-size pull-down), parallel P 10 um
+XK3AN1 b3 a3 k3a VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XK3AN2 k3a ENS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XK3AP1 b3 a3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XK3AP2 b3 ENS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XK3BN1 a3 b3 k3b VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XK3BN2 k3b ENS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XK3BP1 a3 b3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XK3BP2 a3 ENS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 
 * wire loads on internal nets (equal on both paths)
 * estimate: short local wire

@@ -24,10 +24,16 @@
 * n-well is tied to VDD too, so that the parasitic NPN (n+ top plate / p-well / deep
 * n-well) collects from VDD, the charging direction, and not from VRES. The p-well/deep-n-well junction is at zero bias (both at VDD) and
 * is not modelled; the deep-n-well/substrate junction is the kit diode XDDNW.
-* PMOS n-well on VRES: MP1/MP2 drain-to-well junctions forward bias whenever a top
-* plate rises above VRES (the pump bench prints it as vfwd: 0.14-0.17 V in operation,
-* but about 1.1 V at start-up from a low VRES: see notes/failures.md); the
-* n-well/substrate junction (a capacitance in parallel with CRES) is not modelled.
+* PMOS n-wells (R6): each delivery PMOS sits in its own n-well, W1 or W2, held at the
+* higher of its top plate and VRES by two cross-coupled auxiliary PMOS in the same well:
+* MAk (top plate to well, gate on VRES) conducts when Tk rises a threshold above VRES,
+* which happens only at start-up, while VRES is still low; MBk (VRES to well, gate on Tk)
+* conducts while Tk is a threshold below VRES, its charge phase. Between the two the well
+* floats near VRES on its capacitance. With the well on VRES instead, the first plate
+* edges after enable lifted a top plate up to 2*VDD above the low VRES and forward biased
+* the drain-to-well junction by 1.09-1.17 V (15-39 mA in the model; notes/failures.md).
+* The pump bench prints the highest forward voltage of any p+ to n-well junction (drain,
+* source and the auxiliaries', into W1 and W2) at start-up and in operation.
 * Junction areas: single finger per copy, ad = as = W*0.29, pd = ps = 2*(W+0.29).
 .subckt pump VDD VSS PA PB VRES
 
@@ -40,8 +46,24 @@ XMN2 VDD T1 T2 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * delivery switches: 240 um (24 x 10 um); ~250 ohm at VSG = 1.3 V, ss/-40 C;
 * tau = 250 ohm x 26 pF ~ 6.5 ns. Gate charge ~0.45 pF on the opposite top plate
 * (about 1.3 % of the flying cap: the top-plate parasitic that costs boost).
-XMP1 T1 T2 VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
-XMP2 T2 T1 VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
+XMP1 T1 T2 VRES W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
+XMP2 T2 T1 VRES W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
+
+* well switches, top plate side: 40 um (4 x 10 um). At the first edges the top plate
+* jumps by VDD in ~0.1 ns with VRES near 0 V (VSG up to 2.8 V); the well (~0.25 pF:
+* the main and auxiliary junctions plus the n-well to substrate) must follow within
+* ~0.5 V: ~1 mA at VSD = 0.5 V needs about 40 um at ss/-40 C.
+XMA1 W1 VRES T1 W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XMA2 W2 VRES T2 W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+* well switches, VRES side: 20 um (2 x 10 um); they return the well to VRES within each
+* charge phase (VSG = VRES - VDD, 1.3-1.8 V) and carry only the well's charge.
+XMB1 W1 T1 VRES W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XMB2 W2 T2 VRES W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+* estimate: n-well to substrate of each well (~40 x 14 um for the 30 fingers, ~0.1 fF/um^2
+* and ~0.3 fF/um of edge, rounded up; the kit has no n-well/substrate diode model)
+CW1 W1 VSS 100f
+* estimate: as CW1
+CW2 W2 VSS 100f
 
 * flying caps: 40 pF each, 20 units of 31.5 x 31.5 um (2.0 pF each at 2 fF/um^2);
 * top plate (c0) on T1/T2, bottom plate (met3, c1) on the driven plate PA/PB.

@@ -340,11 +340,17 @@ def test_phase_margin_two_down_crossings_fail():
 
 # --- pump ------------------------------------------------------------------------
 
-PUMP_TOL = dict(vout_min_v=1e-6, rp_kohm=1e-4, qrev_pc=1e-4, vfwd_max_v=1e-6, vres_mean_v=1e-6)
+PUMP_TOL = dict(vout_min_v=1e-6, vres_mean_v=1e-6, rp_kohm=1e-4, qrev_pc=1e-4, irev_peak_ma=1e-6,
+                vfwd_start_v=1e-6, vfwd_run_v=1e-6)
 PUMP = {
-    # vres 2.9 V +-20 mV at 175 uA, 3.2 V at 25 uA; irev +80 uA lobes 0.4 pC a period
-    "pump_a": dict(vout_min_v=2.88, rp_kohm=2.0, qrev_pc=0.4, vfwd_max_v=0.40, vres_mean_v=2.9),  # vfwd worst early
-    "pump_b": dict(vout_min_v=2.88, rp_kohm=2.0, qrev_pc=0.4, vfwd_max_v=0.40, vres_mean_v=2.9),  # vfwd worst late
+    # vres 2.9 V +-20 mV at 175 uA, 3.2 V at 25 uA; irev 80 uA lobes in A (0.4 pC a
+    # period), 300 uA in B; a 5 mA start-up spike outside both; vfwd worst at start-up
+    "pump_a": dict(vout_min_v=2.88, vres_mean_v=2.9, rp_kohm=2.0, qrev_pc=0.4, irev_peak_ma=0.3,
+                   vfwd_start_v=0.40, vfwd_run_v=0.25),
+    # the same with the lobes swapped (300 uA in A: 300^2/320 uA x 6.25 ns) and vfwd
+    # worst in operation
+    "pump_b": dict(vout_min_v=2.88, vres_mean_v=2.9, rp_kohm=2.0, qrev_pc=1.7578125, irev_peak_ma=0.3,
+                   vfwd_start_v=0.25, vfwd_run_v=0.40),
 }
 PUMP_KEYS = ["t_a0", "t_a1", "i_a", "t_b0", "t_b1", "i_b", "period", "settle_mv"]
 
@@ -376,6 +382,8 @@ FAILS = [
     ("rail", "rail_ramp", "not settled"),
     ("step", "step_ramp", "not settled"),
     ("pump", "pump_unsettled", "not settled"),
+    ("pump", "pump_garbled", "not a number"),
+    ("pump", "pump_truncated", "truncated"),
     ("startup", "startup_never", "not settled"),
     ("startup", "startup_short", "too short"),
     ("loop", "loop_flip", "wrong loop sign"),

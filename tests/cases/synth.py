@@ -341,11 +341,14 @@ PUMP_PAR = dict(t_a0=1 * US, t_a1=2.01 * US, i_a=175e-6, t_b0=3 * US, t_b1=4 * U
 EIGHTHS = np.arange(8) / 8
 
 
-def pump_case(vfwd_early, vfwd_late, unsettled=False):
+def pump_case(vfwd_early, vfwd_late, lobe_a, lobe_b, unsettled=False):
     """vres 2.9 V +-20 mV in window A, 3.2 V +-10 mV in window B: rp = 2.0 kohm.
-    irev in A: -20, +80, -20, -200, -20 uA at 0, 1/8, 1/4, 1/2, 3/4 period:
-    positive charge 0.4 pC a period (B carries more, outside A).
-    vfwd: 0.05 V with a bump of vfwd_early at 0.3 us and vfwd_late at 3.5 us."""
+    irev in A: -20, lobe_a, -20, -110, -200, -110, -20, -20 uA at eighths of a
+    period; in B the same with lobe_b: the positive charge a period in A is
+    lobe_a^2 / (lobe_a + 20 uA) * P/8. Start-up (before A): a 5 mA irev spike
+    at 0.3 us, outside the operation windows.
+    vfwd: 0.05 V with a bump of vfwd_early at 0.3 us (start-up) and vfwd_late
+    at 3.5 us (operation)."""
     t = grid((0, 4.2 * US, P / 8))
     in_a = (t >= 0.9 * US) & (t <= 2.1 * US)
     tri = cyclic(t, [0, 0.25, 0.5, 0.75], [0, 1, 0, -1])
@@ -353,9 +356,9 @@ def pump_case(vfwd_early, vfwd_late, unsettled=False):
     vres = level + np.where(t < 2.5 * US, 20e-3, 10e-3) * tri
     if unsettled:
         vres += pwl(t, (3 * US, 0), (4 * US, 0.2), (4.2 * US, 0.2))
-    irev_a = cyclic(t, EIGHTHS, np.array([-20, 80, -20, -110, -200, -110, -20, -20]) * 1e-6)
-    irev_b = cyclic(t, EIGHTHS, np.array([-20, 300, -20, -110, -200, -110, -20, -20]) * 1e-6)
-    irev = np.where(in_a, irev_a, irev_b)
+    irev_a = cyclic(t, EIGHTHS, np.array([-20, lobe_a, -20, -110, -200, -110, -20, -20]) * 1e-6)
+    irev_b = cyclic(t, EIGHTHS, np.array([-20, lobe_b, -20, -110, -200, -110, -20, -20]) * 1e-6)
+    irev = np.where(in_a, irev_a, irev_b) + pwl(t, (0.29 * US, 0), (0.3 * US, 5e-3), (0.31 * US, 0))
     vfwd = 0.05 + pwl(t, (0.2 * US, 0), (0.3 * US, vfwd_early - 0.05), (0.4 * US, 0)) \
         + pwl(t, (3.4 * US, 0), (3.5 * US, vfwd_late - 0.05), (3.6 * US, 0))
     return {"pump.dat": dat(["time", "vres", "irev", "vfwd"], t, vres, irev, vfwd),
@@ -363,18 +366,35 @@ def pump_case(vfwd_early, vfwd_late, unsettled=False):
 
 
 def pump_a():
-    """vfwd worst early: 0.40 V (later bump 0.25 V)."""
-    return pump_case(0.40, 0.25)
+    """vfwd worst at start-up: 0.40 V (0.25 V in operation); irev peak 300 uA in B
+    (80 uA lobes in A: 0.4 pC a period)."""
+    return pump_case(0.40, 0.25, 80, 300)
 
 
 def pump_b():
-    """vfwd worst late: 0.40 V (early bump 0.25 V)."""
-    return pump_case(0.25, 0.40)
+    """vfwd worst in operation: 0.40 V (0.25 V at start-up); irev peak 300 uA in A
+    (1.7578125 pC a period; 80 uA lobes in B)."""
+    return pump_case(0.25, 0.40, 300, 80)
 
 
 def pump_unsettled():
     """vres ramps 0.2 V across window B: not settled."""
-    return pump_case(0.40, 0.25, unsettled=True)
+    return pump_case(0.40, 0.25, 80, 300, unsettled=True)
+
+
+def pump_garbled():
+    """pump_a with one vfwd field that is not a number."""
+    lines = pump_a()["pump.dat"].splitlines(keepends=True)
+    f = lines[300].split()
+    lines[300] = f" {f[0]}  {f[1]}  {f[2]}  0.2x5 \n"
+    return {"pump.dat": "".join(lines), "pump.par": pump_a()["pump.par"]}
+
+
+def pump_truncated():
+    """pump_a cut at 3.5 us, before window B ends at 4.0 us."""
+    lines = pump_a()["pump.dat"].splitlines(keepends=True)
+    keep = [ln for ln in lines[1:] if float(ln.split()[0]) <= 3.5 * US + 1e-15]
+    return {"pump.dat": lines[0] + "".join(keep), "pump.par": pump_a()["pump.par"]}
 
 
 # --- broken inputs (from rail_tri) ---------------------------------------------
@@ -464,7 +484,7 @@ CASES = {f.__name__: f for f in [
     step_a, step_b, step_ramp,
     startup_a, startup_b, startup_short, startup_never,
     loop_pm55, loop_flip, loop_low, loop_drift, loop_creep,
-    pump_a, pump_b, pump_unsettled,
+    pump_a, pump_b, pump_unsettled, pump_garbled, pump_truncated,
     bad_nofile, bad_column, bad_garbled, bad_short_row, bad_truncated, bad_decreasing, bad_nan,
     bad_parkey, bad_parline, bad_start, bad_nostart, bad_startline,
 ]}
