@@ -44,16 +44,18 @@ XM3AP a3 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XM3BN b3 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 XM3BP b3 b2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
 
-* stage 4: plate drivers (N 64 um, P 200 um). The plate carries 40 pF whose top plate
+* stage 4: plate drivers (N 40 um, P 200 um). The plate carries 40 pF whose top plate
 * is clamped by a switch near the end of each edge: about 60 ohm at ss/1.62 V/-40 C
 * gives a 10-90 % edge of a few ns (<= 5 ns) and settles the charge transfer well
-* within the 50 ns half period. P/N = 3.1, above the 2.5 of the inner stages: with 2.5
-* the rising plate edge was 30 % slower than the falling one at ss and ff (0.128 against
-* 0.095 ns at ss), so the plates crossed below VDD/2 (both low: the waiting PMOS switch
-* conducts backwards); the stronger pull-up moves the crossing to VDD/2 or a little above.
-XM4AN PA a3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+* within the 50 ns half period. P/N = 5, against 2.5 in the inner stages: the rising
+* plate edge is made faster than the falling one, so that the plates cross above VDD/2
+* at every corner (R6). Below VDD/2 (both plates low) the waiting PMOS switch conducts
+* backwards from VRES: with P/N = 2.5 the plates crossed at 0.04 V on one edge at ss and
+* the PMOS reverse current peaked at 5 mA; a crossing above VDD/2 turns the delivering
+* NMOS on backwards instead, which is 4 times narrower.
+XM4AN PA a3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 XM4AP PA a3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40
-XM4BN PB b3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+XM4BN PB b3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 XM4BP PB b3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40
 
 * crossing lock (R6): the complementary nodes of stage 2 (a2, b2) and of stage 3 (a3, b3)
