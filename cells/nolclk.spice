@@ -14,12 +14,13 @@
 * by device pairs).
 .subckt nolclk VDD VSS CLKG ENS PA PB
 
-* stage 0: split. Inverter on the PB side; always-on pass gate of equal size on the
-* PA side (its delay into the NAND's input is close to the inverter's).
+* stage 0: split. Inverter on the PB side; always-on pass gate on the PA side, twice
+* the inverter's size: at equal size the PA path was ~40 ps late at ss/-40 C (the pass
+* gate adds its resistance to the clock gate's), though matched at ff (R6).
 XM0BN cb CLKG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM0BP cb CLKG VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM0AN ca VDD CLKG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM0AP ca VSS CLKG VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM0AN ca VDD CLKG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0AP ca VSS CLKG VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * stage 1: gating with ENS (ENS low -> both NAND outputs high -> both plates low).
 * Series NMOS 2x width for the same pull-down as the inverters.

@@ -24,11 +24,12 @@
 * n-well is tied to VDD too, so that the parasitic NPN (n+ top plate / p-well / deep
 * n-well) collects from VDD, the charging direction, and not from VRES. The p-well/deep-n-well junction is at zero bias (both at VDD) and
 * is not modelled; the deep-n-well/substrate junction is the kit diode XDDNW.
-* PMOS n-wells (R6): each delivery PMOS sits in its own n-well, W1 or W2, kept at or
-* above both its top plate and VRES by auxiliary PMOS in the same well: MAk + MCk (top
-* plate to well) lift it while Tk is the high plate of a start-up cycle, above VRES;
-* MBk (VRES to well, gate on Tk) returns it to VRES while Tk is a threshold below VRES,
-* its charge phase once VRES is up. Otherwise the well floats on its capacitance. With the well on VRES instead, the first plate
+* PMOS n-wells (R6): each delivery PMOS sits in its own n-well, W1 or W2, held at the
+* higher of its top plate and VRES by two cross-coupled auxiliary PMOS in the same well:
+* MAk (top plate to well, gate on VRES) conducts when Tk is a threshold above VRES,
+* which happens only at start-up, while VRES is still low; MBk (VRES to well, gate on Tk)
+* conducts while Tk is a threshold below VRES, its charge phase. Between the two the well
+* floats near VRES on its capacitance. With the well on VRES instead, the first plate
 * edges after enable lifted a top plate up to 2*VDD above the low VRES and forward biased
 * the drain-to-well junction by 1.09-1.17 V (15-39 mA in the model; notes/failures.md).
 * The pump bench prints the highest forward voltage of any p+ to n-well junction (drain,
@@ -48,27 +49,21 @@ XMN2 VDD T1 T2 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 XMP1 T1 T2 VRES W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
 XMP2 T2 T1 VRES W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
 
-* well switches, top plate side: two PMOS in series from Tk to Wk, MAk (gate on VRES)
-* and MCk (gate on the opposite top plate). They conduct only while Tk is a threshold
-* above both VRES and the opposite plate, that is while Tk is the high plate of a
-* start-up cycle (in operation Tk never rises a threshold above VRES, and MAk is off).
-* When Tk falls, MCk turns off and the well holds the highest plate level so far; the
-* next plate edge then lifts it only by the growth from one cycle to the next
-* (~0.1 V). With MAk alone (attempt 1 of R6) the well followed Tk down every cycle
-* and had to be lifted by VDD within each 0.1 ns plate edge, 0.93-0.99 V behind it.
-* 120 um each (12 x 10 um; the series pair acts as ~60 um): at the first edge the
-* top plate jumps by VDD in ~0.1 ns with VRES near 0 V (VSG up to 2.8 V), and the
-* well (~0.4 pF with the junctions and the n-well to substrate) must follow within
-* 0.5 V; the pair's junctions on Tk also couple the well up with the plate.
-XMA1 W1 VRES X1 W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
-XMC1 X1 T2 T1 W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
-XMA2 W2 VRES X2 W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
-XMC2 X2 T1 T2 W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
-* well switches, VRES side: 10 um; they return the well to VRES once VRES is up, within
-* each charge phase (VSG = VRES - VDD, 1.3-1.8 V), and carry only the well's charge.
-XMB1 W1 T1 VRES W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMB2 W2 T2 VRES W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* estimate: n-well to substrate of each well (~60 x 14 um for the 49 fingers, ~0.1 fF/um^2
+* well switches, top plate side: 200 um (20 x 10 um), gate on VRES. In operation Tk
+* never rises a threshold above VRES and MAk is off; at start-up, while VRES is low, it
+* ties the well to the top plate, which jumps by VDD in ~0.1 ns at each plate edge with
+* VSG up to 2.8 V. The well (~0.45 pF: the junctions on VRES and the n-well to substrate)
+* must follow within 0.5 V, and its source junctions on Tk (~0.2 pF) couple it up with
+* the plate. Sizes tried (R6, notes/failures.md): 40 um lagged the plate by 0.93-0.99 V;
+* a series pair (gate on VRES and on the opposite plate) that held the well's peak left
+* the well floating low at rest and was pulled down by MBk each cycle (1.11 V at ss).
+XMA1 W1 VRES T1 W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20
+XMA2 W2 VRES T2 W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20
+* well switches, VRES side: 20 um (2 x 10 um); they return the well to VRES within each
+* charge phase (VSG = VRES - VDD, 1.3-1.8 V) and carry only the well's charge.
+XMB1 W1 T1 VRES W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XMB2 W2 T2 VRES W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+* estimate: n-well to substrate of each well (~60 x 14 um for the 46 fingers, ~0.1 fF/um^2
 * and ~0.3 fF/um of edge, rounded up; the kit has no n-well/substrate diode model)
 CW1 W1 VSS 150f
 * estimate: as CW1
