@@ -7,12 +7,13 @@ arupump pump: ctrl, nolclk and pump from rest, {iload} then {iload}/2 on VRES
 * pump); the load reference has another (VDDL).
 * Rest state: EN low for 200 ns clears ctrl's synchroniser, so ENS and the plates are
 * low; no .ic (the plates are low and the cross-coupled switches carry no current). The
-* operating point
-* holds T1, T2 about one junction drop below VDD (the NMOS p-well is on VDD) and VRES
-* at 0.01-0.7 V under the sink (it draws through the forward-biased junctions), so the
-* run also covers the pump's start from near zero under full load.
-* The row figures (vout_min_v, rp_kohm, qrev_pc, vfwd_max_v) come from the post
-* script on pump.dat, and are the only figures the bench prints; the deck's own
+* operating point holds T1, T2 below VDD by the NMOS p-well junction's drop at leakage
+* level (the p-well is on VDD), the PMOS wells on the top plates (their switches' gates
+* are on VRES), and VRES near 0 V under the sink (below 1 uV in the runs: nothing feeds it), so the
+* run also covers the pump's start from zero under full load.
+* The figures (vout_min_v, vres_mean_v, rp_kohm, qrev_pc, irev_peak_ma, vfwd_start_v,
+* vfwd_run_v; arupump.measure.pump) come from the post script on pump.dat, and are the
+* only figures the bench prints; the deck's own
 * diagnostics go to pump_diag.log in the run folder, echoed from measured vectors: a
 * measure that fails leaves its vector undefined and the echo or let that reads it stops
 * the run with an error.
@@ -62,7 +63,8 @@ option reltol=1e-4
 tran 0.05n 9u 0 0.05n
 * The design diagnostics (measures and the figures derived from them) go to pump_diag.log
 * in the run folder, not to the printed line: the bench prints only the figures of its
-* post script (VRES minimum and mean, Rp, reverse charge, forward bias).
+* post script (VRES minimum and mean, Rp, reverse charge and peak reverse current,
+* forward bias at start-up and in operation).
 echo "* pump bench diagnostics, name = value (SI units unless the name says)" > pump_diag.log
 
 * windows: whole clock periods; A at 175 uA after 2.8 us of pumping, B at 90 uA 2 us

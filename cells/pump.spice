@@ -52,9 +52,10 @@ XMP2 T2 T1 VRES W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * well switches, top plate side: 200 um (20 x 10 um), gate on VRES. In operation Tk
 * never rises a threshold above VRES and MAk is off; at start-up, while VRES is low, it
 * ties the well to the top plate, which jumps by VDD in ~0.1 ns at each plate edge with
-* VSG up to 2.8 V. The well (~0.45 pF: the junctions on VRES and the n-well to substrate)
-* must follow within 0.5 V, and its source junctions on Tk (~0.2 pF) couple it up with
-* the plate. Sizes tried (R6, notes/failures.md): 40 um lagged the plate by 0.93-0.99 V;
+* VSG up to 2.8 V. The well (estimated ~0.45 pF: the junctions on VRES and the n-well to
+* substrate) must follow within 0.5 V, and MAk's source junctions on Tk (~0.2 pF, about
+* 0.5 % of the flying cap's boost) couple it up with the plate. It still lags the plate
+* by 0.55-0.74 V for 0.1-0.3 ns in all at start-up (signoff/pending pump_start_junctions). Sizes tried (R6, notes/failures.md): 40 um lagged the plate by 0.93-0.99 V;
 * a series pair (gate on VRES and on the opposite plate) that held the well's peak left
 * the well floating low at rest and was pulled down by MBk each cycle (1.11 V at ss).
 XMA1 W1 VRES T1 W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20

@@ -43,6 +43,63 @@
   limits the plate swing until VRES is up. The substrate current of the parasitic
   PNP is not in the models.
 
+## Pump R6: start-up forward bias and unequal plate crossings (pump bench, schematic; three attempts)
+- Symptom: before the repair (runs base_ss, base_ff of the same command), the first plate edges after
+  enable forward biased the PMOS drain-to-n-well junctions by 1.17 V (ss) and 1.09 V (ff)
+  with model peaks of 15 and 39 mA, above 0.5 V for 588 and 290 ns in all; in operation
+  the PMOS reverse current peaked at 4.99 mA on one clock edge at ss and 0.81 mA on the
+  other (2.48 and 1.88 mA at ff). The plates crossed at 0.04 V on one edge at ss and at
+  0.99 V on the other (VDD/2 = 0.81 V): 0.15 ns of skew between the PA and PB paths.
+- Cause: the n-well sat on VRES, which is near 0 V at enable, while the 0.1 ns plate
+  edges lift a top plate by VDD; and the two plate paths of nolclk (pass gate against
+  inverter at stage 0, then the NAND) differ in delay at ss/-40 C, with rising plate edges
+  30 % slower than falling ones, so the plates were both low for part of one edge.
+- Runs: `signoff sim signoff/arupump.toml pump --corner C --out build/pumptry/N` of
+  2026-12-25, schematic, 175 uA then 87.5 uA; ff_1v98_85 at 1.62 V is `--at vdd=1.62`.
+  Figures: vfwd_start_v (highest p+ to n-well forward voltage from rest to 3 us),
+  irev_peak_ma (PMOS reverse current peak, 3-9 us), vout_min_v, rp_kohm; from the
+  diagnostics: time above 0.5 V at start-up, NMOS reverse charge (qrev_nmos_pc).
+- Attempt 1 (commit 7fd20e8; runs a1_ss, a1_ff): each delivery PMOS in its own n-well
+  (W1, W2) held at the higher of its top plate and VRES by two cross-coupled PMOS, the
+  top-plate one 40 um with its gate on VRES, the VRES one 20 um with its gate on the top
+  plate; nolclk: keepers (NOR with ENSB on stage 2, NAND with ENS on stage 3) that cross-
+  couple the two paths, plate pull-up 160 -> 200 um. ss: vfwd_start 0.99 V, irev peak
+  1.53 mA, VRES min 2.949 V, Rp 1.275 kohm; ff: 0.93 V, 1.54 mA, 3.721 V, 0.961 kohm.
+  Start-up junction peak 69 uA (ss), 4.2 mA (ff). The well followed the top plate down
+  every cycle (the gate on VRES is low at start-up) and lagged it by ~1 V on each 0.1 ns
+  rising edge; crossings 0.56/1.01 V at ss (PA path still ~35 ps late), 1.21/1.29 V at ff.
+  tt and ff at 1.62 V not run (the 0.5 V start-up bound was already missed at ss and ff).
+- Attempt 2 (commit 7e1b15b; runs a2_ss, a2_ff): the top-plate well switch as a series
+  pair of 120 um (gate on VRES, gate on the opposite plate), to hold the well at its peak;
+  VRES-side switch 10 um; plate pull-down 64 -> 40 um (P/N 5), so that the plates cross
+  above VDD/2. ss: vfwd_start 1.11 V, irev 1.16 mA, 2.943 V, 1.249 kohm; ff: 0.93 V,
+  0.39 mA, 3.708 V, 0.948 kohm. Worse at start-up: at rest the well floated ~0.3 V below
+  the plates (the pair is off while T1 = T2), and the VRES-side switch, whose source is
+  the well while the well is the highest node, pulled the well down to a threshold above
+  the low plate every cycle. Crossings 0.84/1.17 V (ss), 1.47/1.51 V (ff); NMOS reverse
+  charge at ff 0.64 -> 1.39 pC a period. tt and ff at 1.62 V not run.
+- Attempt 3 (commit 2b06016; runs a3_ss, a3_tt, a3_ff, a3_ff162): attempt 1's well
+  switch with the top-plate PMOS 200 um (5 times wider, its source junctions on the top
+  plate coupling the well up with it), VRES-side 20 um; attempt 2's P/N 5 plate drivers;
+  the stage-0 pass gate twice the inverter's size (PA path ~40 ps late at ss).
+  | corner | vfwd_start_v | > 0.5 V | irev_peak_ma | VRES min | Rp | NMOS qrev |
+  |---|---|---|---|---|---|---|
+  | ss_1v62_m40 | 0.547 V | 0.09 ns | 0.957 mA | 2.945 V | 1.287 kohm | 0.26 pC |
+  | tt_1v80_27 | 0.611 V | 0.13 ns | 0.320 mA | 3.336 V | 1.081 kohm | 0.80 pC |
+  | ff_1v98_85 | 0.740 V | 0.30 ns | 0.316 mA | 3.717 V | 0.958 kohm | 1.25 pC |
+  | ff_1v98_85, 1.62 V | 0.595 V | 0.08 ns | 0.160 mA | 3.006 V | 0.979 kohm | 0.75 pC |
+  Start-up junction peaks in the model 0.0001 uA (ss) to 64 uA (ff), against 15-39 mA
+  before; rest current with the sink on 7-175 uA -> 0.0003 uA (ss), 13.7 uA (ff, leakage);
+  in operation the p+ to n-well forward voltage is at most 0.037 V. Crossings 0.82/1.15 V
+  (ss), 1.26/1.34 V (tt), 1.47/1.48 V (ff), 1.17/1.22 V (ff, 1.62 V).
+- Fix (adopted): attempt 3. The R6 bound on reverse current (under 1 mA) is met at every corner,
+  at ss by 4 %; the start-up bound (at most 0.5 V) is not: each start-up edge of the first
+  ~0.5 us still leads the well by 0.55-0.74 V for 0.1-0.3 ns in all. The cost is a larger
+  NMOS reverse charge at the edges (the plates now cross above VDD/2). Left open, in
+  signoff/pending pump_start_junctions: plate edges slowed while VRES is below its working
+  level (nolclk would need VRES or a start-up timer), or PMOS gates driven apart from the
+  top plates.
+
 ## Pump: NMOS overdrive at the end of charge below 0.4 V at ss (pump bench, first version with kit buffers in place of ctrl, schematic)
 - Symptom: at ss_1v62_m40, 1 ns before the plate edge, MN1 has VGS = 1.346 V and
   Vth = 0.964 V: 0.38 V of overdrive against the 0.4 V asked of a body-effect fix.
