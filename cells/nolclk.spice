@@ -1,8 +1,8 @@
 * nolclk: plate drivers for the doubler's flying caps (bottom plates PA, PB).
 * ENS low: PA = PB = low (rest). ENS high: PA = CLKG, PB = not CLKG, driven as
-* complementary edges that cross near VDD/2 with no interval where both plates are low
-* or both high (both low turns the waiting PMOS switch on backwards, both high the
-* delivering NMOS). Both paths have the same five stages:
+* complementary edges that cross at or a little above VDD/2 (both low turns the waiting
+* PMOS switch on backwards, both high the delivering NMOS, which is 4 times narrower: the
+* crossing leans high, R6). Both paths have the same five stages:
 *   PA: CLKG -> pass gate -> NAND(.,ENS) -> INV -> INV -> INV (plate driver)
 *   PB: CLKG -> INV       -> NAND(.,ENS) -> INV -> INV -> INV (plate driver)
 * The always-on pass gate stands in for the inverter of the other path, so that each
@@ -97,8 +97,10 @@ XK3BP2 a3 ENS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 CWA2 a2 VSS 5f
 * estimate: short local wire
 CWB2 b2 VSS 5f
-* estimate: wire fanning out to the 64 + 160 um plate driver
+* estimate: wire fanning out to the 40 + 200 um plate driver and the keepers
 CWA3 a3 VSS 20f
-* estimate: wire fanning out to the 64 + 160 um plate driver
+* estimate: wire fanning out to the 40 + 200 um plate driver and the keepers
 CWB3 b3 VSS 20f
+* estimate: ENSB's wire to the four stage-2 keepers (static while pumping)
+CWENSB ensb VSS 5f
 .ends nolclk
