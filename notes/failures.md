@@ -91,7 +91,12 @@
   Start-up junction peaks in the model 0.0001 uA (ss) to 64 uA (ff), against 15-39 mA
   before; rest current with the sink on 7-175 uA -> 0.0003 uA (ss), 13.7 uA (ff, leakage);
   in operation the p+ to n-well forward voltage is at most 0.037 V. Crossings 0.82/1.15 V
-  (ss), 1.26/1.34 V (tt), 1.47/1.48 V (ff), 1.17/1.22 V (ff, 1.62 V).
+  (ss), 1.26/1.34 V (tt), 1.47/1.48 V (ff), 1.17/1.22 V (ff, 1.62 V). The same four runs
+  repeated on the final netlist (ENSB's wire estimate added; runs f_ss, f_tt, f_ff,
+  f_ff162) print the same figures to the printed digits. Whole circuit with this pump:
+  `signoff sim signoff/arupump.toml settle --corner tt_1v80_27 --at iload=100u` regulates,
+  VOUT 2.5029 V and VRES 3.364 V at 40 us (the rail bench was not run: it needs
+  benches/settled.spice, not generated in this tree).
 - Fix (adopted): attempt 3. The R6 bound on reverse current (under 1 mA) is met at every corner,
   at ss by 4 %; the start-up bound (at most 0.5 V) is not: each start-up edge of the first
   ~0.5 us still leads the well by 0.55-0.74 V for 0.1-0.3 ns in all. The cost is a larger
