@@ -8,8 +8,9 @@ what the generator writes and states the known figure of each case.
 
 - `rail_*`, `step_*`, `startup_*`, `loop_*`, `pump_*`: waveforms with known
   figures (`*_ramp`, `*_unsettled`, `*_never`, `*_short`, `loop_flip`,
-  `loop_low`, `loop_drift` must be refused; `loop_creep` drifts less than
-  its `settle_mv` and is measured).
+  `loop_low`, `loop_drift`, `pump_garbled` (a field that is not a number)
+  and `pump_truncated` (record cut inside window B) must be refused;
+  `loop_creep` drifts less than its `settle_mv` and is measured).
 - `bad_*`: `rail_tri` with one defect each (missing file, column or key,
   garbled line, short row, truncated record, decreasing time, NaN); each
   must be refused.
