@@ -95,8 +95,12 @@
   repeated on the final netlist (ENSB's wire estimate added; runs f_ss, f_tt, f_ff,
   f_ff162) print the same figures to the printed digits. Whole circuit with this pump:
   `signoff sim signoff/arupump.toml settle --corner tt_1v80_27 --at iload=100u` regulates,
-  VOUT 2.5029 V and VRES 3.364 V at 40 us (the rail bench was not run: it needs
-  benches/settled.spice, not generated in this tree).
+  VOUT 2.5029 V and VRES 3.364 V at 40 us; and `signoff sim signoff/arupump.toml rail
+  --corner tt_1v80_27 --at iload=100u` (run f_rail_tt, starting from benches/settled.spice
+  as made before this repair: VRES there 3.368 V against 3.364 V now) gives error 3.81 mV,
+  ripple 3.27 mV, VDD current 0.389 mA. The same command also ran the 40 mismatch
+  samples at tt: 37 within 11.0 mV, 3 refused as not settled (half-window means 2.3 mV
+  apart against 2 mV), which is not a yield figure (the row is judged at ss).
 - Fix (adopted): attempt 3. The R6 bound on reverse current (under 1 mA) is met at every corner,
   at ss by 4 %; the start-up bound (at most 0.5 V) is not: each start-up edge of the first
   ~0.5 us still leads the well by 0.55-0.74 V for 0.1-0.3 ns in all. The cost is a larger
