@@ -46,14 +46,23 @@ whether it comes from the schematic, the extracted core or the model.
      - Body effect on the pump's NMOS switches: the flying caps stall short of VDD at ss.
      - medium
      - NMOS pair in an isolated p-well tied to VDD (VSB = 0 at the end of charge).
-     - RESULT_R5
+     - Pump bench at ss_1v62_m40, 175 uA (schematic, run f_ss): VRES minimum 2.945 V
+       against 2.65 V, met; Rp 1.29 kohm. NMOS overdrive at the end of charge 0.378 V
+       against the 0.4 V asked: missed by 22 mV, open (signoff/pending
+       pump_nmos_overdrive).
    * - R6
      - Reverse conduction at the plate edges; drain-to-n-well junctions of the delivery
        PMOS forward biased (a latch-up trigger the models do not show).
      - high
      - Complementary plate edges crossing near VDD/2 with matched paths; start-up
        repair in the pump.
-     - RESULT_R6
+     - Pump bench (schematic, runs f_ss, f_tt, f_ff, f_ff162): after three recorded
+       attempts (notes/failures.md) the PMOS wells follow the higher of plate and VRES and
+       the plates cross at or above VDD/2. Peak PMOS reverse current in operation 0.957 /
+       0.320 / 0.316 / 0.160 mA at ss / tt / ff / ff at 1.62 V: under 1 mA, met (3.9-5.0 mA
+       before). Start-up forward bias 0.547 / 0.611 / 0.740 / 0.595 V against 0.5 V:
+       missed (1.09-1.17 V before), above 0.5 V for 0.08-0.30 ns, model peaks at most
+       64 uA; open (signoff/pending pump_start_junctions).
    * - R7
      - Pump resistance at ss taken from typical: undershoot up to 159 mV.
      - medium
