@@ -13,6 +13,7 @@
 # Not built yet (each stands in signoff/pending): make budget, datasheet.
 
 SHELL      := /bin/bash
+.DELETE_ON_ERROR:
 .SHELLFLAGS := -eo pipefail -c
 PDK_ROOT   ?= /opt/pdk
 CORNER     ?= tt_1v80_27
@@ -97,9 +98,12 @@ test: venv rtl pytest signoff
 # The drawn regulator core: layout/regulator.tcl draws it with the kit's Magic generators
 # into build/layout/ (regulator.gds and the cells' .mag files; never committed). Magic exits 0
 # on a script error, so the folder is emptied first (a .mag left from an earlier build would be
-# loaded and drawn over) and the GDS must be there, with no error in the log.
+# loaded and drawn over) and the GDS must be there, with no error in the log. The GDS is
+# rebuilt when the script changes (a planted layout fault patches it), and not otherwise, so
+# that two make sim runs at different corners can share it.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+layout: build/layout/regulator.gds
+build/layout/regulator.gds: layout/regulator.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/regulator.tcl < /dev/null > build/layout/magic.log 2>&1
