@@ -1,8 +1,9 @@
 """The figures of one `make sim` corner as one table: ``python -m arupump.simtable DIR``.
 
 DIR is build/sim/CORNER: DIR/sim.log is what `signoff sim` printed, and
-DIR/runs/spec/BENCH/POINT/ holds each run (POINT is the corner and its load,
-as signoff names the folder).  A bench with a post script gives the figures
+DIR/OUT/spec/BENCH/POINT/ holds each run (OUT is one signoff sim call's --out,
+one for each configuration; POINT is the corner and its load, as signoff names
+the folder).  A bench with a post script gives the figures
 that the script printed (post.log); a deck alone gives the ``name = number``
 lines of its ngspice log (run.log).  The unit is read from the name's suffix
 (error_mv: mV).  Writes DIR/figures.txt and prints it.  A run that printed no
@@ -21,6 +22,7 @@ UNITS = {"mv": "mV", "v": "V", "ma": "mA", "ua": "uA", "us": "us", "ns": "ns", "
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|,|$)")
 LOAD = re.compile(r"_iload_([^_]+)")
+ERROR = re.compile(r"^\s*Error\b|\bError:")   # an ngspice error voids a deck's run
 
 
 class TableError(Exception):
@@ -56,11 +58,10 @@ def deck_load(root, bench):
 
 
 def rows(folder, root):
-    """[(figure, value, unit, bench, load)] of every run under folder/runs/spec."""
-    spec = folder / "runs" / "spec"
-    runs = sorted(p for p in spec.glob("*/*") if p.is_dir()) if spec.is_dir() else []
+    """[(figure, value, unit, bench, load)] of every run under folder/*/spec."""
+    runs = sorted(p for p in folder.glob("*/spec/*/*") if p.is_dir())
     if not runs:
-        raise TableError(f"{spec}: no run folders")
+        raise TableError(f"{folder}: no run folders under */spec/")
     out = []
     for run in runs:
         bench = run.parent.name
@@ -68,7 +69,12 @@ def rows(folder, root):
         load = m.group(1) if m else deck_load(root, bench)
         post = run / "post.log"
         log = post if post.is_file() else run / "run.log"
-        found = figures(log.read_text(errors="replace")) if log.is_file() else []
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        error = next((ln.strip() for ln in text.splitlines() if ERROR.search(ln)), None)
+        if log.name == "run.log" and error:
+            out.append((f"FAILED: {error[:60]}, see {run}", "", "", bench, load))
+            continue
+        found = figures(text)
         if not found:
             out.append(("FAILED: no figure, see " + str(run), "", "", bench, load))
         for name, value in found:
