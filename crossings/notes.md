@@ -1,15 +1,17 @@
-- Rail at the crossings (make crossings of 2026-12-25): the rail bench starts from
-  benches/settled.spice, whose state is interpolated by supply alone between the three locked
-  corners. A crossing with another process at the same supply starts from that corner's
-  state: X2 and X4 (fast or typical, hot, 1.62 V) from ss_1v62_m40's pass-device gate
-  (G = 1.873 V at 100 uA), so VOUT jumps to 2.745 / 2.744 V within 2 us; X3 (slow, cold,
-  1.98 V) from ff_1v98_85's (G = 3.003 V), so VOUT falls to 2.240 V; X1 (ss_1v62_m40 with
-  passives high) from the low-passive state, a 30 mV bump. The 3-8 us window then has not
-  settled: X1, X2 and X3 are refused by the measure (FAILED above), and X4 is out of the
-  +-50 mV band all through the window, so it is measured and misses function,
-  output_accuracy and ripple. These are figures of the bench's start at a crossing, not of
-  regulation.
-- The circuit regulates at all four crossings; three runs outside this table show it:
+- Rail at the crossings (make crossings of 2026-12-25, after the pump's R6 repair): the rail
+  bench starts from benches/settled.spice, whose state is interpolated by supply alone
+  between the three locked corners. A crossing with another process at the same supply
+  starts from that corner's state: X2 and X4 (fast or typical, hot, 1.62 V) from
+  ss_1v62_m40's pass-device gate (G = 1.870 V at 100 uA), so VOUT jumps to 2.744 / 2.743 V
+  within 2 us; X3 (slow, cold, 1.98 V) from ff_1v98_85's (G = 2.997 V), so VOUT falls to
+  2.240 V; X1 (ss_1v62_m40 with passives high) from the low-passive state, a 31 mV bump.
+  The 3-8 us window then has not settled: X1, X2 and X3 are refused by the measure (FAILED
+  above), and X4 is out of the +-50 mV band all through the window, so it is measured and
+  misses function, output_accuracy and ripple. These are figures of the bench's start at a
+  crossing, not of regulation.
+- The circuit regulates at all four crossings. Three runs outside this table show it; they
+  were made on the circuit before the pump's R6 repair (same regulator, bias and control;
+  the pump's VRES at the crossings moved by less than 6 mV with the repair):
   - The settle bench (the source of benches/settled.spice: 40 us from an EN-low start, its
     last 5 us settled within 0.2 mV) at X1-X4, 100 uA (`signoff sim crossings/arupump.toml
     settle --corner X1,X2,X3,X4 --at iload=100u --samples 0`, 2026-12-25): VOUT 2.5023 /
@@ -27,12 +29,14 @@
   Until the rail bench has a settled start at each crossing, these figures stand for the
   rail at the crossings, and the table's rail rows stay as measured.
 - The reg bench takes its pump stand-in (VRES at 175 uA, Rp, ripple) by supply, as at the
-  locked corners: X1, X2 and X4 (1.62 V) use ss_1v62_m40's (2.985 V mean, 1.24 kohm), X3
-  (1.98 V) uses ff_1v98_85's (3.737 V, 0.96 kohm). The pump bench at the crossings (table
-  above) gives 3.034 / 2.984 / 3.698 / 3.034 V mean and 0.99 / 1.22 / 1.20 / 0.98 kohm at
-  X1 / X2 / X3 / X4: the stand-in is within 1 mV of the pump's VRES at X2, 49 mV below it at
-  X1 and X4, and 39 mV above it with 0.24 kohm less Rp at X3, where VRES still sits 1.2 V
+  locked corners: X1, X2 and X4 (1.62 V) use ss_1v62_m40's (2.977 V mean, 1.287 kohm), X3
+  (1.98 V) uses ff_1v98_85's (3.742 V, 0.958 kohm). The pump bench at the crossings (table
+  above) gives 3.031 / 2.979 / 3.693 / 3.030 V mean and 1.02 / 1.22 / 1.20 / 0.99 kohm at
+  X1 / X2 / X3 / X4: the stand-in is within 2 mV of the pump's VRES at X2, 53 mV below it at
+  X1 and X4, and 49 mV above it with 0.24 kohm less Rp at X3, where VRES still sits 1.2 V
   above VOUT.
-- The pump's drain-to-well forward bias over its run (vfwd_max_v, greatest at start-up; no
-  locked row; on signoff/pending as pump_start_junctions) is 1.03-1.22 V at the crossings,
-  highest at X3 (slow, cold, 1.98 V), against 1.09-1.17 V at the locked corners.
+- Pump, design aims of the R6 repair (no locked row; signoff/pending, pump_start_junctions):
+  peak PMOS reverse current in operation (irev_peak_ma) 1.10 / 0.13 / 0.51 / 0.20 mA at X1 /
+  X2 / X3 / X4, so X1 (slow, cold, passives high) is above the 1 mA aim that the locked
+  corners meet (0.957 mA at ss_1v62_m40); start-up forward bias (vfwd_start_v) 0.567 /
+  0.555 / 0.624 / 0.580 V, above the 0.5 V aim as at the locked corners (0.547-0.740 V).

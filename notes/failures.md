@@ -239,19 +239,31 @@
 
 ## rail bench at the crossings: window refused or out of band from the start (make crossings, regulator extracted, other blocks schematic)
 - Symptom: at X1, X2 and X3 (crossings/arupump.toml) the rail run at 100 uA was refused:
-  the 3-8 us window's half means differ by 6.2 / 75.0 / 85.7 mV (limit 2 mV). At X4 the
+  the 3-8 us window's half means differ by 6.5 / 74.5 / 86.4 mV (limit 2 mV). At X4 the
   window is out of the +-50 mV band all through, so it was measured: error 208 mV, ripple
-  142 mV (make crossings of 2026-12-25).
+  142 mV (make crossings of 2026-12-25, before and after the pump's R6 repair alike).
 - Cause: the settled start (benches/settled.spice) is interpolated by supply alone between
   the three locked corners, so a crossing starts from the state of the locked corner at its
   supply, with another process: at X2 and X4 (ff / tt, 85 C, 1.62 V) the pass gate starts at
-  ss_1v62_m40's 1.873 V and VOUT jumps to 2.745 V; at X3 (ss, -40 C, 1.98 V) at ff_1v98_85's
-  3.003 V and VOUT falls to 2.240 V; X1 differs from ss_1v62_m40 in its passives alone (a
+  ss_1v62_m40's 1.870 V and VOUT jumps to 2.744 V; at X3 (ss, -40 C, 1.98 V) at ff_1v98_85's
+  2.997 V and VOUT falls to 2.240 V; X1 differs from ss_1v62_m40 in its passives alone (a
   30 mV bump). The loop then recovers over 6.5-18.5 us.
-- Not a failure to regulate: the settle bench at X1-X4 (40 us from an EN-low start) settles
+- Not a failure to regulate (runs before the R6 repair, which left the regulator as it was):
+  the settle bench at X1-X4 (40 us from an EN-low start) settles
   at 2.5013-2.5043 V, and the rail deck started from those states (a diagnostic copy) has
   its 3-8 us window accepted at all four, error 3.3-5.6 mV (crossings/notes.md).
 - Fix: none in the bench (its window and settle limit stay). Open: a settled start for each
   crossing: the settle bench run at X1-X4 and its state picked by a corner parameter of
   crossings/*.toml (params = {xing = N}) rather than by supply, as the diagnostic copy did;
   then make crossings judges the rail from its own window.
+
+## pump: peak reverse current above 1 mA at X1 (make crossings, pump bench, schematic)
+- Symptom: at X1 (ss, 1.62 V, -40 C, passives high) the pump's peak PMOS reverse current in
+  operation is 1.10 mA (irev_peak_ma, make crossings of 2026-12-25 after the R6 repair)
+  against the R6 aim of under 1 mA; ss_1v62_m40 (passives low) gives 0.957 mA (signoff/pending,
+  pump_start_junctions). X2-X4 give
+  0.13 / 0.51 / 0.20 mA. No locked row reads it; the VRES minimum at X1 is 3.006 V.
+- Cause: not traced. The crossing differs from ss_1v62_m40 in its passives alone (res and cap
+  high); a guess, not checked by a run: larger flying capacitors put more charge behind the
+  plate edge while the PMOS switch still conducts backwards.
+- Fix: none here (the cell is not changed in this step); listed in crossings/notes.md.
