@@ -93,8 +93,9 @@ settled: venv rtl layout
 # configurations and add those corners. arupump/crossings.py reads each run's post.log,
 # compares its figures with the locked rows they feed and writes build/crossings/table.md
 # and the README's crossings block (generated; crossings/notes.md, hand-written, below the
-# table). A failed run is a row FAILED in the table,
-# and the target then exits non-zero, as it does when a figure misses a row.
+# table). A failed run is a row FAILED in the table, and the target then exits non-zero, as
+# it does when a figure misses a row. The rail takes its window at 35-40 us (t_win): its
+# settled start is a locked corner's state at the same supply, not the crossing's own.
 CROSSINGS := X1,X2,X3,X4
 crossings: venv rtl layout
 	rm -rf build/crossings
@@ -104,7 +105,7 @@ crossings: venv rtl layout
 	  -j $(JOBS) --out build/crossings/pump 2>&1 | tee build/crossings/pump.log || status=$$?; \
 	signoff sim crossings/regulator.toml reg --corner $(CROSSINGS) --at iload=0,100u --samples 0 \
 	  -j $(JOBS) --out build/crossings/reg 2>&1 | tee build/crossings/reg.log || status=$$?; \
-	signoff sim crossings/arupump.toml rail --corner $(CROSSINGS) --at iload=100u --samples 0 \
+	signoff sim crossings/arupump.toml rail --corner $(CROSSINGS) --at iload=100u --at t_win=35u --samples 0 \
 	  -j $(JOBS) --out build/crossings/rail 2>&1 | tee build/crossings/rail.log || status=$$?; \
 	$(PY) -m arupump.crossings build/crossings --crossings $(CROSSINGS) \
 	  --expect pump:175u --expect reg:0,100u --expect rail:100u \

@@ -45,7 +45,8 @@ UNITS = {"mv": "mV", "v": "V", "ma": "mA", "ua": "uA", "us": "us", "ns": "ns", "
          "kohm": "kohm", "ohm": "ohm", "deg": "deg", "khz": "kHz", "pct": "%"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-POINT = re.compile(r"^(?P<corner>.+?)_iload_(?P<load>[^_]+)$")
+# the rail's runs carry their window start too (--at t_win=35u): X1_iload_100u_t_win_35u
+POINT = re.compile(r"^(?P<corner>.+?)_iload_(?P<load>[^_]+)(?:_t_win_[^_]+)?$")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 

@@ -196,3 +196,13 @@ def test_functions():
     with pytest.raises(crossings.TableError):
         crossings.figures("error_mv = nan\n")
     assert crossings.unit_of("error_mv") == "mV" and crossings.unit_of("within") == ""
+
+
+def test_rail_run_with_its_window_start_is_found(tmp_path):
+    # the rail runs at the crossings carry --at t_win=35u in their folder's name
+    run = tmp_path / "rail" / "spec" / "rail" / "X4_iload_100u_t_win_35u"
+    run.mkdir(parents=True)
+    other = tmp_path / "rail" / "spec" / "rail" / "X3_iload_100u_t_win_35u"
+    other.mkdir(parents=True)
+    assert crossings.find_run(tmp_path, "rail", "X4", "100u") == run
+    assert crossings.find_run(tmp_path, "rail", "X4", "0") != run
