@@ -23,25 +23,38 @@ whether it comes from the schematic, the extracted core or the model.
        latches at a rail.
      - high
      - FB on M1 (the mirror's diode side), VREF on M2, G at M2/M4.
-     - RESULT_R1
+     - Met. The planted swap (tests/faults/r1_pair_swap.patch, in the schematic and the
+       layout alike) is caught on the extracted block: signoff/regulator.toml's fault
+       check, output_accuracy fails (C1: faults 2 of 2). The loop bench prints dc_sign =
+       +1 at all 9 points (C1); the sign-flipped synthetic loop is refused (pytest, C1).
    * - R2
      - Start-up slews Cc at I_tail/Cc (~0.1 V/us): 20-29 us against 20 us; with EN high at
        power-up VOUT follows VRES for 15-25 us.
      - high
      - Slew boosts that act only on a large FB-VREF difference, with a pass replica
        against wind-up.
-     - RESULT_R2
+     - Met: EN to VOUT within +-2 % in 8.2 / 9.5 / 13.9 us at ss / tt / ff against
+       20 us (C1, extracted regulator). Printed since this step (no row): the start-up
+       overshoot, 195.1 / 4.2 / 4.3 mV at ss / tt / ff (C1, MS-ss; 142.8 mV at ss in a
+       make sim of the pump before its R6 repair); with EN high at power-up VOUT stays
+       above 2.55 V for 1.74 us at ss, never at tt and ff (C1).
    * - R3
      - Phase margin taken on an ideal V0 + Rp stand-in for the pump.
      - high
      - Multi-tone injection at FB on the whole transistor circuit, loop gain by DFT over
        whole periods; the averaged AC bench (loop_model) stays a labelled model figure.
-     - RESULT_R3
+     - Met on the whole circuit with the extracted core: PM 79.3-91.8 deg over 3 corners
+       x 0/10/100 uA, f_u 47.5-84.1 kHz (C1). The synthetic loops of known margin pass
+       and garbled, drifting or missing inputs are refused (pytest, C1). Model view
+       (loop_model, schematic, 0 uA): 76.2 / 80.3 / 82.9 deg at ss / tt / ff (MS-ss,
+       MS-tt, MS-ff).
    * - R4
      - Enable ports missing: bias could not invert EN, nolclk had no enable.
      - medium
      - ctrl gives ENS to nolclk and ENB to bias; the pump has no enable.
-     - RESULT_R4
+     - Met: plates at most 0.18 mV while EN is low, in run 1 and with EN high at
+       power-up, every corner (startup bench, C1). ctrl's own bench and reset test are not
+       built yet (signoff/pending logic_bench, logic_reset).
    * - R5
      - Body effect on the pump's NMOS switches: the flying caps stall short of VDD at ss.
      - medium
@@ -68,20 +81,28 @@ whether it comes from the schematic, the extracted core or the model.
      - medium
      - Rp(ss) <= 1.5 kohm as a budget line; the step bench prints the pair's peak input
        difference.
-     - RESULT_R7
+     - Met: Rp 1.29 / 1.08 / 0.96 kohm at ss / tt / ff against 1.5 kohm (pump bench,
+       schematic: C1 at ss, f_tt, f_ff); undershoot at ss 94.4 mV with a 59.2 mV peak
+       pair input difference (step bench, C1, extracted regulator).
    * - R8
      - Loop centred at typical: 32-48 deg at ss/-40 C/cap low/0 uA.
      - high
      - Loop centred at ss/0 uA (f_u <= 0.6 p2); 3 pF feed-forward across the divider's
        top half.
-     - RESULT_R8
+     - Met on the extracted core: at ss_1v62_m40, 0 uA, f_u 81.6 kHz, p2 430 kHz
+       (f_u/p2 = 0.19 against 0.6), PM 79.3 deg (C1). The FB wire estimate left the
+       regulator's schematic when it was drawn; the extraction holds the wires.
    * - R9
      - Ideal loads pull nodes below ground; baselines and windows on a ramp read a false
        pass; rest states over bistable cells undefined.
      - medium
      - Kit-transistor loads fed from the bench; explicit rest states; every measure
        refuses an unsettled window and measures a settled out-of-band VOUT.
-     - RESULT_R9
+     - Met: kit-transistor sinks fed from the bench; the measures refuse unsettled
+       windows and baselines and measure an out-of-band rail (tests/cases rail_ramp,
+       step_ramp, pump_unsettled, startup_short, rail_flat1v, rail_drift_low,
+       rail_drift_high, bad_start; pytest, C1). Every bench of C1 ran with no ngspice
+       error, and every bench of MS-ss, MS-tt and MS-ff.
    * - case 1
      - Rows asked of the extracted core could pass on a schematic core with no wire loads
        (a 0.6 pF FB wire costs some 4-5 deg near an 85 kHz crossover: a hand estimate).
@@ -89,28 +110,46 @@ whether it comes from the schematic, the extracted core or the model.
      - The regulator has its layout key in signoff/arupump.toml: the whole-circuit benches
        simulate the extraction made in the same run, and fail without it. Schematic runs
        (``--schematic``) of the top level keep the estimates between blocks.
-     - RESULT_C1
+     - Met: signoff/arupump.toml gives the regulator its layout key; C1 simulated
+       build/signoff/arupump/netlists/regulator.spice, "extracted by Magic", in every
+       whole-circuit bench (rail, step, startup, loop); a row whose layout is missing
+       fails (signoff help spec, read; not tried here).
+       The regulator's estimated wire loads are gone from cells/regulator.spice; the top
+       level keeps its estimates between blocks.
    * - S1
      - With the regulator drawn, the R1 patch to the schematic alone no longer reaches the
        simulated (extracted) core; the faults check would fail CI.
      - high
      - R1 planted in both cells/regulator.spice and layout/regulator.tcl, with
        ``build = "make layout"``.
-     - RESULT_S1
+     - Met: R1 planted in cells/regulator.spice and layout/regulator.tcl with
+       ``build = "make layout"`` in signoff/regulator.toml, caught against
+       output_accuracy on the extracted block (C1). The layout fault
+       (tests/faults/layout_pair_dummy_gate.patch) fails LVS (C1). A first try rebuilt
+       the faulted layout over the old one and shorted FB to VREF (notes/failures.md).
    * - S2
      - Rail, step and loop benches spent 10 us recovering from their EN-low start (VOUT
        dip to 2.06-2.19 V); CI did not fit a 2-core machine.
      - medium
      - Those benches start with EN high and ``.ic`` on the synchroniser, latch, G, the
        Rz-Cc node, VOUT, VRES and the flying-capacitor plates; shorter windows.
-     - RESULT_S2
+     - Met: rail, step and loop start with EN high from benches/settled.spice (run ST);
+       each refuses a start whose .ic nodes are more than 1 mV off in all (pytest cases
+       bad_start, bad_nostart). Windows 8 / 23 / 60 us (were 30 / 45 / 75 us); rail at a
+       1 ns and loop at a 4 ns maximum step (REF). .ci/run took 136.0 CPU-minutes (C1),
+       against the 150 set for a 2-core machine.
    * - S3
      - A crossing cannot be a corner for one row (an added corner runs every row; ``at``
        reaches only vdd, temp and parameters).
      - medium
      - Crossings run outside CI by ``make crossings``, recorded in the README's table;
        a failing one is mended or listed.
-     - RESULT_S3
+     - Met: ``make crossings`` (run X) at X1 ss/1.62 V/-40 C/passives high, X2
+       ff/1.62 V/85 C/passives low, X3 ss/1.98 V/-40 C, X4 tt/1.62 V/85 C/passives high:
+       pump headroom, the drawn regulator's row and the whole rail met at all four
+       (README table). The rail takes its window at 35-40 us there (its settled start is a
+       locked corner's state). The pump's peak reverse current is 1.10 mA at X1, over
+       the R6 aim (signoff/pending pump_start_junctions).
    * - S4
      - A model-moving fault aimed at model_agreement passes: a correct model follows a
        divider slip.
@@ -128,4 +167,26 @@ whether it comes from the schematic, the extracted core or the model.
 Runs
 ----
 
-RUNS
+Each run below was made on 2026-12-25 on the circuit as committed with this table, unless
+it says otherwise. "Extracted" means the regulator core (with its divider) extracted from
+layout/regulator.tcl's GDS by signoff (Magic, C only) and the other blocks from their
+schematics; "schematic" means every block from its schematic.
+
+- **C1**: ``bash .ci/run`` on a clean clone with an empty HOME: pytest, then ``signoff run
+  signoff/arupump.toml`` (whole circuit, regulator extracted, the three locked corners, the
+  40 fixed-seed mismatch samples) and ``signoff run signoff/regulator.toml`` (the drawn
+  regulator alone: DRC in Magic and KLayout, LVS, extraction, its row at three corners, the
+  R1 and layout faults).
+- **MS-ss, MS-tt, MS-ff**: ``make sim CORNER=...`` at ss_1v62_m40, tt_1v80_27 and
+  ff_1v98_85, each with an empty HOME (extracted; loop_model on the schematic).
+- **MC**: ``make mc N=40`` (rail bench, ss_1v62_m40, 100 uA, extracted).
+- **X**: ``make crossings`` (pump on the schematic; reg and rail extracted).
+- **ST**: ``make settled`` (settle bench, three corners, 0, 10 and 100 uA, extracted),
+  which wrote benches/settled.spice.
+- **f_ss, f_tt, f_ff, f_ff162**: ``signoff sim signoff/arupump.toml pump`` at ss, tt, ff
+  and ff at 1.62 V (schematic), after the third R6 attempt (notes/failures.md).
+- **REF**: the maximum-step references at tt_1v80_27, 100 uA (``signoff sim``, extracted):
+  rail at 0.5 ns error 4.175 mV, ripple 1.655 mV, 52.8 CPU-s; at 1 ns 4.193 mV, 1.656 mV,
+  48.3 CPU-s. Loop at 2 ns PM 88.880 deg, 321 CPU-s; at 4 ns 88.896 deg, 304 CPU-s. Both
+  larger steps agree within 0.1 mV and 1 deg and are the benches' steps now (these runs
+  came before the pump's R6 repair, which left the regulator unchanged).

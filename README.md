@@ -28,7 +28,79 @@ together in use and opened only by the loop bench.
 
 ## Results
 
-RESULTS
+Every figure below names its run; the runs are listed in doc/design_review.rst. Unless
+it says otherwise a figure comes from run **C1**: `bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-25, whose `signoff run signoff/arupump.toml` simulated the regulator
+core **extracted** from its layout (Magic, C only, 2143 fF of wiring) with nolclk, pump, bias
+and the logic from their netlists, at the three corners of signoff/arupump.limits.toml.
+Verdicts of C1: signoff/arupump.toml SIGNOFF OPEN (every transistor row met; the error
+model and the logic's bench and flow are not built yet, see signoff/pending);
+signoff/regulator.toml SIGNOFF PASS (DRC clean in Magic and KLayout, LVS match, the row on
+the extracted block at every corner, the R1 and layout faults caught).
+
+| row | limit | worst (where) | range over corners and loads | source |
+|---|---|---|---|---|
+| function_tt: VOUT error, 100 uA, tt | <= 50 mV | 4.19 mV (tt_1v80_27) | - | C1, extracted regulator |
+| function: VOUT error, 100 uA | <= 50 mV | 4.81 mV (ff_1v98_85) | 3.67-4.81 mV | C1, extracted regulator |
+| output_accuracy: VOUT error, 0 and 100 uA | <= 50 mV | 4.89 mV (ff_1v98_85, 0 uA) | 3.11-4.89 mV | C1, extracted regulator |
+| output_accuracy on the drawn regulator alone (signoff/regulator.toml) | <= 50 mV | 5.31 mV (ff_1v98_85, 0 uA) | 3.11-5.31 mV | C1, extracted, reg bench (pump stand-in) |
+| mismatch_yield: share of 40 samples within +-50 mV, ss_1v62_m40, 100 uA | >= 0.975 | 1.000 (40 of 40) | see the histogram below | C1, extracted regulator, 40 fixed-seed samples |
+| phase_margin: 0, 10, 100 uA | >= 50 deg | 79.3 deg (ss_1v62_m40, 0 uA) | 79.3-91.8 deg; f_u 47.5-84.1 kHz | C1, extracted regulator (injection at FB, transient) |
+| undershoot: 10 -> 100 uA, 100 ns edges | <= 150 mV | 97.1 mV (ff_1v98_85) | 94.4-97.1 mV | C1, extracted regulator |
+| overshoot: 100 -> 10 uA, 100 ns edges | <= 150 mV | 95.6 mV (ff_1v98_85) | 91.6-95.6 mV | C1, extracted regulator |
+| ripple: peak to peak, 100 uA | <= 15 mV | 2.30 mV (ss_1v62_m40) | 1.12-2.30 mV | C1, extracted regulator |
+| startup: EN to VOUT within +-2 %, 100 uA | <= 20 us | 13.9 us (ff_1v98_85) | 8.2-13.9 us | C1, extracted regulator (from rest) |
+| supply_current: VDD current, 100 uA, tt | <= 0.85 mA | 0.389 mA (tt_1v80_27) | - | C1, extracted regulator |
+| pump_headroom: VRES minimum at 175 uA, ss_1v62_m40 | >= 2.65 V | 2.945 V | Rp 1.29 kohm | C1, schematic pump (pump bench, open loop) |
+| model_agreement: error model against the whole circuit | <= 10 mV | not measured | - | not built yet |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | see the limits | not measured | - | not built yet |
+| phase_margin_stretch (stretch) | >= 60 deg | 79.3 deg | - | C1, extracted regulator |
+| ripple_stretch (stretch) | <= 5 mV | 2.30 mV | - | C1, extracted regulator |
+
+Figures judged by no row:
+
+- **Start-up overshoot** (startup bench, VOUT's peak after EN less 2.5 V, C1): 195.1 mV at
+  ss_1v62_m40 (VOUT 2.695 V), 4.2 mV at tt_1v80_27, 4.3 mV at ff_1v98_85; with EN high at
+  power-up VOUT stays above 2.55 V for 1.74 us at ss and never at tt or ff. At ss the 8.2 us
+  start-up is set by the decay of that overshoot. Before the pump's R6 repair it was
+  142.8 mV at ss (make sim at ss of 2026-12-25, extracted regulator).
+- **Pump** (pump bench at 175 uA, schematic, C1 at ss and runs f_tt, f_ff): VRES minimum
+  and mean 2.945 / 2.977 V at ss, 3.336 / 3.364 V at tt, 3.717 / 3.742 V at ff; Rp 1.29 /
+  1.08 / 0.96 kohm; PMOS reverse charge 0.017 / 0.003 / 0.005 pC per cycle, peak reverse
+  current 0.957 / 0.320 / 0.316 mA; drain-to-well forward bias in operation at most 0.037 V,
+  at start-up 0.547 / 0.611 / 0.740 V (above the 0.5 V aim: signoff/pending,
+  pump_start_junctions).
+- **Mismatch histogram** (`make mc N=40`, run MC: the rail bench at ss_1v62_m40, 100 uA, 40
+  fixed-seed samples, extracted regulator): signed output error (mean VOUT over the window
+  less 2.5 V) mean +2.79 mV, sigma 4.37 mV, worst +12.45 mV (sample 34), 40 of 40 within
+  +-50 mV; 10 samples in -10..0 mV, 27 in 0..+10 mV, 3 in +10..+20 mV. The bench's peak
+  error (ripple included, the mismatch_yield row's figure) is at most 14.17 mV.
+  doc/mc_histogram.png is that run's plot.
+- **Model figures** (labelled model, judged by no row): the averaged-pump AC view of the
+  regulator (benches/loop_model.sp on the schematic core, 0 uA) gives a phase margin of
+  80.3 deg at tt_1v80_27 and 82.9 deg at ff_1v98_85 (runs MS-tt, MS-ff) and 76.2 deg at
+  ss_1v62_m40 (run MS-ss), against 82.7, 84.9 and 79.3 deg from the transient loop bench
+  on the whole circuit with the extracted core (C1). Noise is not yet estimated (it comes
+  with the error model, from .noise, and will be labelled an estimate).
+
+**The drawn core** (layout/regulator.tcl, `make layout`; picture doc/regulator_layout.png,
+generated by `make layout-png`): 368 x 167 um. The input pair is one
+six-finger device in ABBA order with a dummy finger at each end, the PMOS mirror sits
+between two dummies, the pass device is 40 fingers, and the divider's 25 high-poly units
+are interleaved top and bottom chain with a dummy unit at each end; Cc is nine MIM units,
+CFF two. Area 61284 um^2, 79 devices and 9 ports matched by LVS, 2143 fF of extracted
+wiring (C1).
+
+![regulator layout](doc/regulator_layout.png)
+
+**CI's cost** (C1): `.ci/run` took 136.0 CPU-minutes (user + sys, printed by the run; 21.9
+minutes of wall time on this 8-core machine), so a 2-core machine needs about 68 minutes
+of the 120 that CI allows. The rail, step and loop benches start from a settled state
+(benches/start.spice with the generated benches/settled.spice, run ST) and their windows
+are 8, 23 and 60 us long, against 30, 45 and 75 us from their earlier EN-low start, which
+cost some 190 CPU-minutes for the spec check alone. The rail bench runs at a 1 ns maximum
+step and the loop bench at 4 ns after reference runs at 0.5 and 2 ns agreed within 0.02 mV
+and 0.02 deg (run REF).
 
 ## Corners at the crossings
 

@@ -252,10 +252,11 @@
   the settle bench at X1-X4 (40 us from an EN-low start) settles
   at 2.5013-2.5043 V, and the rail deck started from those states (a diagnostic copy) has
   its 3-8 us window accepted at all four, error 3.3-5.6 mV (crossings/notes.md).
-- Fix: none in the bench (its window and settle limit stay). Open: a settled start for each
-  crossing: the settle bench run at X1-X4 and its state picked by a corner parameter of
-  crossings/*.toml (params = {xing = N}) rather than by supply, as the diagnostic copy did;
-  then make crossings judges the rail from its own window.
+- Fix: the rail bench's window start is a deck parameter, t_win (3 us in CI); make crossings
+  runs the rail with t_win = 35 us, after the recovery, with the same settle limit: all four
+  crossings then met every row they feed (make crossings of 2026-12-25, README). Not built:
+  a settled start for each crossing (the settle bench at X1-X4, its state picked by a corner
+  parameter), which would let the 3 us window serve there too.
 
 ## pump: peak reverse current above 1 mA at X1 (make crossings, pump bench, schematic)
 - Symptom: at X1 (ss, 1.62 V, -40 C, passives high) the pump's peak PMOS reverse current in
@@ -267,3 +268,20 @@
   high); a guess, not checked by a run: larger flying capacitors put more charge behind the
   plate edge while the PMOS switch still conducts backwards.
 - Fix: none here (the cell is not changed in this step); listed in crossings/notes.md.
+
+## make sim: stopped after three of nine runs (make sim CORNER=ss_1v62_m40, empty HOME, before this step)
+- Symptom: exit 2 after three runs; signoff called the rail's 0.381 mV ripple at 0 uA "not
+  measured", and the loop's `pipefail` ended the loop over the benches.
+- Cause: `signoff sim --at iload=0` judges every row of the bench at that load, the ripple
+  row (set at 100 uA) among them, and a figure 40 times under its limit reads as a missing
+  unit prefix; one signoff call per bench also emptied the previous call's run folder.
+- Fix: the rail bench lists ripple_mv and error_mv in its as_printed (true figures); make
+  sim is one signoff sim call over every bench (each row at its own loads, -j, its own
+  --out) and one table, build/sim/CORNER/figures.txt (arupump/simtable.py).
+
+## make sim: two corners at once rebuilt the layout under each other (make sim at tt and ff, 2026-12-25)
+- Symptom: the second make emptied build/layout while the first one's Magic was writing it.
+- Cause: `layout` was a phony target, rebuilt by every make that depends on it.
+- Fix: build/layout/regulator.gds is a file target rebuilt only when layout/regulator.tcl
+  changes (a planted layout fault patches it, so faults still rebuild), with
+  .DELETE_ON_ERROR; the interrupted run was discarded and rerun alone.
