@@ -167,8 +167,9 @@ mc: venv rtl layout
 	exit $$status
 
 # The histogram for the docs (generated: doc/mc_histogram.png is build/mc/mc_histogram.png of
-# a make mc run, N=40 unless told).
-mc-png: mc
+# the last make mc run, N=40 unless told); it copies that run's plot and does not run it again.
+mc-png:
+	@test -s build/mc/mc_histogram.png || { echo "make mc-png: no build/mc/mc_histogram.png; run make mc first"; exit 1; }
 	cp build/mc/mc_histogram.png doc/mc_histogram.png
 
 budget datasheet:

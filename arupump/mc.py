@@ -22,12 +22,13 @@ set (exit 1) and writes nothing.
 
 import argparse
 import datetime
-import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from .waves import MissingFileError, WaveError, read_figures
 
 VNOM = 2.5          # V, the specification's VOUT
 BAND_MV = 50        # mV, the specification's band: VOUT within 2.5 V +- 50 mV
@@ -37,8 +38,6 @@ NEEDED = ("error_mv", "vout_v", "within")
 # 7 significant digits of vout_v (post.py's format) leave 0.5 uV of rounding
 ROUNDING_MV = 2e-3
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^([a-z][a-z0-9_]*) = ({NUMBER})$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted by (.+?)\s*$", re.M)
 
@@ -55,23 +54,13 @@ class Sample:
 
 
 def read_post(path):
-    """{name: value} of a post.log; comment (#) and blank lines skipped, any other line must be 'name = number'."""
-    if not path.is_file():
-        raise McError(f"{path}: no such file (the run or its post script did not finish)")
-    values = {}
-    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        s = line.strip()
-        if not s or s.startswith("#"):
-            continue
-        m = LINE.match(s)
-        if not m:
-            raise McError(f"{path}:{n}: not a 'name = number' line: {s!r}")
-        name, value = m.group(1), float(m.group(2))
-        if name in values:
-            raise McError(f"{path}:{n}: {name} printed twice")
-        if not math.isfinite(value):
-            raise McError(f"{path}:{n}: {name} is not finite")
-        values[name] = value
+    """{name: value} of a post.log (waves.read_figures), with the figures the histogram needs."""
+    try:
+        values = read_figures(path)
+    except MissingFileError:
+        raise McError(f"{path}: no such file (the run or its post script did not finish)") from None
+    except WaveError as e:
+        raise McError(str(e)) from None
     missing = [name for name in NEEDED if name not in values]
     if missing:
         raise McError(f"{path}: no {', '.join(missing)} (the post script printed {len(values)} figures)")

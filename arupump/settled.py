@@ -14,15 +14,15 @@ or unparsed fails with a message and no output.
 """
 
 import argparse
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+from . import waves
+
 NODES = ("vout", "vres", "g", "nz", "t1", "t2")
 # (name in the .param names, signoff's name of the load in its run folders, value in A)
 LOADS = (("0", "0.0", 0.0), ("10u", "10u", 10e-6), ("100u", "100u", 100e-6))
-LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 
 
 class SettledError(Exception):
@@ -44,24 +44,15 @@ def corners(limits):
 
 
 def read_figures(folder):
-    """{name: value} from the post.log of one run folder."""
+    """{name: value} from the post.log of one run folder (waves.read_figures)."""
     log = Path(folder) / "post.log"
-    if not log.is_file():
-        raise SettledError(f"{log}: no such file")
-    logs = [log]
-    out = {}
-    for n, line in enumerate(logs[0].read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        m = LINE.match(line.strip())
-        if not m:
-            raise SettledError(f"{logs[0]}:{n}: not a 'name = number' line: {line!r}")
-        if m.group(1) in out:
-            raise SettledError(f"{logs[0]}:{n}: {m.group(1)} repeated")
-        out[m.group(1)] = float(m.group(2))
+    try:
+        out = waves.read_figures(log)
+    except waves.WaveError as e:
+        raise SettledError(str(e)) from None
     missing = [f"{node}_ic_v" for node in NODES if f"{node}_ic_v" not in out]
     if missing:
-        raise SettledError(f"{logs[0]}: no {', '.join(missing)}")
+        raise SettledError(f"{log}: no {', '.join(missing)}")
     return out
 
 

@@ -9,6 +9,7 @@ message; nothing is guessed or defaulted.
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -133,3 +134,33 @@ def read_par(path):
             raise FormatError(f"{path}:{n}: key {key!r} repeated")
         items[key] = value
     return Par(path, items)
+
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+def read_figures(path):
+    """Read what a post script printed (post.log): ``name = number`` lines,
+    ``#`` comments and blank lines.
+
+    Any other line (a FAIL message, a unit after the number), a repeated name
+    or a number that is not finite fails, with the file and line.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MissingFileError(f"{path}: no such file")
+    out = {}
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        m = FIGURE.match(s)
+        if not m:
+            raise FormatError(f"{path}:{n}: not a 'name = number' line: {s!r}")
+        name, value = m.group(1), float(m.group(2))
+        if name in out:
+            raise FormatError(f"{path}:{n}: {name} printed twice")
+        if not math.isfinite(value):
+            raise FormatError(f"{path}:{n}: {name} is not finite")
+        out[name] = value
+    return out
