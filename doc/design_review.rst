@@ -136,7 +136,7 @@ whether it comes from the schematic, the extracted core or the model.
      - Met: rail, step and loop start with EN high from benches/settled.spice (run ST);
        each refuses a start whose .ic nodes are more than 1 mV off in all (pytest cases
        bad_start, bad_nostart). Windows 8 / 23 / 60 us (were 30 / 45 / 75 us); rail at a
-       1 ns and loop at a 4 ns maximum step (REF). .ci/run took 136.0 CPU-minutes (C1),
+       1 ns and loop at a 4 ns maximum step (REF). .ci/run took 136.0 and 129.0 CPU-minutes (C1, C2),
        against the 150 set for a 2-core machine.
    * - S3
      - A crossing cannot be a corner for one row (an added corner runs every row; ``at``
@@ -177,6 +177,9 @@ schematics; "schematic" means every block from its schematic.
   40 fixed-seed mismatch samples) and ``signoff run signoff/regulator.toml`` (the drawn
   regulator alone: DRC in Magic and KLayout, LVS, extraction, its row at three corners, the
   R1 and layout faults).
+- **C2**: the same as C1 on the final commit (the start check moved into
+  benches/start.spice, one reader of post logs): every row's value at every point equal to
+  C1's; 129.0 CPU-minutes.
 - **MS-ss, MS-tt, MS-ff**: ``make sim CORNER=...`` at ss_1v62_m40, tt_1v80_27 and
   ff_1v98_85, each with an empty HOME (extracted; loop_model on the schematic).
 - **MC**: ``make mc N=40`` (rail bench, ss_1v62_m40, 100 uA, extracted).
