@@ -45,20 +45,21 @@ def _read_lines(path):
     return path, path.read_text().splitlines()
 
 
-def read_wrdata(path, columns):
-    """Read a wrdata file; return {name: float array} for time and `columns`.
+def read_wrdata(path, columns, scale="time"):
+    """Read a wrdata file; return {name: float array} for the scale and `columns`.
 
-    The header must start with ``time``; every row must hold one float per
-    header name.  Non-finite values, a decreasing time and fewer than
-    MIN_ROWS rows fail.  Repeated time points (ngspice breakpoints) are kept.
+    The header must start with the scale's name (``time`` for a transient,
+    ``v-sweep`` for a DC sweep); every row must hold one float per header
+    name.  Non-finite values, a decreasing scale and fewer than MIN_ROWS rows
+    fail.  Repeated time points (ngspice breakpoints) are kept.
     """
     path, lines = _read_lines(path)
     body = [(n, s.split()) for n, s in enumerate(lines, 1) if s.strip()]
     if not body:
         raise FormatError(f"{path}: empty file")
     _, names = body[0]
-    if names[0] != "time":
-        raise FormatError(f"{path}:1: header must start with 'time', got {names[0]!r}")
+    if names[0] != scale:
+        raise FormatError(f"{path}:1: header must start with {scale!r}, got {names[0]!r}")
     if len(set(names)) != len(names):
         raise FormatError(f"{path}:1: repeated name in header {names}")
     for name in columns:
@@ -83,8 +84,8 @@ def read_wrdata(path, columns):
     back = np.flatnonzero(np.diff(t) < 0)
     if back.size:
         k = back[0] + 1
-        raise FormatError(f"{path}:{line_no[k]}: time decreases: {t[k - 1]:.9g} -> {t[k]:.9g} s")
-    return {name: data[:, names.index(name)] for name in ["time", *columns]}
+        raise FormatError(f"{path}:{line_no[k]}: {scale} decreases: {t[k - 1]:.9g} -> {t[k]:.9g}")
+    return {name: data[:, names.index(name)] for name in [scale, *columns]}
 
 
 class Par(dict):
