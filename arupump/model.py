@@ -179,26 +179,36 @@ def fold_period(t, y, a, b, period, points=200):
     return np.interp(grid, t, y).mean(axis=0)
 
 
-def ripple_through(wave, f_clk, freqs, h):
+def ripple_through(wave, f_clk, freqs, h, upsample=8):
     """Peak to peak at VOUT of the periodic reservoir waveform `wave` (one clock period, uniform
-    samples) passed through the rejection h (complex VOUT/VRES) at harmonics freqs of f_clk."""
+    samples) passed through the rejection h (complex VOUT/VRES) at harmonics freqs of f_clk;
+    the result is resynthesised on `upsample` times the samples. The harmonics above the listed
+    ones, taken through the largest gain of the upper half of the list, must be within 5 % of it."""
     wave = np.asarray(wave, float)
+    n = len(wave)
     spec = np.fft.rfft(wave - wave.mean())
-    out = np.zeros_like(spec)
+    m = upsample * n
+    out = np.zeros(m // 2 + 1, complex)
+    ks = []
     for f, hk in zip(freqs, h):
         k = round(f / f_clk)
         if abs(k * f_clk - f) > 1e-6 * f_clk or k < 1:
             raise ModelError(f"rejection at {f:g} Hz is not a harmonic of {f_clk:g} Hz")
         if k >= len(spec):
-            raise ModelError(f"harmonic {k} beyond the waveform's {len(wave)} samples")
+            raise ModelError(f"harmonic {k} beyond the waveform's {n} samples")
         out[k] = spec[k] * hk
-    kmax = max(round(f / f_clk) for f in freqs)
-    # what the listed harmonics leave out of the reservoir's ripple must be small
-    left = np.abs(spec[kmax + 1:]).sum() / max(np.abs(spec[1:]).sum(), 1e-30)
-    if left > 0.05:
-        raise ModelError(f"harmonics above {kmax} hold {left:.0%} of the ripple: list more")
-    y = np.fft.irfft(out, n=len(wave))
-    return y.max() - y.min()
+        ks.append(k)
+    if sorted(ks) != list(range(1, len(ks) + 1)):
+        raise ModelError(f"rejection not at the first {len(ks)} harmonics of {f_clk:g} Hz")
+    y = np.fft.irfft(out, n=m) * (m / n)
+    pp = y.max() - y.min()
+    kmax = len(ks)
+    gain_hi = max(abs(hk) for hk in list(h)[kmax // 2:])
+    left = 2 * np.abs(spec[kmax + 1:]).sum() / n * gain_hi
+    if left > 0.05 * pp:
+        raise ModelError(f"harmonics above {kmax} may add {left * 1e3:.3g} mV to {pp * 1e3:.3g} mV "
+                         "of ripple: list more")
+    return pp
 
 
 def peak_to_peak(y):
@@ -256,6 +266,7 @@ def evaluate(params, ripple_pred):
     s_div, s_off = need(params, "sigma_div_v"), need(params, "sigma_off_v")
     s3 = sigma3(s_div, s_off)
     t0 = loop_gain(need(params, "gain"), need(params, "beta"))
+    a1 = need(params, "gain1")
     out = {f"term_{k}_mv": v * 1e3 for k, v in terms.items()}
     out.update({
         "systematic_mv": e_sys * 1e3,
@@ -266,6 +277,7 @@ def evaluate(params, ripple_pred):
         "predicted_error_mv": (abs(e_sys) + s3 + ripple_pred / 2) * 1e3,
         "loop_gain_db": 20 * math.log10(t0) if t0 > 0 else float("nan"),
         "rout_ohm": rout,
+        "first_stage_gain": a1,
     })
     if not t0 > 0:
         raise ModelError(f"loop gain T0 = {t0:g} is not positive (wrong loop sign?)")

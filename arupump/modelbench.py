@@ -99,7 +99,7 @@ class Runner:
     """Writes decks into the run folder and runs ngspice on them."""
 
     def __init__(self, folder, header, netlist):
-        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.folder, self.header, self.netlist = (Path(p).resolve() for p in (folder, header, netlist))
         for p in (self.header, self.netlist):
             if not p.is_file():
                 raise BenchError(f"{p}: no such file")
@@ -180,17 +180,18 @@ def run_closed_loop(r, pump, iload):
     """Closed loop: VOUT at I and at a second load, rejection at the harmonics, noise."""
     iload2 = 0.0 if iload > 0 else 10e-6
     params = reg_params(pump, iload) | {"iload2": iload2}
-    r.run(r.deck("cl", "benches/model_cl.sp", params), ["cl.par", "noise.dat"])
+    r.run(r.deck("cl", "benches/model_cl.sp", params), ["cl.par", "ac.dat", "noise.dat", "noise2.txt"])
     p = read_par(r.folder / "cl.par")
-    freqs = [p.float(f"f_{k}") for k in range(10)]
-    h = [p.float(f"hmag_{k}") * np.exp(1j * math.radians(p.float(f"hph_{k}"))) for k in range(10)]
+    mv = lambda key, ref: ref + p.float(key) / 1e3
+    ac = read_wrdata(r.folder / "ac.dat", ["hm", "hp"], scale="frequency")
+    freqs, h = ac["frequency"], ac["hm"] * np.exp(1j * ac["hp"])
     nd = read_wrdata(r.folder / "noise.dat", ["onoise_spectrum"], scale="frequency")
     return {
-        "vout_dc_v": p.float("vout_v"), "fb_v": p.float("fb_v"), "vres_v": p.float("vres_v"),
-        "ipump_a": p.float("ipump_a"), "iload2_a": iload2, "vout_dc2_v": p.float("vout2_v"),
-        "freqs": freqs, "h": h, "onoise_total_v": p.float("onoise_total"),
-        "noise_f": nd["frequency"], "noise_s": nd["onoise_spectrum"],
-    }, r.folder / "cl.log"
+        "vout_dc_v": mv("vout_mv", 2.5), "fb_v": mv("fb_mv", 1.2), "vres_v": p.float("vres_v"),
+        "ipump_a": p.float("ipump_a"), "iload2_a": iload2, "vout_dc2_v": mv("vout2_mv", 2.5),
+        "freqs": freqs, "h": h, "noise_f": nd["frequency"], "noise_s": nd["onoise_spectrum"],
+        "noise2": read_noise_summary(r.folder / "noise2.txt"),
+    }
 
 
 def run_ripple(r, pump, cl, iload):
@@ -221,20 +222,57 @@ def run_mismatch(r, pump, iload, n=MM_SAMPLES):
                       header=f".include {hdr}")
         r.run(deck, ["mm.par"])
         p = read_par(r.folder / "mm.par")
-        samples.append((p.float("vout_v"), p.float("fb_v"), p.float("vref_v")))
+        samples.append(tuple(ref + p.float(k) / 1e3 for k, ref in
+                             (("vout_mv", 2.5), ("fb_mv", 1.2), ("vref_mv", 1.2))))
     return samples
 
 
-def noise_figures(f, s, log_text, band=NOISE_BAND):
-    """Output noise (V rms) integrated over the band from the density s (V/sqrt(Hz)) at f, and
-    the part of the divider's and Rz's res_high_po units from the .noise summary in the log."""
+def read_noise_summary(path):
+    """{vector: value} of ngspice's ``print all`` in the noise2 plot: ``name = value`` lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    out = {}
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        s = line.strip()
+        if not s:
+            continue
+        name, eq, value = (x.strip() for x in s.partition("="))
+        try:
+            out[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{path}:{n}: not a 'name = number' line: {s!r}") from None
+        if not eq or not name:
+            raise BenchError(f"{path}:{n}: not a 'name = number' line: {s!r}")
+    if "onoise_total" not in out:
+        raise BenchError(f"{path}: no onoise_total")
+    return out
+
+
+def noise_figures(f, s, summary, band=NOISE_BAND):
+    """Output noise (V rms) over the band, integrated from the density s (V/sqrt(Hz)) at f, and
+    the part of the regulator's res_high_po units (divider and Rz) from ngspice's summary:
+    the root of the sum of their squares. Fails on a density or part that is not positive and
+    finite (the kit gives a fully-on g5v0d10v5 switch negative noise), on a spectrum that misses
+    the band, on a total that disagrees with ngspice's, and on resistors that make no noise."""
     f, s = np.asarray(f, float), np.asarray(s, float)
     if np.any(~np.isfinite(s)) or np.any(s <= 0):
         raise BenchError("noise: a density that is not positive and finite (a fully-on switch?)")
     if f[0] > band[0] * 1.001 or f[-1] < band[1] * 0.999:
         raise BenchError(f"noise: spectrum spans {f[0]:g}-{f[-1]:g} Hz, band is {band[0]:g}-{band[1]:g} Hz")
     total = math.sqrt(np.trapezoid(s ** 2, f))
-    return total
+    bad = [k for k, v in summary.items() if k.startswith("onoise_total") and not (math.isfinite(v) and v >= 0)]
+    if bad:
+        raise BenchError(f"noise: parts that are not finite and >= 0: {bad[:3]}")
+    if abs(total - summary["onoise_total"]) > 0.05 * summary["onoise_total"]:
+        raise BenchError(f"noise: integral {total:g} V against ngspice's onoise_total {summary['onoise_total']:g} V")
+    res = [v for k, v in summary.items() if re.match(r"^onoise_total_r\.xreg\..*\.(rbody|rhead)$", k)]
+    if not res:
+        raise BenchError("noise: no res_high_po unit of the regulator in ngspice's summary")
+    res_rms = math.sqrt(sum(v * v for v in res))
+    if not res_rms > 0:
+        raise BenchError(f"noise: the regulator's {len(res)} res_high_po parts make no noise")
+    return total, res_rms, len(res)
 
 
 # --- the whole circuit ------------------------------------------------------------------------
@@ -272,7 +310,7 @@ def main():
         r = Runner(folder, header, netlist)
         pump = run_pump(r, iload)
         ol = run_open_loop(r, pump)
-        cl, cl_log = run_closed_loop(r, pump, iload)
+        cl = run_closed_loop(r, pump, iload)
         rip = run_ripple(r, pump, cl, iload)
         samples = run_mismatch(r, pump, iload)
         s_div, s_off, s_vout = model.mismatch_sigmas(samples)
@@ -282,7 +320,7 @@ def main():
         wave = pump["wave"] * cl["ipump_a"] / pump["i_a_a"]
         ripple_pred = model.ripple_through(wave, F_CLK, cl["freqs"], cl["h"])
         figs = model.evaluate(params, ripple_pred)
-        noise = noise_figures(cl["noise_f"], cl["noise_s"], cl_log.read_text())
+        noise, noise_res, n_res = noise_figures(cl["noise_f"], cl["noise_s"], cl["noise2"])
         e_pred = figs["systematic_mv"] / 1e3
         whole = run_whole(r, iload, model.VNOM + e_pred)
     except (BenchError, model.ModelError, WaveError, measure.MeasureError, OSError) as e:
@@ -302,12 +340,22 @@ def main():
         "ripple_meas_mv": whole["ripple_mv"],
         "predicted_error_mv": figs["predicted_error_mv"],
         "noise_uvrms": noise * 1e6,
+        "noise_res_uvrms": noise_res * 1e6,
         "loop_gain_db": figs["loop_gain_db"],
         "rout_ohm": figs["rout_ohm"],
         "rp_ohm": pump["rp_ohm"],
         "vres_ripple_mv": pump["ripple_a_v"] * cl["ipump_a"] / pump["i_a_a"] * 1e3,
-        "rejection_db": 20 * math.log10(abs(cl["h"][1])),
+        "rejection_db": 20 * math.log10(abs(cl["h"][1])),     # VOUT/VRES at 20 MHz
     }
+    record = {
+        "corner": corner, "iload_a": iload, "figures": out,
+        "parameters": {k: float(v) for k, v in params.items()},
+        "pump": {k: float(v) for k, v in pump.items() if k != "wave"},
+        "noise_band_hz": list(NOISE_BAND), "noise_res_parts": n_res,
+        "mismatch_samples": [list(map(float, s)) for s in samples],
+        "whole_circuit": {k: float(v) for k, v in whole.items()},
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
     for k, v in out.items():
         print(f"{k} = {fmt(v)}")
     return 0

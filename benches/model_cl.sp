@@ -3,8 +3,8 @@ arupump model_cl: the regulator with its loop closed; load regulation, rejection
 * before this deck). FBD is tied to FB as at the top level.
 *   op at iload and at iload2: VOUT, FB, FBD, VREF, VRES and the pump's current -> load
 *      regulation Rout = (VOUT(iload2) - VOUT(iload)) / (iload - iload2)
-*   ac at the clock's harmonics 10-100 MHz: VOUT / VRES, the regulator's rejection of the
-*      reservoir's ripple (its main part is at twice the clock, 20 MHz)
+*   ac at the clock's first 40 harmonics, 10-400 MHz: VOUT / VRES, the regulator's rejection
+*      of the reservoir's ripple (its main part is at twice the clock, 20 MHz); phase in rad
 *   noise at iload: VOUT's noise density, 10 Hz to 1 MHz, 20 points a decade, and each
 *      device's part (an estimate: the pump's switching is not in it, ngspice has no periodic
 *      noise analysis)
@@ -15,44 +15,37 @@ VFB fb fbd 0
 set num_threads=1
 op
 let ipump = -i(V0)
-let vout_v = v(vout)
-let fb_v = v(fb)
-let fbd_v = v(fbd)
-let vref_v = v(vref)
+* echo prints 6 digits: VOUT, FB and VREF go out as mV from 2.5, 1.2 and 1.2 V (uV resolution)
+let vout_mv = (v(vout) - 2.5)*1e3
+let fb_mv = (v(fb) - 1.2)*1e3
+let vref_mv = (v(vref) - 1.2)*1e3
 let vres_v = v(vres)
 let g_v = v(xreg.g)
-echo "vout_v = $&vout_v" > cl.par
-echo "fb_v = $&fb_v" >> cl.par
-echo "fbd_v = $&fbd_v" >> cl.par
-echo "vref_v = $&vref_v" >> cl.par
+echo "vout_mv = $&vout_mv" > cl.par
+echo "fb_mv = $&fb_mv" >> cl.par
+echo "vref_mv = $&vref_mv" >> cl.par
 echo "vres_v = $&vres_v" >> cl.par
 echo "g_v = $&g_v" >> cl.par
 echo "ipump_a = $&ipump" >> cl.par
-ac lin 10 10meg 100meg
+ac lin 40 10meg 400meg
 let h = v(vout)/v(vres)
 let hm = mag(h)
 let hp = ph(h)
-let fr = real(frequency)
-let k = 0
-while k < 10
-  echo "f_$&k = $&fr[$&k]" >> cl.par
-  echo "hmag_$&k = $&hm[$&k]" >> cl.par
-  echo "hph_$&k = $&hp[$&k]" >> cl.par
-  let k = k + 1
-end
-noise v(vout) V0 dec 20 10 1meg 1
-setplot noise2
-echo "onoise_total = $&onoise_total" >> cl.par
-display
-setplot noise1
 set wr_singlescale
 set wr_vecnames
+wrdata ac.dat hm hp
+noise v(vout) V0 dec 20 10 1meg 1
+* integrated noise (V rms), in all and by device (onoise_total_r.* are the resistors, the
+* res_high_po units among them), one "name = value" line each
+setplot noise2
+print all > noise2.txt
+setplot noise1
 wrdata noise.dat onoise_spectrum
 setplot op1
 alter @ild[dc] = $&iload2_c
 op
-let vout2_v = v(vout)
-echo "vout2_v = $&vout2_v" >> cl.par
+let vout2_mv = (v(vout) - 2.5)*1e3
+echo "vout2_mv = $&vout2_mv" >> cl.par
 echo "iload2 = $&iload2_c" >> cl.par
 .endc
 .end

@@ -8,11 +8,12 @@ VFB fb fbd 0
 .control
 set num_threads=1
 op
-let vout_v = v(vout)
-let fb_v = v(fb)
-let vref_v = v(vref)
-echo "vout_v = $&vout_v" > mm.par
-echo "fb_v = $&fb_v" >> mm.par
-echo "vref_v = $&vref_v" >> mm.par
+* echo prints 6 digits: mV from 2.5, 1.2 and 1.2 V (uV resolution)
+let vout_mv = (v(vout) - 2.5)*1e3
+let fb_mv = (v(fb) - 1.2)*1e3
+let vref_mv = (v(vref) - 1.2)*1e3
+echo "vout_mv = $&vout_mv" > mm.par
+echo "fb_mv = $&fb_mv" >> mm.par
+echo "vref_mv = $&vref_mv" >> mm.par
 .endc
 .end
