@@ -11,8 +11,10 @@
 #                                (build/mc/mc.txt, build/mc/mc_histogram.png)
 #   make crossings               each block's shortest bench at the crossings of the
 #                                specification's ranges (outside CI); table in the README
+#   make budget CORNER=...       the error model fitted at that corner: its budget term by term
+#                                (build/budget/CORNER/budget.txt and budget.json)
 #
-# Not built yet (each stands in signoff/pending): make budget, datasheet.
+# Not built yet (it stands in signoff/pending): make datasheet.
 
 SHELL      := /bin/bash
 .DELETE_ON_ERROR:
@@ -172,7 +174,19 @@ mc-png:
 	@test -s build/mc/mc_histogram.png || { echo "make mc-png: no build/mc/mc_histogram.png; run make mc first"; exit 1; }
 	cp build/mc/mc_histogram.png doc/mc_histogram.png
 
-budget datasheet:
+# The error budget at one corner: the model bench (block runs on the extracted regulator, the
+# model, the whole circuit at the same corner and 100 uA) in build/budget/CORNER/runs;
+# arupump.budget prints the budget term by term (systematic and 3 sigma), their sum against
+# +-50 mV and the noise estimate, and writes build/budget/CORNER/budget.json for the datasheet.
+BUDGET_SIM = signoff sim signoff/arupump.toml model --corner $(CORNER) --samples 0
+budget: venv rtl layout
+	rm -rf build/budget/$(CORNER)
+	mkdir -p build/budget/$(CORNER)
+	$(BUDGET_SIM) --out build/budget/$(CORNER)/runs 2>&1 | tee build/budget/$(CORNER)/sim.log
+	$(PY) -m arupump.budget build/budget/$(CORNER) --corner $(CORNER) \
+	  --command "$(BUDGET_SIM) --out build/budget/$(CORNER)/runs"
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

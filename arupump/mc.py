@@ -18,7 +18,15 @@ generated; doc/mc_histogram.png is a copy of the PNG of a ``make mc N=40`` run
 (``make mc-png``).  A missing sample folder, post.log or cells.spice, a post
 script that failed, or a line that is not ``name = number`` fails the whole
 set (exit 1) and writes nothing.
+
+With ``--model FILE`` (model.json of the model bench at the same corner, make mc)
+the error model's prediction stands beside the measured figures: its systematic
+error and its sigma from the block mismatch set (arupump.model), printed and
+drawn over the histogram as a normal curve; a missing or incomplete file, or one
+of another corner, fails the same way.
 """
+
+import json
 
 import argparse
 import datetime
@@ -78,6 +86,35 @@ def read_sample(folder, k):
         raise McError(f"{folder}/post.log: error_mv = {v['error_mv']:g} is below |vout_v - {VNOM} V| = "
                       f"{abs(error_mv):.4g} mV")
     return Sample(k, error_mv, v["error_mv"], int(v["within"]))
+
+
+MODEL_NEEDED = ("systematic_mv", "sigma_vout_mv", "sigma_divider_mv", "sigma_offset_mv")
+
+
+def read_model(path, point):
+    """The model's prediction from the model bench's model.json: corner, load, figures and the
+    size of its mismatch set. Its corner and load must be the histogram's point."""
+    path = Path(path)
+    try:
+        rec = json.loads(path.read_text())
+        figs = rec["figures"]
+        out = {k: float(figs[k]) for k in MODEL_NEEDED}
+        out["n"] = len(rec["mismatch_samples"])
+        out["corner"], out["iload_a"] = rec["corner"], float(rec["iload_a"])
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise McError(f"{path}: not a model record ({type(e).__name__}: {e})") from None
+    if not all(np.isfinite(out[k]) for k in MODEL_NEEDED):
+        raise McError(f"{path}: a figure is not finite")
+    if not point.startswith(out["corner"] + "_") and point != out["corner"]:
+        raise McError(f"{path}: model of {out['corner']}, histogram of {point}")
+    return out
+
+
+def model_line(m):
+    return (f"model              systematic {m['systematic_mv']:+.2f} mV, sigma {m['sigma_vout_mv']:.2f} mV "
+            f"(divider {m['sigma_divider_mv']:.2f}, amplifier {m['sigma_offset_mv']:.2f}; predicted: "
+            f"{m['n']}-sample block mismatch set of the extracted regulator, {m['corner']}, "
+            f"{m['iload_a'] * 1e6:g} uA)")
 
 
 def extracted_cells(folder):
@@ -165,8 +202,8 @@ def netlist_words(netlists):
     return f"extracted: {', '.join(netlists)}; the other cells from their schematics"
 
 
-def report(point, samples, netlists, date):
-    """The text of mc.txt."""
+def report(point, samples, netlists, date, model=None):
+    """The text of mc.txt; with the model's prediction (read_model) beside the measured figures."""
     f = summary(samples)
     n = f["n"]
     lines = [f"make mc: rail bench, {point.replace('_iload_', ', iload=')}, {n} mismatch samples "
@@ -186,10 +223,12 @@ def report(point, samples, netlists, date):
               f"worst              {f['worst_mv']:+.2f} mV (sample {f['worst_sample']})",
               f"bench's error_mv   worst {f['peak_worst_mv']:.2f} mV (sample {f['peak_worst_sample']}); "
               f"within flag {f['peak_within']} of {n} (peak deviation, ripple included: the mismatch_yield row's figure)"]
+    if model is not None:
+        lines.append(model_line(model))
     return "\n".join(lines) + "\n"
 
 
-def plot(path, point, samples, netlists, date):
+def plot(path, point, samples, netlists, date, model=None):
     """The histogram as a small PNG (matplotlib, no display)."""
     import matplotlib
     matplotlib.use("Agg")
@@ -207,6 +246,14 @@ def plot(path, point, samples, netlists, date):
     ax.bar(centres, counts, width=BIN_MV * 0.9, color=colours)
     for x in (-BAND_MV, BAND_MV):
         ax.axvline(x, color="#b03030", lw=1, ls="--")
+    if model is not None:
+        # the model's normal curve, as expected counts per bin of the N samples
+        x = np.linspace(-BAND_MV, BAND_MV, 401)
+        mu, sd = model["systematic_mv"], model["sigma_vout_mv"]
+        y = f["n"] * BIN_MV / (sd * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((x - mu) / sd) ** 2)
+        ax.plot(x, y, color="#d08020", lw=1.2,
+                label=f"model: {mu:+.1f} mV, sigma {sd:.1f} mV ({model['n']} block samples)")
+        ax.legend(fontsize=6, loc="upper left")
     inner = list(range(-BAND_MV + BIN_MV, BAND_MV, 2 * BIN_MV))
     ax.set_xticks([-out, *inner, out])
     ax.set_xticklabels([f"<{-BAND_MV}", *map(str, inner), f">{BAND_MV}"])
@@ -228,18 +275,20 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m arupump.mc", description=__doc__.split("\n")[0])
     ap.add_argument("folder", help="the --out folder of signoff sim (build/mc)")
     ap.add_argument("--samples", type=int, required=True, help="N, the number of mismatch samples run")
+    ap.add_argument("--model", help="model.json of the model bench at the same corner and load")
     args = ap.parse_args(argv)
     folder = Path(args.folder)
     for stale in ("mc.txt", "mc_histogram.png"):
         (folder / stale).unlink(missing_ok=True)
     try:
         point, samples, netlists, date = collect(folder, args.samples)
+        model = read_model(args.model, point) if args.model else None
     except (McError, OSError) as e:
         print(f"arupump.mc: FAIL: {e}", file=sys.stderr)
         return 1
-    text = report(point, samples, netlists, date)
+    text = report(point, samples, netlists, date, model)
     (folder / "mc.txt").write_text(text)
-    plot(folder / "mc_histogram.png", point, samples, netlists, date)
+    plot(folder / "mc_histogram.png", point, samples, netlists, date, model)
     sys.stdout.write(text)
     print(f"wrote {folder / 'mc.txt'} and {folder / 'mc_histogram.png'}")
     return 0
