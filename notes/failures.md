@@ -285,3 +285,24 @@
 - Fix: build/layout/regulator.gds is a file target rebuilt only when layout/regulator.tcl
   changes (a planted layout fault patches it, so faults still rebuild), with
   .DELETE_ON_ERROR; the interrupted run was discarded and rerun alone.
+
+## model bench: open-loop sweep of 4000 points took 2.5 minutes (model bench, extracted regulator, tt, 2026-12-25)
+- Symptom: the first open-loop deck (FB swept over +-40 mV in 20 uV steps) ran 160 s of the
+  bench's ~5 CPU-minute share, and 1 uV steps would have taken far longer; the same deck ran
+  in about 3 s when started from a shell outside signoff.
+- Cause: with the loop open the amplifier's gain is ~1.1e4 (T0 74.8 dB at tt), and under
+  signoff's ngspice set-up (compatibility mode "hs a" in the log) each point of the sweep
+  needed dynamic gmin stepping, tens of ms a point.
+- Fix: the sweep narrows in steps (benches/model_ol.sp): 1 mV over +-40 mV, 20 uV over
+  +-1.5 mV and 1 uV over +-40 uV around VOUT = 2.5 V, 10 uV over +-0.3 mV around the first
+  stage's balance: ~370 points.
+
+## model bench: the ripple's harmonics above 10 held 22 % of it (model bench, tt, 2026-12-25)
+- Symptom: the first predicted-ripple step refused the pump's ripple: "harmonics above 10
+  hold 22% of the ripple".
+- Cause: the reservoir's waveform in the pump block run carries sharp steps at the plate
+  edges, so its spectrum falls slowly; the rejection was taken at 10-100 MHz only, and the
+  check weighed the unlisted harmonics at the input, not at VOUT.
+- Fix: the rejection at the first 40 harmonics (10-400 MHz, model_cl.sp), and the check
+  bounds the unlisted harmonics through the largest gain of the upper half of the list, at
+  VOUT, against 5 % of the predicted ripple.
