@@ -8,6 +8,7 @@
 #   make layout                  draws the regulator core (build/layout/regulator.gds)
 #   make extract                 its C-only extraction through signoff (build/extracted/)
 #   make mc N=40                 fixed-seed mismatch at ss_1v62_m40: output-error histogram
+#                                with the error model's predicted sigma beside it
 #                                (build/mc/mc.txt, build/mc/mc_histogram.png)
 #   make crossings               each block's shortest bench at the crossings of the
 #                                specification's ranges (outside CI); table in the README
@@ -157,7 +158,9 @@ layout-png: layout
 # signoff's fixed seeds, the whole circuit with the regulator extracted (its layout key), in
 # build/mc/spec/rail/; signoff sim also runs the point once without mismatch. arupump.mc reads
 # every sample's post.log, prints the histogram of VOUT - 2.5 V, N, the count within +-50 mV,
-# mean, sigma and worst, and fails if a sample is missing, failed or garbled.
+# mean, sigma and worst, and fails if a sample is missing, failed or garbled. Beside them the
+# error model's prediction at the same corner and load (the model bench, build/mc_model): its
+# systematic error and its sigma from the block mismatch set, printed and drawn over the histogram.
 MC_CORNER := ss_1v62_m40
 MC_LOAD   := 100u
 mc: venv rtl layout
@@ -165,7 +168,11 @@ mc: venv rtl layout
 	signoff sim signoff/arupump.toml rail --corner $(MC_CORNER) --samples $(N) --at iload=$(MC_LOAD) \
 	  -j $(JOBS) --out build/mc 2>&1 | tee build/mc.log || status=$$?; \
 	mkdir -p build/mc; mv build/mc.log build/mc/sim.log; \
-	$(PY) -m arupump.mc build/mc --samples $(N) || status=1; \
+	rm -rf build/mc_model; \
+	signoff sim signoff/arupump.toml model --corner $(MC_CORNER) --samples 0 --at iload=$(MC_LOAD) \
+	  --out build/mc_model 2>&1 | tee build/mc/model.log || status=$$?; \
+	$(PY) -m arupump.mc build/mc --samples $(N) --model build/mc_model/spec/model/$(MC_CORNER)_iload_$(MC_LOAD)/model.json \
+	  || status=1; \
 	exit $$status
 
 # The histogram for the docs (generated: doc/mc_histogram.png is build/mc/mc_histogram.png of

@@ -216,3 +216,65 @@ def test_stale_output_removed_on_failure(tmp_path):
     mc_synth.write_set(tmp_path, SET_A)
     assert cli(tmp_path, 8)[0] == 0
     fails(tmp_path, 9, r"samples missing \[9\]")
+
+
+# --- the model's prediction beside the histogram -----------------------------------------
+
+MODEL = {"corner": "ss_1v62_m40", "iload_a": 100e-6,
+         "figures": {"systematic_mv": 2.967, "sigma_vout_mv": 7.04, "sigma_divider_mv": 1.83,
+                     "sigma_offset_mv": 6.12, "agreement_mv": 0.07},
+         "mismatch_samples": [[2.5, 1.2, 1.2]] * 20}
+
+
+def write_model(path, record):
+    import json
+    path.write_text(json.dumps(record))
+    return path
+
+
+def cli_model(folder, samples, model):
+    env = {k: v for k, v in os.environ.items() if k != "MPLBACKEND"}
+    r = subprocess.run([sys.executable, "-m", "arupump.mc", str(folder), "--samples", str(samples),
+                        "--model", str(model)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    return r.returncode, r.stdout, r.stderr
+
+
+def test_model_line(tmp_path):
+    mc_synth.write_set(tmp_path / "set", SET_A)
+    m = write_model(tmp_path / "model.json", MODEL)
+    code, out, err = cli_model(tmp_path / "set", 8, m)
+    assert code == 0, err
+    text = (tmp_path / "set" / "mc.txt").read_text()
+    assert "sigma              45.62 mV" in text
+    assert ("model              systematic +2.97 mV, sigma 7.04 mV (divider 1.83, amplifier 6.12; "
+            "predicted: 20-sample block mismatch set of the extracted regulator, ss_1v62_m40, 100 uA)") in text
+
+
+def test_without_model_no_line(tmp_path):
+    mc_synth.write_set(tmp_path, SET_A)
+    code, out, err = cli(tmp_path, 8)
+    assert code == 0 and "model  " not in out
+
+
+@pytest.mark.parametrize("record", [
+    {k: v for k, v in MODEL.items() if k != "figures"},
+    MODEL | {"figures": {k: v for k, v in MODEL["figures"].items() if k != "sigma_vout_mv"}},
+    MODEL | {"corner": "tt_1v80_27"},
+    "not json",
+])
+def test_bad_model_fails(tmp_path, record):
+    mc_synth.write_set(tmp_path / "set", SET_A)
+    m = tmp_path / "model.json"
+    if isinstance(record, str):
+        m.write_text(record)
+    else:
+        write_model(m, record)
+    code, out, err = cli_model(tmp_path / "set", 8, m)
+    assert code == 1 and "FAIL" in err and out == ""
+    assert not (tmp_path / "set" / "mc.txt").exists()
+
+
+def test_missing_model_fails(tmp_path):
+    mc_synth.write_set(tmp_path / "set", SET_A)
+    code, out, err = cli_model(tmp_path / "set", 8, tmp_path / "absent.json")
+    assert code == 1 and "FAIL" in err

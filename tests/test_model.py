@@ -323,3 +323,43 @@ def test_run_fails_on_missing_output(tmp_path):
     deck.write_text("test\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet y = nosuchvector\n.endc\n.end\n")
     with pytest.raises(BenchError, match="ngspice failed"):
         r.run(deck, [])
+
+
+# --- make budget's reader ---------------------------------------------------------------------
+
+def budget_record():
+    from arupump import budget
+    figs = {k: 1.0 for k in budget.NEEDED}
+    figs |= {"term_divider_mv": 100.0, "term_gain_mv": 3.0, "term_offset_mv": -1.0, "systematic_mv": 102.0,
+             "sigma_divider_mv": 2.0, "sigma_offset_mv": 6.0, "sigma3_mv": 3 * math.hypot(2, 6),
+             "ripple_pred_mv": 2.0, "predicted_error_mv": 102.0 + 3 * math.hypot(2, 6) + 1.0}
+    return {"corner": "ss_1v62_m40", "iload_a": 1e-4, "noise_band_hz": [10, 1e6], "figures": figs}
+
+
+def test_budget_known(tmp_path):
+    import json
+    from arupump import budget
+    run = tmp_path / "runs" / "spec" / "model" / "ss_1v62_m40"
+    run.mkdir(parents=True)
+    (run / "model.json").write_text(json.dumps(budget_record()))
+    assert budget.main([str(tmp_path), "--corner", "ss_1v62_m40", "--command", "signoff sim x"]) == 0
+    b = json.loads((tmp_path / "budget.json").read_text())
+    assert b["load"] == "100 uA" and b["limit_mv"] == 50
+    terms = {t["name"]: t for t in b["terms"]}
+    assert terms["divider ratio"]["systematic_mv"] == 100.0 and terms["divider ratio"]["sigma3_mv"] == 6.0
+    assert terms["amplifier offset"]["sigma3_mv"] == 18.0
+    assert b["worst_mv"] == pytest.approx(102 + 3 * math.hypot(2, 6) + 1, rel=1e-12)
+    assert "OUTSIDE" in (tmp_path / "budget.txt").read_text()
+
+
+def test_budget_refuses_incomplete(tmp_path):
+    import json
+    from arupump import budget
+    run = tmp_path / "runs" / "spec" / "model" / "ss_1v62_m40"
+    run.mkdir(parents=True)
+    rec = budget_record()
+    del rec["figures"]["sigma3_mv"]
+    (run / "model.json").write_text(json.dumps(rec))
+    assert budget.main([str(tmp_path), "--corner", "ss_1v62_m40", "--command", "x"]) == 1
+    assert not (tmp_path / "budget.json").exists()
+    assert budget.main([str(tmp_path), "--corner", "tt_1v80_27", "--command", "x"]) == 1
