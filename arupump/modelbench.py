@@ -38,7 +38,7 @@ from .waves import WaveError, read_par, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_ILOAD = 100e-6      # A: the model_agreement row has no `at`; the bench's default load
-MM_SAMPLES = 20             # block mismatch set, seeds 1..MM_SAMPLES
+MM_SAMPLES = 40             # block mismatch set, seeds 1..MM_SAMPLES (make mc's N)
 F_CLK = 10e6                # Hz: the benches' clock (benches/fixture.spice, model_pump.sp)
 NOISE_BAND = (10.0, 1e6)    # Hz: band of the noise estimate (model_cl.sp's .noise)
 PUMP_EXTRA = 55e-6          # A: pump load beyond the external load (50 uA sink, 2.5 uA divider,

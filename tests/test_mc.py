@@ -223,7 +223,7 @@ def test_stale_output_removed_on_failure(tmp_path):
 MODEL = {"corner": "ss_1v62_m40", "iload_a": 100e-6,
          "figures": {"systematic_mv": 2.967, "sigma_vout_mv": 7.04, "sigma_divider_mv": 1.83,
                      "sigma_offset_mv": 6.12, "agreement_mv": 0.07},
-         "mismatch_samples": [[2.5, 1.2, 1.2]] * 20}
+         "mismatch_samples": [[2.5, 1.2, 1.2]] * 40}
 
 
 def write_model(path, record):
@@ -247,7 +247,7 @@ def test_model_line(tmp_path):
     text = (tmp_path / "set" / "mc.txt").read_text()
     assert "sigma              45.62 mV" in text
     assert ("model              systematic +2.97 mV, sigma 7.04 mV (divider 1.83, amplifier 6.12; "
-            "predicted: 20-sample block mismatch set of the extracted regulator, ss_1v62_m40, 100 uA)") in text
+            "predicted: 40-sample block mismatch set of the extracted regulator, ss_1v62_m40, 100 uA)") in text
 
 
 def test_without_model_no_line(tmp_path):
