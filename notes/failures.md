@@ -306,3 +306,18 @@
 - Fix: the rejection at the first 40 harmonics (10-400 MHz, model_cl.sp), and the check
   bounds the unlisted harmonics through the largest gain of the upper half of the list, at
   VOUT, against 5 % of the predicted ripple.
+
+## model bench: the whole circuit's window mean remembers where VOUT started (model bench, tt, 2026-12-25)
+- Symptom: the whole-circuit run of the model bench (benches/rail.sp, window 3-8 us) gave a
+  signed mean error of +3.571 mV from the settled start of benches/settled.spice (VOUT
+  2.502879 V at tt, 100 uA) and +3.741 mV with VOUT started at the model's 2.503719 V.
+- Cause: the loop's slowest settling (crossover ~60-85 kHz) still carries ~20 % of the start's
+  offset into the window's mean: both runs fit a settled mean of +3.745 mV with that share.
+  The settled state's VOUT is taken at one clock edge, 0.87 mV below the mean at tt.
+- Fix: the model bench starts the whole circuit with VOUT at the model's prediction and every
+  other node at its settled value (the settled state of the slip-free circuit is not the
+  faulted circuit's, and an EN-low start costs 25 us). Where the model is right this is the
+  settled state; where it is off by x the window's mean moves ~0.2 x toward it, so the
+  agreement printed is ~0.8 x, and a model that missed by more than ~10 mV fails the
+  window's settling check (2 mV between its halves). A model printing 0 under the divider
+  slip (100 mV) cannot pass.
