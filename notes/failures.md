@@ -318,6 +318,6 @@
   other node at its settled value (the settled state of the slip-free circuit is not the
   faulted circuit's, and an EN-low start costs 25 us). Where the model is right this is the
   settled state; where it is off by x the window's mean moves ~0.2 x toward it, so the
-  agreement printed is ~0.8 x, and a model that missed by more than ~10 mV fails the
-  window's settling check (2 mV between its halves). A model printing 0 under the divider
-  slip (100 mV) cannot pass.
+  agreement printed is ~0.8 x; by the same settling share (an estimate, not run) a start
+  more than about 10 mV off leaves more than 2 mV between the window's halves, which the
+  rail measure refuses, so a model printing 0 under the divider slip (100 mV) fails the bench.
