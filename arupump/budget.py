@@ -88,6 +88,14 @@ def budget(rec, command, date):
     }
 
 
+def hz(f):
+    """10 -> '10 Hz', 1e6 -> '1 MHz'."""
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if f >= scale:
+            return f"{f / scale:g} {unit}"
+    return f"{f:g} Hz"
+
+
 def text(b):
     lines = [f"Error budget of VOUT at {b['corner']}, {b['load']} ({b['source']})",
              f"run: {b['run']['command']} ({b['run']['date']})", "",
@@ -109,8 +117,8 @@ def text(b):
               f"{b['ripple_meas_mv']:.3f} mV p-p",
               f"whole circuit (extracted regulator): signed mean error {b['measured_mv']:+.3f} mV; "
               f"model agreement {b['agreement_mv']:.3f} mV",
-              f"noise: {b['noise_uvrms']:.1f} uV rms over {b['noise_band_hz'][0]:g} Hz to "
-              f"{b['noise_band_hz'][1]:g} Hz, {b['noise_label']}; the res_high_po units' part "
+              f"noise: {b['noise_uvrms']:.1f} uV rms over {hz(b['noise_band_hz'][0])} to "
+              f"{hz(b['noise_band_hz'][1])}, {b['noise_label']}; the res_high_po units' part "
               f"{b['noise_res_uvrms']:.1f} uV rms"]
     return "\n".join(lines) + "\n"
 

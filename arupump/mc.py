@@ -253,7 +253,7 @@ def plot(path, point, samples, netlists, date, model=None):
         y = f["n"] * BIN_MV / (sd * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((x - mu) / sd) ** 2)
         ax.plot(x, y, color="#d08020", lw=1.2,
                 label=f"model: {mu:+.1f} mV, sigma {sd:.1f} mV ({model['n']} block samples)")
-        ax.legend(fontsize=6, loc="upper left")
+        ax.legend(fontsize=6, loc="upper right")
     inner = list(range(-BAND_MV + BIN_MV, BAND_MV, 2 * BIN_MV))
     ax.set_xticks([-out, *inner, out])
     ax.set_xticklabels([f"<{-BAND_MV}", *map(str, inner), f">{BAND_MV}"])

@@ -321,3 +321,16 @@
   agreement printed is ~0.8 x; by the same settling share (an estimate, not run) a start
   more than about 10 mV off leaves more than 2 mV between the window's halves, which the
   rail measure refuses, so a model printing 0 under the divider slip (100 mV) fails the bench.
+
+## model: predicted sigma 1.6 times the measured one (model bench at ss_1v62_m40 against make mc, 2026-12-25)
+- Symptom: the model's sigma of VOUT at ss_1v62_m40, 100 uA is 6.96 mV (40-sample block set
+  of the extracted regulator, closed-loop operating points; divider 1.46 mV, amplifier 6.37
+  mV; make budget CORNER=ss_1v62_m40), against 4.37 mV measured by make mc (run MC, 40
+  whole-circuit samples, rail bench; arupump.mc on a copy of that run's post logs).
+- Cause (in part): the rail bench starts each sample from the slip-free settled state, and its
+  window's mean keeps ~20 % of a start's offset (entry above), so a sample's offset shows at
+  ~0.8 of its size: ~5.5 mV once that is allowed for. The two sets draw different devices
+  from the same seeds (the whole circuit holds the pump and logic too), and a 40-sample
+  sigma carries ~11 % of sampling error. Not run: the same block set with more samples, or a
+  longer rail window for the mismatch set.
+- Fix: none yet; both figures stand side by side in make mc's text and plot.
