@@ -11,6 +11,9 @@
 #                                (build/mc/mc.txt, build/mc/mc_histogram.png)
 #   make crossings               each block's shortest bench at the crossings of the
 #                                specification's ranges (outside CI); table in the README
+#   make flow                    ctrl through the stock OpenROAD flow (build/flow/), timed at
+#                                the slow and fast corners: setup and hold slack, violations
+#   make ctrl-tb                 ctrl's self-checking bench and reset test in Icarus
 #
 # Not built yet (each stands in signoff/pending): make budget, datasheet.
 
@@ -40,7 +43,7 @@ N          ?= 40
 # small-signal parameters by name, which an extraction renumbers) into build/sim/CORNER/model/.
 SIM_BENCHES := pump rail step startup loop
 
-.PHONY: all venv rtl sim settled crossings test pytest signoff mc mc-png layout extract layout-png budget datasheet clean
+.PHONY: all venv rtl flow ctrl-tb sim settled crossings test pytest signoff mc mc-png layout extract layout-png budget datasheet clean
 
 all: sim
 
@@ -61,6 +64,17 @@ build/rtl/ctrl.spice: rtl/ctrl.sv tools/netlist_spice.py
 	  opt_clean -purge; autoname; stat -liberty $(HD_LIB); \
 	  write_verilog -noattr build/rtl/ctrl.v; write_json build/rtl/ctrl.json"
 	$(PYTHON) tools/netlist_spice.py build/rtl/ctrl.json ctrl $(HD_SPICE) $@ CLK EN CLKG ENS ENB
+
+# ctrl's place and route: the stock OpenROAD flow ($(FLOW_HOME), sky130hd) on the mapped
+# netlist above, its final timing at the slow and fast corners and its figures (flow/run.sh,
+# the command of the bench ctrl_flow); everything under build/flow/.
+flow: rtl
+	bash flow/run.sh
+
+# ctrl's Icarus benches (the commands of ctrl_bench and ctrl_reset), in build/tb/.
+ctrl-tb:
+	bash rtl/tb/run.sh ctrl_tb
+	bash rtl/tb/run.sh ctrl_reset_tb
 
 sim: venv rtl layout
 	rm -rf build/sim/$(CORNER)
