@@ -3,14 +3,14 @@
     python3 -m arupump.flowfig build/flow
 
 reads, under the flow's WORK_HOME,
-  sta_slow.log, sta_fast.log   the final timing at each corner (flow/ctrl/sta.tcl), whose
-                               last line is "sta CORNER setup_slack_ns S hold_slack_ns H
+  sta_CORNER.log               the final timing at each corner (flow/ctrl/sta.tcl): slow
+                               and fast, each at -40 and 100 C; its last line is "sta CORNER setup_slack_ns S hold_slack_ns H
                                endpoints N gate_checks G";
   logs/sky130hd/ctrl/base/5_2_route.json and 5_2_route.log, reports/.../5_route_drc.rpt
                                the detailed router's DRC count and the antenna check,
 and prints
-  setup_slack_ns = worst setup slack over both corners
-  hold_slack_ns  = worst hold slack over both corners
+  setup_slack_ns = worst setup slack over the four corners
+  hold_slack_ns  = worst hold slack over the four corners
   violations     = detailed-routing DRC violations + nets that break the antenna rule.
 Each count is read twice (the flow's metric and its own report or log) and the two must
 agree. A missing file, a missing or garbled line, a corner without the clock gate's two
@@ -25,7 +25,7 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow_m40", "slow_100", "fast_m40", "fast_100")
 STAGE = Path("sky130hd") / "ctrl" / "base"
 # slack beyond this is OpenSTA's "no path" (1e30 s read as ns), never a timed figure
 MAX_SLACK_NS = 1e6

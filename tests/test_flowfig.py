@@ -23,8 +23,10 @@ def cli(folder):
 
 
 def test_known_answer(tmp_path):
-    # slow has the worse setup, fast the worse hold; 3 DRC violations and 2 antenna nets
-    flow_synth.write(tmp_path, slow=(12.5, 0.8), fast=(30.25, 0.2), drc=3, antenna=2)
+    # slow (hot) has the worst setup, fast (cold) the worst hold; 3 DRC violations and 2
+    # antenna nets
+    flow_synth.write(tmp_path, {"slow_100": (12.5, 0.8), "fast_m40": (30.25, 0.2)},
+                     drc=3, antenna=2)
     f = flowfig.figures(tmp_path)
     assert f["setup_slack_ns"] == pytest.approx(12.5)
     assert f["hold_slack_ns"] == pytest.approx(0.2)
@@ -37,8 +39,8 @@ def test_known_answer(tmp_path):
 
 
 def test_worst_in_the_other_order(tmp_path):
-    # fast now has the worse setup, slow the worse hold, and one slack is negative
-    flow_synth.write(tmp_path, slow=(30.25, -0.05), fast=(12.5, 0.8))
+    # fast (hot) now has the worst setup, slow (cold) the worst hold, which is negative
+    flow_synth.write(tmp_path, {"slow_m40": (30.25, -0.05), "fast_100": (12.5, 0.8)})
     f = flowfig.figures(tmp_path)
     assert f["setup_slack_ns"] == pytest.approx(12.5)
     assert f["hold_slack_ns"] == pytest.approx(-0.05)
@@ -46,14 +48,14 @@ def test_worst_in_the_other_order(tmp_path):
 
 
 @pytest.mark.parametrize("defect", [
-    {"sta_lines": {"slow": None}},                                    # no sta line
-    {"sta_lines": {"fast": "sta fast setup_slack_ns 1.0 hold_slack_ns"}},   # cut short
-    {"sta_lines": {"fast": flow_synth.sta_line("fast", "abc", 0.2)}},       # not a number
-    {"sta_lines": {"fast": flow_synth.sta_line("fast", "nan", 0.2)}},       # NaN
-    {"sta_lines": {"slow": flow_synth.sta_line("slow", 1e30, 0.2)}},        # nothing timed
-    {"sta_lines": {"slow": flow_synth.sta_line("fast", 1.0, 0.2)}},         # wrong corner
-    {"sta_lines": {"slow": flow_synth.sta_line("slow", 1.0, 0.2, endpoints=0)}},
-    {"sta_lines": {"fast": flow_synth.sta_line("fast", 1.0, 0.2, gate_checks=1)}},
+    {"sta_lines": {"slow_m40": None}},                                    # no sta line
+    {"sta_lines": {"fast_m40": "sta fast_m40 setup_slack_ns 1.0 hold_slack_ns"}},   # cut short
+    {"sta_lines": {"fast_100": flow_synth.sta_line("fast_100", "abc", 0.2)}},       # not a number
+    {"sta_lines": {"fast_m40": flow_synth.sta_line("fast_m40", "nan", 0.2)}},       # NaN
+    {"sta_lines": {"slow_100": flow_synth.sta_line("slow_100", 1e30, 0.2)}},        # nothing timed
+    {"sta_lines": {"slow_m40": flow_synth.sta_line("fast_m40", 1.0, 0.2)}},         # wrong corner
+    {"sta_lines": {"slow_m40": flow_synth.sta_line("slow_m40", 1.0, 0.2, endpoints=0)}},
+    {"sta_lines": {"fast_m40": flow_synth.sta_line("fast_m40", 1.0, 0.2, gate_checks=1)}},
     {"metrics": "{not json"},
     {"metrics": {"detailedroute__route__drc_errors": 0}},             # no antenna metric
     {"metrics": {"detailedroute__route__drc_errors": -1,
@@ -73,7 +75,7 @@ def test_defect_fails(tmp_path, defect):
 
 def test_sta_line_not_last_fails(tmp_path):
     flow_synth.write(tmp_path)
-    log = tmp_path / "sta_slow.log"
+    log = tmp_path / "sta_slow_m40.log"
     log.write_text(log.read_text() + "Error: something after the figures\n")
     with pytest.raises(flowfig.FlowError):
         flowfig.figures(tmp_path)
@@ -81,7 +83,7 @@ def test_sta_line_not_last_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     flow_synth.write(tmp_path)
-    (tmp_path / "sta_fast.log").unlink()
+    (tmp_path / "sta_fast_100.log").unlink()
     assert cli(tmp_path).returncode == 1
     flow_synth.write(tmp_path)
     (tmp_path / "reports" / flow_synth.STAGE / "5_route_drc.rpt").unlink()

@@ -11,8 +11,8 @@ export SDC_FILE            = $(PROJECT_ROOT)/flow/ctrl/constraint.sdc
 
 # Slow and fast corners, repaired together (the stock flow repairs one corner otherwise).
 # Slow: ss, 1.60 V, -40 C, the library nearest under the specification's 1.62 V, -40 C.
-# Fast: ff, 1.95 V, -40 C: at high supply the cold cell is the faster one, so it bounds hold
-# over the specification's -40 to 85 C.
+# Fast: ff, 1.95 V, -40 C, the kit's highest supply for these cells (the specification's
+# 1.98 V is 30 mV above it). The final timing (flow/run.sh) adds both at 100 C.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib

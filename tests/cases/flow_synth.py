@@ -1,8 +1,8 @@
 """Generator of synthetic flow folders for tests/test_flowfig.py.
 
 A folder is what flow/run.sh leaves under build/flow for arupump.flowfig: the
-final timing logs sta_slow.log and sta_fast.log (flow/ctrl/sta.tcl's reports
-and its last line), and the detailed router's metrics (5_2_route.json), log
+final timing logs sta_CORNER.log (flow/ctrl/sta.tcl's reports and its last
+line), and the detailed router's metrics (5_2_route.json), log
 (5_2_route.log) and DRC report (5_route_drc.rpt) at the paths ORFS writes them.
 The tests write each folder into a temporary one; nothing here is committed
 output.
@@ -29,12 +29,19 @@ def sta_line(corner, setup, hold, endpoints=9, gate_checks=2):
             f"endpoints {endpoints} gate_checks {gate_checks}")
 
 
-def write(root, slow=(48.4016, 0.6462), fast=(49.3908, 0.1916), drc=0, antenna=0,
+CORNERS = ("slow_m40", "slow_100", "fast_m40", "fast_100")
+
+
+def write(root, slacks=None, drc=0, antenna=0,
           sta_lines=None, metrics=None, rpt_entries=None, ant_log=None):
-    """Write one flow folder under root; the keywords replace one part by a defect."""
+    """Write one flow folder under root; slacks maps a corner to (setup_ns, hold_ns)
+    (48.0, 0.6 for a corner it leaves out); the other keywords replace one part by a defect."""
     root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
     lines = sta_lines or {}
-    for corner, (setup, hold) in (("slow", slow), ("fast", fast)):
+    slacks = slacks or {}
+    for corner in CORNERS:
+        setup, hold = slacks.get(corner, (48.0, 0.6))
         line = lines.get(corner, sta_line(corner, setup, hold))
         text = STA_REPORT + ("" if line is None else line + "\n")
         (root / f"sta_{corner}.log").write_text(text)
