@@ -285,3 +285,33 @@
 - Fix: build/layout/regulator.gds is a file target rebuilt only when layout/regulator.tcl
   changes (a planted layout fault patches it, so faults still rebuild), with
   .DELETE_ON_ERROR; the interrupted run was discarded and rerun alone.
+
+## ctrl flow: the clock gate's check was not timed (flow/run.sh, first runs of 2026-12-25)
+- Symptom: the final timing's worst paths were the latch's D and sync1 -> ENS; the AND gate
+  of the clock gate (gate_en meets CLK) was no endpoint, and gate_en -> CLKG was reported
+  as an unconstrained path to the output.
+- Cause: OpenSTA in this OpenROAD build (26Q2) does not infer the clock-gating check at that
+  gate, although sta::gated_clk_checks_enabled is 1. Without it nothing times the property
+  that keeps CLKG free of runt pulses: gate_en must settle before CLK rises at the gate and
+  must not change until CLK has fallen there. The flow builds separate clock branches for
+  the gate and for the flops and latch, so the margin is a real skew.
+- Fix: flow/ctrl/constraint.sdc states the check as two data checks on the gate (setup to
+  the next CLK rise, hold to the same CLK fall, by multicycle 1 and -1); flow/ctrl/sta.tcl
+  fails unless CLK is on the gate's A pin and both checks are timed (gate_checks = 2). It is
+  now the worst path at every corner: hold slack 0.19 ns at ff 1.95 V -40 C, setup slack
+  48.4 ns at ss 1.60 V -40 C (signoff sim ctrl_flow of 2026-12-25).
+
+## ctrl_tb: the bench's clock was half a period off its own rule (first run)
+- Symptom: only 27 of about 200 planned EN falls landed inside a CLKG pulse (coverage line).
+- Cause: the clock loop waited half a period before its first rise, so CLK rose at odd
+  multiples of 50 ns while the EN driver placed its falls from multiples of 100 ns.
+- Fix: CLK rises at every multiple of 100 ns from t = 0; 228 falls inside a CLKG pulse now.
+
+## ctrl_reset_tb: first cut blind to the clear on the wrong edge of EN
+- Symptom: with the synchroniser cleared on posedge EN (tests/faults/ctrl_sync_clear_edge.patch)
+  the reset test still printed unknown_outputs = 0.
+- Cause: every copy saw CLK running while EN was still unknown; Icarus takes the else branch
+  of `if (!EN)` for an unknown EN, so the flops were loaded with 1 before EN fell, and
+  nothing was left unknown (ENS was wrong, high, which the reset test does not judge).
+- Fix: eight more copies hold CLK (high or low) until 200 ns after EN falls, so EN low must
+  clear ctrl without a clock edge; under that fault 16 outputs are unknown.
