@@ -116,8 +116,11 @@ module ctrl_reset_tb;
             end
             for (int j = 0; j < 3; j++) if (unknown[i][j]) begin
                 total++;
-                $display("unknown: copy %0d (EN low at %0d ps) %s", i, T_EN(i),
-                         j == 0 ? "CLKG" : j == 1 ? "ENS" : "ENB");
+                case (j)
+                    0: $display("unknown: copy %0d (EN low at %0d ps) CLKG", i, T_EN(i));
+                    1: $display("unknown: copy %0d (EN low at %0d ps) ENS", i, T_EN(i));
+                    default: $display("unknown: copy %0d (EN low at %0d ps) ENB", i, T_EN(i));
+                endcase
             end
         end
         $display("samples: %0d in all, %0d copies", all, N);
