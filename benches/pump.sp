@@ -139,6 +139,7 @@ meas tran idd_rest avg iddt from=100n to=200n >> pump_diag.log
 meas tran vbs_max_v max vbs from=3u to=9u >> pump_diag.log
 meas tran idd_a avg iddt from=3u to=5u >> pump_diag.log
 meas tran idn_a avg i(vddn) from=3u to=5u >> pump_diag.log
+meas tran idn_b avg i(vddn) from=7u to=9u >> pump_diag.log
 meas tran idp_a avg i(vddp) from=3u to=5u >> pump_diag.log
 meas tran vmin_b min v(vres) from=7u to=9u >> pump_diag.log
 meas tran pmax_min min pmax from=3u to=9u >> pump_diag.log
@@ -201,6 +202,10 @@ let qrevn_pc = qrevn_a/nper_a*1e12
 let both_high_ps = ohi_a/(2*(tb1 - ta0)/period)*1e12
 let both_low_ps = olo_a/(2*(tb1 - ta0)/period)*1e12
 let idd_nolclk_ma = -idn_a*1e3
+* nolclk's supply also carries the charge that the plate drivers lift into the flying caps,
+* about the pump's delivered current: its own current is the zero-load intercept of the line
+* through the two loads
+let idd_nolclk_own_ua = -(idn_a*i_b - idn_b*i_a)/(i_b - i_a)*1e6
 let idd_pump_ma = -idp_a*1e3
 let idd_over_ua = (idd_a - 2*i_a)*1e6
 let i_a_ua = i_a*1e6
@@ -251,6 +256,7 @@ echo "both_low_ps = $&both_low_ps" >> pump_diag.log
 echo "plate_rest_max_v = $&prest_max" >> pump_diag.log
 echo "idd_ma = $&idd_ma" >> pump_diag.log
 echo "idd_nolclk_ma = $&idd_nolclk_ma" >> pump_diag.log
+echo "idd_nolclk_own_ua = $&idd_nolclk_own_ua" >> pump_diag.log
 echo "idd_pump_ma = $&idd_pump_ma" >> pump_diag.log
 echo "idd_over_ua = $&idd_over_ua" >> pump_diag.log
 echo "settle_a_mv = $&settle_a_mv" >> pump_diag.log

@@ -285,3 +285,15 @@
 - Fix: build/layout/regulator.gds is a file target rebuilt only when layout/regulator.tcl
   changes (a planted layout fault patches it, so faults still rebuild), with
   .DELETE_ON_ERROR; the interrupted run was discarded and rerun alone.
+
+## nolclk: supply current twice its budget (pump bench, schematic, runs f_ss, f_tt, f_ff)
+- Symptom: nolclk's supply drew 0.240 / 0.253 / 0.278 mA at ss / tt / ff with 175 uA on VRES
+  (idd_nolclk_ma), against its 120 uA share of the supply budget.
+- Cause: a reading, not the circuit. The plate drivers lift the flying caps' bottom plates,
+  so nolclk's supply carries the half of the pump's charge that the doubler adds on top of
+  VDD: its current rises 0.96-0.97 uA per uA delivered (the pump bench with a second measure
+  at its half load, 2026-12-25). The architecture counts that half in the pump's 2 x I line.
+- Fix: the pump bench prints idd_nolclk_own_ua, the zero-load intercept of the line through
+  its two loads: 70.1 / 82.7 / 107.3 uA at ss / tt / ff (run N1: signoff sim of the pump bench
+  at the three corners, 175 uA, schematic, 2026-12-25), inside 120 uA. Every other figure of
+  the bench was unchanged.
