@@ -1,14 +1,5 @@
-* arupump: top level. Wires the blocks and the estimated wire loads between them.
-* Included by the whole-circuit decks (never listed as a cell); the blocks come from their
-* own files through the sign-off configuration.
-*
-* Pins: VDD VSS CLK EN IBIAS VREF VOUT, VRES (brought out for test), and FBD/FB: the
-* divider's tap and the amplifier's feedback input, which the user ties together (one net);
-* the loop bench alone opens them to inject a test signal in series.
-*
-*            CLK, EN -> ctrl -> CLKG, ENS -> nolclk -> PA, PB -> pump -> VRES
-*                           \-> ENB -> bias -> NBIAS, 50 uA sink on VOUT
-*            VRES, VREF, NBIAS, ENS -> regulator (with the divider) -> VOUT
+* arupump: top level, the blocks and the estimated wire loads between them (included by the decks, not a cell)
+* FBD (divider tap) and FB (amplifier input) are one net in use; only the loop bench opens them
 .subckt arupump VDD VSS CLK EN IBIAS VREF VOUT VRES FBD FB
 XCTRL VDD VSS CLK EN CLKG ENS ENB ctrl
 XNOL  VDD VSS CLKG ENS PA PB nolclk
@@ -16,8 +7,7 @@ XPUMP VDD VSS PA PB VRES pump
 XBIAS VSS IBIAS ENB NBIAS VOUT bias
 XREG  VRES VOUT VREF NBIAS ENS VDD VSS FBD FB regulator
 
-* Estimated wire loads between the blocks (ideal C to VSS; estimates, from route lengths
-* of a floorplan with the blocks side by side, ~0.1 fF/um for met2 over substrate).
+* wire loads between the blocks: route lengths of a side-by-side floorplan, ~0.1 fF/um for met2
 CW_CLKG  CLKG  VSS 10f    $ estimate: ctrl -> nolclk, 100 um
 CW_ENS   ENS   VSS 30f    $ estimate: ctrl -> nolclk and regulator, 300 um
 CW_ENB   ENB   VSS 20f    $ estimate: ctrl -> bias, 200 um
