@@ -385,6 +385,6 @@
 - The model follows the slip: term_divider_mv = +100.00 (beta = 12/26), systematic
   +103.09 mV against the whole circuit's signed mean +102.61 mV (extracted regulator, rail
   window 3-8 us, started at the model's VOUT): agreement_mv = 0.483 mV (0.072 mV without the
-  slip, same corner). Ripple predicted 2.36 mV, measured 2.95 mV p-p under the slip (2.36
-  against 2.36 mV without it).
+  slip, same corner). Ripple under the slip: predicted 2.36 mV, measured 2.95 mV p-p
+  (without it: 2.35 and 2.36 mV).
 - Not run: the fault through `signoff run --only faults` (it reruns the row's corner only, ss).
