@@ -15,9 +15,12 @@ VOUT's signed error at a corner and load I, against the nominal 2.5 V:
                                           over the loop gain (the V/(1+T0) of the textbook,
                                           whose amplifier is balanced at 0 V)
     e_load = -Rout*I                      load regulation, closed loop, pump's Rp included
-    e_rip  = <VOUT>_ripple - VOUT_dc      the mean shift that the pump's ripple causes: the
-                                          pass device's curvature rectifies the reservoir's
-                                          ripple and the loop corrects what it can
+    e_rip  = <VOUT>_ripple - VOUT_dc      the mean shift that the pump's ripple causes: VOUT's
+                                          mean with the reservoir's ripple less VOUT without it
+                                          (the regulator on the pump stand-in); its mechanism is
+                                          not separated (rectification in the pass device's and
+                                          the pair's curvature, less what the loop corrects, is
+                                          the likely one); +0.12 to +0.23 mV at the corners
 
 VOUT's ripple, peak to peak: the reservoir's ripple over one clock period (pump block run,
 scaled by the pump's load, as the charge it delivers each half period is that load's),
