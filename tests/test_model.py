@@ -363,3 +363,18 @@ def test_budget_refuses_incomplete(tmp_path):
     assert budget.main([str(tmp_path), "--corner", "ss_1v62_m40", "--command", "x"]) == 1
     assert not (tmp_path / "budget.json").exists()
     assert budget.main([str(tmp_path), "--corner", "tt_1v80_27", "--command", "x"]) == 1
+
+
+def test_inline_includes_and_substitutions(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelbench, "ROOT", tmp_path)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "inner.spice").write_text("R1 a 0 1k\n")
+    (tmp_path / "benches" / "deck.sp").write_text("title\n.param x=1\n.include benches/inner.spice\n"
+                                                  ".include /abs/kept.spice\n.end\n")
+    text = modelbench.inline(tmp_path / "benches" / "deck.sp", [(".param x=1\n", ".param x=2\n")])
+    assert "R1 a 0 1k" in text and ".param x=2" in text and ".include /abs/kept.spice" in text
+    with pytest.raises(BenchError, match="occurs 0 times"):
+        modelbench.inline(tmp_path / "benches" / "deck.sp", [(".param y=1\n", "")])
+    (tmp_path / "benches" / "inner.spice").unlink()
+    with pytest.raises(BenchError, match="no such file"):
+        modelbench.inline(tmp_path / "benches" / "deck.sp")
