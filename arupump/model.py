@@ -111,8 +111,8 @@ def output_resistance(vout_1, vout_2, i_1, i_2):
 
 
 def term_load(rout, iload):
-    """Load regulation: -Rout*I."""
-    return -rout * iload
+    """Load regulation: -Rout*I (0, not -0, at no load)."""
+    return -rout * iload + 0.0
 
 
 def term_ripple_mean(vout_rip_mean, vout_dc):

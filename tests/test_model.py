@@ -378,3 +378,7 @@ def test_inline_includes_and_substitutions(tmp_path, monkeypatch):
     (tmp_path / "benches" / "inner.spice").unlink()
     with pytest.raises(BenchError, match="no such file"):
         modelbench.inline(tmp_path / "benches" / "deck.sp")
+
+
+def test_no_load_prints_plain_zero():
+    assert str(model.term_load(5.0, 0.0)) == "0.0"
