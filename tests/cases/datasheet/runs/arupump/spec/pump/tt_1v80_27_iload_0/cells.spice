@@ -1,0 +1,3 @@
+* The cells of bench pump
+* nolclk
+* pump

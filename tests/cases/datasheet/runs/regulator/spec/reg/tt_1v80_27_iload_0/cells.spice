@@ -1,0 +1,3 @@
+* The cells of bench reg
+* regulator, extracted by Magic
+* divider

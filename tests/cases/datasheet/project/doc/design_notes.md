@@ -1,0 +1,5 @@
+# Design notes
+
+## Regulator
+
+The tail sets gm1 (a test line).

@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Regulator alone: VOUT within 2.5 V +-50 mV | at most 50 | 5.31 | mV | ff_1v98_85 iload=0 | 3.11 | 5.31 | met |
