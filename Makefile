@@ -11,8 +11,12 @@
 #                                (build/mc/mc.txt, build/mc/mc_histogram.png)
 #   make crossings               each block's shortest bench at the crossings of the
 #                                specification's ranges (outside CI); table in the README
+#   make datasheet               doc/datasheet.md (generated) from the last signoff runs, make budget
+#                                and make mc, running those first where their outputs are absent
+#   make curves                  the datasheet's curves (generated PNGs in doc/) from signoff sim
+#                                runs at CURVE_CORNER
 #
-# Not built yet (each stands in signoff/pending): make budget, datasheet.
+# Not built yet (it stands in signoff/pending): make budget.
 
 SHELL      := /bin/bash
 .DELETE_ON_ERROR:
@@ -40,7 +44,7 @@ N          ?= 40
 # small-signal parameters by name, which an extraction renumbers) into build/sim/CORNER/model/.
 SIM_BENCHES := pump rail step startup loop
 
-.PHONY: all venv rtl sim settled crossings test pytest signoff mc mc-png layout extract layout-png budget datasheet clean
+.PHONY: all venv rtl sim settled crossings test pytest signoff mc mc-png layout extract layout-png budget datasheet curves clean
 
 all: sim
 
@@ -172,8 +176,54 @@ mc-png:
 	@test -s build/mc/mc_histogram.png || { echo "make mc-png: no build/mc/mc_histogram.png; run make mc first"; exit 1; }
 	cp build/mc/mc_histogram.png doc/mc_histogram.png
 
-budget datasheet:
+budget:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# The datasheet (generated: doc/datasheet.md, by arupump/datasheet.py; commit it with its
+# generator). Its inputs are file targets, each made only when absent: the last signoff run of
+# each configuration (spec/values.csv, spec/table.md and report.json under build/signoff/NAME/),
+# the error budget at BUDGET_CORNER and the mismatch histogram. arupump.datasheet fails, and
+# writes nothing, on a missing input, an unparsed line, a row without a value at one of its
+# corners (unless signoff/pending lists it) or a run whose inputs differ from HEAD's files.
+# After a change to the circuit, remove build/signoff/NAME (or rerun signoff) before it.
+BUDGET_CORNER := ss_1v62_m40
+DATASHEET_IN := build/signoff/arupump/spec/values.csv build/signoff/regulator/spec/values.csv \
+  build/budget/$(BUDGET_CORNER)/budget.json build/mc/mc.txt
+datasheet: venv $(DATASHEET_IN)
+	$(PY) -m arupump.datasheet --budget build/budget/$(BUDGET_CORNER)/budget.json --out doc/datasheet.md
+
+build/signoff/arupump/spec/values.csv: | venv rtl layout
+	signoff run signoff/arupump.toml
+	test -s $@
+
+build/signoff/regulator/spec/values.csv: | venv layout
+	signoff run signoff/regulator.toml
+	test -s $@
+
+build/budget/$(BUDGET_CORNER)/budget.json:
+	$(MAKE) budget CORNER=$(BUDGET_CORNER)
+	test -s $@
+
+build/mc/mc.txt:
+	$(MAKE) mc N=$(N)
+	test -s $@
+
+# The datasheet's curves (generated: doc/startup.png, load_step.png, loop_gain.png, ripple.png,
+# vres_load.png and their list doc/curves.json, by arupump/curves.py; commit them with it).
+# Two signoff sim calls at CURVE_CORNER, each into its own folder (a second call would empty
+# the first's): the whole-circuit benches at their rows' loads, and the pump bench at
+# CURVE_LOADS. Not a sign-off; each caption names its run and netlists.
+CURVE_CORNER := tt_1v80_27
+CURVE_LOADS  := 25u,50u,100u,175u,250u
+curves: venv rtl layout
+	rm -rf build/curves
+	mkdir -p build/curves
+	signoff sim signoff/arupump.toml rail step startup loop --corner $(CURVE_CORNER) --samples 0 \
+	  -j $(JOBS) --out build/curves/whole 2>&1 | tee build/curves/whole.log
+	signoff sim signoff/arupump.toml pump --corner $(CURVE_CORNER) --at iload=$(CURVE_LOADS) \
+	  --samples 0 -j $(JOBS) --out build/curves/pump 2>&1 | tee build/curves/pump.log
+	$(PY) -m arupump.curves --whole build/curves/whole --pump build/curves/pump \
+	  --corner $(CURVE_CORNER) --out doc
 
 clean:
 	rm -rf build
