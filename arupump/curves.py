@@ -132,9 +132,12 @@ def load_step(whole, corner, out, plt):
     ax.plot(t, (d["vout"][keep] - 2.5) * 1e3, lw=0.6)
     for x in (t_up, t_down):
         ax.axvline(x * 1e6, color="#555555", lw=0.6, ls=":")
-    ax.set_xlabel("time (us); load 10 -> 100 uA at the first line, back at the second")
+    for x, text in ((t_up, "10 -> 100 uA"), (t_down, "100 -> 10 uA")):
+        ax.annotate(text, (x * 1e6, 0), xytext=(3, 0), textcoords="offset points", fontsize=7,
+                    color="#555555")
+    ax.set_xlabel("time (us)")
     ax.set_ylabel("VOUT - 2.5 V (mV)")
-    ax.set_title(f"load step, {corner}, 100 ns edges: undershoot {fig['undershoot_mv']:.1f} mV, "
+    ax.set_title(f"load step, {corner}: undershoot {fig['undershoot_mv']:.1f} mV, "
                  f"overshoot {fig['overshoot_mv']:.1f} mV", fontsize=8)
     return p, f, (f"Load step: VOUT through 10 -> 100 -> 10 uA with 100 ns edges; undershoot "
                   f"{fig['undershoot_mv']:.1f} mV, overshoot {fig['overshoot_mv']:.1f} mV "
@@ -159,6 +162,14 @@ def loop_gain(whole, corner, out, plt):
         ap.semilogx(freq / 1e3, ph, "o-", ms=3, lw=0.8)
         folders.append(f)
         pms.append(f"{load_ua(load):g} uA {fig['pm_deg']:.1f} deg")
+    import matplotlib.ticker
+    ticks = [t for t in (10, 20, 50, 100, 200, 500, 1000)
+             if freq[0] / 1e3 * 0.8 <= t <= freq[-1] / 1e3 * 1.25]
+    for ax in (am, ap):
+        ax.xaxis.set_major_locator(matplotlib.ticker.FixedLocator(ticks))
+        ax.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+        ax.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        ax.grid(True, which="major", lw=0.3, color="#cccccc")
     am.axhline(0, color="#555555", lw=0.6)
     ap.axhline(-180, color="#b03030", lw=0.6, ls="--")
     am.set_ylabel("|T| (dB)")
