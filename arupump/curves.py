@@ -257,11 +257,12 @@ def main(argv=None):
         for name, which, fn in CURVES:
             fig, folder, caption = fn(a.whole if which == "whole" else a.pump, a.corner, a.out, plt)
             cmd = ("signoff sim signoff/arupump.toml rail step startup loop" if which == "whole"
-                   else "signoff sim signoff/arupump.toml pump --at iload=...")
-            run = f"{cmd} --corner {a.corner}, {stamp(folder)}, commit {rev}; {netlists(folder)}"
+                   else "signoff sim signoff/arupump.toml pump --at iload=LOADS")
+            run = (f"`{cmd} --corner {a.corner}` of {stamp(folder)} (not a sign-off), "
+                   f"{netlists(folder)}; plotted at commit {rev}")
             footer(fig, f"{GENERATOR}; {Path(folder).parent.name} bench, {stamp(folder)}, {netlists(folder)}")
             fig.tight_layout(rect=(0, 0.04, 1, 1))
-            made.append((name, fig, f"{caption}. Run: {run} (make curves; schematic where not extracted)."))
+            made.append((name, fig, f"{caption}. Run: {run}."))
     except (CurveError, WaveError, measure.MeasureError) as e:
         print(f"arupump.curves: FAIL: {e}", file=sys.stderr)
         return 1
