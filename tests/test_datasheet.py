@@ -3,7 +3,7 @@
 project/ is a stand-in project root (top level, limits, pending, README with a crossings
 block, design notes, a curves list); runs/ the spec folders and report.json of two signoff
 runs (values.csv in several variants: exact, reversed order with ss and ff exchanged, a
-corner missing, a garbled value, a short row); budget.json and mc.txt the outputs of make
+corner missing, a garbled value, a short row); make/budget.json and make/mc.txt stand in for the outputs of make
 budget and make mc.  Each test copies the project into tmp_path and makes it a git
 repository, since the datasheet names the commit whose files the run's report.json hashed.
 """
@@ -46,7 +46,7 @@ def run(tmp_path, values="values.csv", budget=None, root=None, extra=()):
             "--core-values", str(runs / "regulator" / "spec" / "values.csv"),
             "--core-table", str(runs / "regulator" / "spec" / "table.md"),
             "--core-limits", str(root / "signoff" / "regulator.limits.toml"),
-            "--budget", str(budget or CASES / "budget.json"), "--mc", str(CASES / "mc.txt"),
+            "--budget", str(budget or CASES / "make" / "budget.json"), "--mc", str(CASES / "make" / "mc.txt"),
             "--readme", str(root / "README.md"), "--notes", str(root / "doc" / "design_notes.md"),
             "--curves", str(root / "doc" / "curves.json"), "--top", str(root / "cells" / "arupump.spice"),
             "--pending", str(root / "signoff" / "pending"), "--out", str(out), *extra]
@@ -145,7 +145,7 @@ def test_missing_budget_fails(tmp_path):
 @pytest.mark.parametrize("damage", ["drop worst_mv", "text noise_uvrms", "term without sigma3_mv",
                                     "no terms"])
 def test_bad_budget_fails(tmp_path, damage):
-    b = json.loads((CASES / "budget.json").read_text())
+    b = json.loads((CASES / "make" / "budget.json").read_text())
     if damage == "drop worst_mv":
         del b["worst_mv"]
     elif damage == "text noise_uvrms":

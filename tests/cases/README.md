@@ -19,3 +19,9 @@ what the generator writes and states the known figure of each case.
 each test writes its set into a temporary folder laid out as `signoff sim
 ... rail --samples N` leaves it (`spec/rail/POINT_sample_K/post.log` and
 `cells.spice`), so no set is committed here.
+
+`datasheet/` holds the hand-written inputs of `tests/test_datasheet.py`: `project/`
+a stand-in project root (top level, made-up limits, pending, a README with a crossings
+block, design notes, a curves list), `runs/` two signoff run folders (report.json,
+spec/values.csv in variants, spec/table.md, each bench's cells.spice), and `make/`
+stand-ins for the outputs of `make budget` and `make mc`.
