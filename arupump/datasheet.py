@@ -436,12 +436,16 @@ def read_budget(path):
     return b
 
 
-def read_mc(path):
+def read_mc(path, doc_png):
+    """make mc's text; its plot beside it must be the one in doc/ (make mc-png copies it)."""
     path = need(path, "the mismatch histogram of make mc")
     text = path.read_text()
     for label in MC_LINES:
         if not re.search(rf"(?m)^{re.escape(label)}\s+\S", text):
             raise DatasheetError(f"{path}: no line {label!r}")
+    png = need(path.parent / "mc_histogram.png", "the plot of the same make mc run")
+    if png.read_bytes() != need(doc_png, "the histogram in the docs").read_bytes():
+        raise DatasheetError(f"{doc_png} is not the plot of {path}'s run ({png}); run make mc-png")
     return text.rstrip("\n")
 
 
@@ -501,7 +505,8 @@ def document(a):
     core_lines, core_run = characteristics("regulator", a.core_limits, a.core_values, a.core_table,
                                            pending, root)
     budget = read_budget(a.budget)
-    mc = read_mc(a.mc)
+    mc = read_mc(a.mc, root / "doc" / "mc_histogram.png")
+    need(root / "doc" / "regulator_layout.png", "the layout picture of make layout-png")
     crossings = read_crossings(a.readme)
     notes = read_notes(a.notes)
     curves = read_curves(a.curves, root)
@@ -520,6 +525,9 @@ def document(a):
     o.append(ABOUT)
     o.append("")
     o.append("![regulator layout](regulator_layout.png)")
+    o.append("")
+    o.append("The drawn regulator core (layout/regulator.tcl), as `make layout-png` draws it "
+             "(tools/layout_png.py on the GDS of `make layout`).")
     o.append("")
     o.append(f"Drawn regulator core: {figs['regulator.area_um2']:.0f} um^2, "
              f"{figs['regulator.wiring_fF']:.0f} fF of extracted wiring "
@@ -582,7 +590,8 @@ def document(a):
     o.append("")
     o.append("## Mismatch")
     o.append("")
-    o.append("`make mc` (build/mc/mc.txt), as printed:")
+    o.append("`make mc` (build/mc/mc.txt), as printed; the histogram below is the same run's plot "
+             "(doc/mc_histogram.png, copied by `make mc-png`).")
     o.append("")
     o.append("```")
     o.append(mc)

@@ -204,3 +204,10 @@ def test_fmt_at_and_where():
         ("ss_1v62_m40", (("iload", "100u"),), "mean of 40 samples")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.parse_where("tt_1v80_27 iload", "x")
+
+
+def test_histogram_of_another_run_fails(tmp_path):
+    root, _ = project(tmp_path)
+    (root / "doc" / "mc_histogram.png").write_text("the plot of an earlier run\n")
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and "make mc-png" in err
