@@ -204,8 +204,10 @@ build/budget/$(BUDGET_CORNER)/budget.json:
 	$(MAKE) budget CORNER=$(BUDGET_CORNER)
 	test -s $@
 
+# a make mc run for the datasheet also refreshes doc/mc_histogram.png, its plot in the docs
 build/mc/mc.txt:
 	$(MAKE) mc N=$(N)
+	$(MAKE) mc-png
 	test -s $@
 
 # The datasheet's curves (generated: doc/startup.png, load_step.png, loop_gain.png, ripple.png,

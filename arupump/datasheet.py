@@ -303,6 +303,13 @@ def fmt(v):
     return f"{v:.4g}" if 1e-3 <= abs(v) < 1e5 else f"{v:.3e}"
 
 
+def hz(f):
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if abs(f) >= scale:
+            return f"{f / scale:g} {unit}"
+    return f"{f:g} Hz"
+
+
 def fmt_at(at):
     if not at:
         return "-"
@@ -575,18 +582,18 @@ def document(a):
     trows.append(["total", f"{budget['total_systematic_mv']:+.3f}", f"{budget['total_3sigma_mv']:.3f}"])
     o.append(table(["term", "systematic (mV)", "3 sigma (mV)"], trows))
     o.append("")
-    o.append(f"Worst case |systematic| + 3 sigma: {budget['worst_mv']:.3f} mV against the "
+    o.append(f"Worst case by the budget: {budget['worst_mv']:.3f} mV against the "
              f"specification's +-{budget['limit_mv']:g} mV. Predicted pump ripple at VOUT: "
              f"{budget['ripple_pred_mv']:.3f} mV (model).")
     o.append("")
     o.append("## Output noise (estimate)")
     o.append("")
     band = budget["noise_band_hz"]
-    band = f"from {band[0]:g} Hz to {band[1]:g} Hz" if len(band) == 2 else f"up to {band[0]:g} Hz"
+    band = f"from {hz(band[0])} to {hz(band[1])}" if len(band) == 2 else f"up to {hz(band[0])}"
     o.append(f"{budget['noise_uvrms']:.3g} uV rms at VOUT, integrated {band}: an "
              "estimate from .noise on the regulator at its operating point (ngspice has no periodic "
              "noise analysis, and its devices are silent in transient), from the same "
-             f"`make budget CORNER={budget['corner']}` run; the clocked pump's own noise is not in it.")
+             f"`make budget CORNER={budget['corner']}` run.")
     o.append("")
     o.append("## Mismatch")
     o.append("")
