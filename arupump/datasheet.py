@@ -101,6 +101,14 @@ BENCHES = {
 }
 
 
+# benches whose post script prints figures into each run's post.log (the others print theirs
+# in run.log, and only their rows' figures are shown)
+POST_BENCHES = ("rail", "step", "startup", "loop", "pump", "reg")
+UNITS = {"mv": "mV", "v": "V", "ma": "mA", "us": "us", "pc": "pC", "kohm": "kohm", "deg": "deg",
+         "khz": "kHz", "db": "dB"}
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
+
+
 class DatasheetError(Exception):
     """An input is missing or cannot be read."""
 
@@ -383,9 +391,66 @@ def characteristics(name, limits, values_path, table_path, pending, root):
             lines.append([rname + (" (stretch)" if row.get("stretch") else ""), label, cond,
                           fmt(min(vals)), fmt(typ), fmt(max(vals)), unit, limit_text(row), st,
                           f"{bench}: {sources[bench]}"])
+    others = other_figures(folder / "spec", corner_names, typical, {r["figure"] for r in rows})
     run = {"command": command, "date": date, "commit": commit, "verdict": verdict,
-           "corners": corner_names, "report": report}
+           "corners": corner_names, "report": report, "others": others}
     return lines, run
+
+
+def read_post(path):
+    """{name: value} of a post.log: 'name = number' lines and '#' notes, nothing else."""
+    path = need(path, "a run's figures (its post script did not finish)")
+    out = {}
+    for n, ln in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        t = ln.strip()
+        if not t or t.startswith("#"):
+            continue
+        m = FIGURE.match(t)
+        if not m:
+            raise DatasheetError(f"{path}:{n}: not a 'name = number' line: {t!r}")
+        if m.group(1) in out:
+            raise DatasheetError(f"{path}:{n}: {m.group(1)} printed twice")
+        out[m.group(1)] = finite(m.group(2), f"{path}:{n}")
+    return out
+
+
+def other_figures(spec_folder, corner_names, typical, row_figures):
+    """Lines (bench, figure, load, min, typ, max, unit) of the figures that the post scripts
+    printed beside the rows' own, over the corners of each bench's runs; mismatch samples
+    are left to the mismatch row."""
+    found = {}
+    for bench in POST_BENCHES:
+        folder = Path(spec_folder) / bench
+        if not folder.is_dir():
+            continue
+        for run in sorted(p for p in folder.iterdir() if p.is_dir()):
+            if re.search(r"_sample_\d+$", run.name):
+                continue
+            corner = next((c for c in corner_names if run.name == c or run.name.startswith(c + "_")), None)
+            if corner is None:
+                raise DatasheetError(f"{run}: the folder names no corner of the limits")
+            m = re.search(r"_iload_([^_]+)$", run.name)
+            load = m.group(1) if m else ""
+            if load and re.fullmatch(r"0(\.0*)?", load):
+                load = "0"
+            for name, value in read_post(run / "post.log").items():
+                if f"{bench}.{name}" in row_figures:
+                    continue
+                found.setdefault((bench, name, load), {})[corner] = value
+    lines = []
+    def order(item):
+        (bench, name, load), _ = item
+        m = re.fullmatch(r"([0-9.]+)(u?)", load)
+        return bench, name, (float(m.group(1)) * (1 if m.group(2) else 1e6)) if m else -1.0, load
+
+    for (bench, name, load), by_corner in sorted(found.items(), key=order):
+        stem, _, suffix = name.rpartition("_")
+        unit = UNITS.get(suffix.lower(), "") if stem else ""
+        vals = list(by_corner.values())
+        where = fmt_at((("iload", load),)) if load else "-"
+        lines.append([bench, name, where, fmt(min(vals)), fmt(by_corner.get(typical)), fmt(max(vals)), unit,
+                      ", ".join(c for c in corner_names if c in by_corner)])
+    return lines
 
 
 # ---- other inputs ------------------------------------------------------------------------
@@ -573,6 +638,15 @@ def document(a):
         o.append(table(["row", "parameter", "conditions", "min", "typ", "max", "unit", "limit",
                         "status", "source (run " + tag + ")"], lines))
         o.append("")
+    o.append("Figures judged by no row, as the benches' post scripts printed them in the same runs "
+             f"({', '.join(POST_BENCHES)}; mismatch samples left out), minimum, typical and maximum "
+             "over the corners where the bench ran:")
+    o.append("")
+    for tag, run in (("A", main_run), ("B", core_run)):
+        if run["others"]:
+            o.append(table(["bench", "figure", "load", "min", "typ", "max", "unit", f"corners (run {tag})"],
+                           run["others"]))
+            o.append("")
     o.append("## Error budget (model)")
     o.append("")
     o.append(f"From `make budget CORNER={budget['corner']}` (the Python error model, arupump/model.py, "

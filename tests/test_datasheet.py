@@ -118,6 +118,37 @@ def test_document_sections(tmp_path):
 
 # --- inputs that must fail ----------------------------------------------------------------
 
+def others_of(text, run="A"):
+    """{(bench, figure, load): (min, typ, max, unit)} of the figures judged by no row."""
+    out = {}
+    for ln in text.splitlines():
+        c = [x.strip() for x in ln.strip("|").split("|")]
+        if ln.startswith("|") and len(c) == 8 and c[7] != f"corners (run {run})" and not set(c[0]) <= {"-"}:
+            out[(c[0], c[1], c[2])] = tuple(c[3:7])
+    return out
+
+
+def test_figures_judged_by_no_row(tmp_path):
+    code, text, err = run(tmp_path)
+    assert code == 0, err
+    o = others_of(text)
+    # 2.503 at ss, 2.504 at tt (typical), 2.505 at ff (its folder named iload_0.0, as signoff does)
+    assert o[("rail", "vout_v", "0 uA")] == ("2.503", "2.504", "2.505", "V")
+    assert o[("loop", "ugf_khz", "0 uA")] == ("60.2", "60.2", "60.2", "kHz")
+    assert o[("pump", "rp_kohm", "0 uA")] == ("1.08", "1.08", "1.08", "kohm")
+    assert o[("reg", "vout_v", "0 uA")] == ("2.504", "2.504", "2.504", "V")
+    # the rows' own figures are in the main table, not here; a mismatch sample is not read
+    assert not any(k[1] in ("error_mv", "idd_ma", "pm_deg", "vout_min_v") for k in o)
+
+
+def test_garbled_post_log_fails(tmp_path):
+    root, _ = project(tmp_path)
+    post = tmp_path / "runs" / "arupump" / "spec" / "loop" / "tt_1v80_27_iload_0" / "post.log"
+    post.write_text("pm_deg = 85.0\nugf_khz = sixty\n")
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and "post.log:2" in err
+
+
 def test_missing_corner_fails(tmp_path):
     code, text, err = run(tmp_path, "values_missing_ff.csv")
     assert code == 1 and text is None
