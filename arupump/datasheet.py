@@ -14,7 +14,8 @@ Reads what the sign-off and the make targets left, and writes one Markdown file:
 Electrical characteristics: for each row of the limits and each of its load points, the
 minimum, typical (the tt corner) and maximum over the corners where the row is set, the
 limit, signoff's status from table.md, the netlists simulated (read from the runs'
-cells.spice) and the run (command, date, commit).  A row with no value at one of its
+cells.spice) and the run (command, date, commit); beside them, the figures that the post
+scripts printed in the same runs and no row judges (post.log of each run folder).  A row with no value at one of its
 corners fails, unless signoff/pending lists it (NAME:spec:ROW): then it is printed as open
 with the pending reason.  A missing input, an unparsed line of values.csv, a row that the
 limits do not know, a budget key missing or not a number: exit 1, naming it, and nothing is

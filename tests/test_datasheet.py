@@ -3,9 +3,10 @@
 project/ is a stand-in project root (top level, limits, pending, README with a crossings
 block, design notes, a curves list); runs/ the spec folders and report.json of two signoff
 runs (values.csv in several variants: exact, reversed order with ss and ff exchanged, a
-corner missing, a garbled value, a short row); make/budget.json and make/mc.txt stand in for the outputs of make
-budget and make mc.  Each test copies the project into tmp_path and makes it a git
-repository, since the datasheet names the commit whose files the run's report.json hashed.
+corner missing, a garbled value, a short row; post.log and cells.spice of some runs);
+make/ stands in for the outputs of make budget and make mc.  Each test copies the project
+into tmp_path and makes it a git repository, since the datasheet names the commit whose
+files the run's report.json hashed.
 """
 
 import json
