@@ -39,7 +39,7 @@ from pathlib import Path
 GENERATOR = "arupump/datasheet.py"
 VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-NETLISTS = {"layout", "schematic"}
+NETLISTS = {"layout", "schematic", "configured"}   # configured: a command bench
 SAMPLES = re.compile(r"^(.*?),\s*(mean|sigma|sigma/mean|3sigma) of (\d+) samples$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted by (.+?)\s*$", re.M)
 CROSSINGS = ("<!-- crossings:begin -->", "<!-- crossings:end -->")
@@ -96,9 +96,9 @@ BENCHES = {
     "pump": "ctrl, nolclk and pump, open loop (no regulator)",
     "reg": "drawn regulator alone, bias from its schematic, pump stand-in",
     "model": "error model against the whole circuit",
-    "ctrl_bench": "ctrl's self-checking bench",
-    "ctrl_reset": "ctrl's reset test in Icarus",
-    "ctrl_flow": "ctrl through the stock OpenROAD flow",
+    "ctrl_bench": "ctrl's self-checking bench, RTL in Icarus",
+    "ctrl_reset": "ctrl's reset test, RTL in Icarus",
+    "ctrl_flow": "ctrl through the stock OpenROAD flow (sky130hd), timed at its slow and fast corners",
 }
 
 
@@ -382,10 +382,12 @@ def characteristics(name, limits, values_path, table_path, pending, root):
             if label not in status:
                 raise DatasheetError(f"{table_path}: no line for row {rname} ({label!r})")
             stat = {v[3] for v in got.values()} - {None}
+            if bench not in BENCHES:
+                raise DatasheetError(f"row {rname}: bench {bench!r} is not described in {GENERATOR}")
+            kinds = {v[2] for v in got.values()}
             if bench not in sources:
-                sources[bench] = bench_netlists(folder / "spec", bench) if bench in BENCHES else None
-                if sources[bench] is None:
-                    raise DatasheetError(f"row {rname}: bench {bench!r} is not described in {GENERATOR}")
+                sources[bench] = (f"{BENCHES[bench]} (a command bench)" if kinds == {"configured"}
+                                  else bench_netlists(folder / "spec", bench))
             typ = got[typical][0] if typical in got else None
             cond = fmt_at(at) + (f"; {', '.join(sorted(stat))}" if stat else "")
             st = status[label] + (f" (signoff/pending: {reason})" if reason else "")

@@ -91,6 +91,9 @@ def test_min_typ_max(tmp_path, values):
     assert r[("output_accuracy", "0 uA")][3] == "met"
     assert r[("model_agreement", "-")][:3] == ("-", "-", "-")
     assert r[("model_agreement", "-")][3].startswith("open: not built yet")
+    # a command bench's row: no netlist of its own, its bench named
+    assert r[("logic_bench", "-")] == ("0", "0", "0", "met")
+    assert "ctrl_bench: ctrl's self-checking bench, RTL in Icarus (a command bench)" in text
     core = rows_of(text, "B")
     assert core[("output_accuracy", "0 uA")][:3] == ("3.11", "4.06", "5.31")
 

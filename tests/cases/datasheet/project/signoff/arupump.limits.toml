@@ -84,3 +84,11 @@ max = 5
 unit = "mV"
 stretch = true
 at = {iload = "100u"}
+
+[[spec]]
+name = "logic_bench"
+figure = "ctrl_bench.failures"
+max = 0
+about = "ctrl self-checking bench: failures"
+corners = ["tt_1v80_27"]
+reason = "RTL only"
