@@ -56,10 +56,10 @@ PINS = {
     "VSS": ("supply", "ground"),
     "CLK": ("input", "10 MHz clock, 1.8 V CMOS"),
     "EN": ("input", "enable, active high, asynchronous, 1.8 V CMOS"),
-    "IBIAS": ("input", "2 uA bias current in (a diode-connected NMOS at about 0.7-0.9 V)"),
+    "IBIAS": ("input", "2 uA bias current in, into a diode-connected NMOS (0.72-0.93 V, op points)"),
     "VREF": ("input", "1.2 V reference (from a 10 kohm source in the benches)"),
     "VOUT": ("output", "regulated 2.5 V, 0 to 100 uA; 500 pF MIM decoupling on the rail"),
-    "VRES": ("output", "doubler reservoir (about 2 VDD), brought out for test; no load"),
+    "VRES": ("output", "doubler reservoir (about 2 VDD), brought out for test"),
     "FBD": ("output", "divider tap, 12/25 of VOUT; tie to FB"),
     "FB": ("input", "amplifier feedback input; tie to FBD"),
 }
