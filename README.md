@@ -292,7 +292,7 @@ and model-moving faults. Those make targets exist and stop with that message.
 | benches/ | plain ngspice decks: pump, rail, step, startup, loop (whole circuit), reg (the drawn regulator alone), settle (source of the generated settled.spice, included by start.spice); loop_model, reg_model (averaged pump, model) |
 | arupump/ | waveform measurements (waves.py, measure.py), the post scripts (post.py), the make sim table (simtable.py), the settled start (settled.py), the mismatch histogram (mc.py), the crossings table (crossings.py), the datasheet (datasheet.py) and its curves (curves.py) |
 | crossings/ | the configurations of `make crossings`: the locked corners plus the four crossings |
-| tests/ | pytest on synthetic waveforms (tests/cases/, written by synth.py and mc_synth.py); tests/faults/ planted bugs |
+| tests/ | pytest on synthetic waveforms (tests/cases/, written by synth.py and mc_synth.py) and on the datasheet's hand-written inputs (tests/cases/datasheet/); tests/faults/ planted bugs |
 | signoff/ | arupump.toml and regulator.toml, the locked arupump.limits.toml and regulator.limits.toml, pending |
 | doc/ | design_review.rst (the review table: every finding, its fix and its run), design_notes.md (the derivations behind the cells' sizes), datasheet.md (generated), the curves' PNGs and curves.json (generated), regulator_layout.png, mc_histogram.png |
 | notes/failures.md | design failures met: symptom, cause, fix |
