@@ -5,8 +5,8 @@ arupump reg: the regulator alone at {iload}, VRES from a stand-in for the pump
 *
 * Pump stand-in: a DC source V0 and a 20 MHz square wave in series, through the pump's
 * resistance Rp, into the 100 pF reservoir (kit MIM). Rp per corner from the pump bench
-* (schematic, after the R6 repair): 1.29 / 1.08 / 0.96 kohm at ss / tt / ff (signoff sim runs
-* f_ss, f_tt, f_ff of 2026-12-25). V0 and the ripple per corner from the same runs at 175 uA:
+* (schematic, after the R5 and R6 repairs): 1.28 / 1.08 / 0.96 kohm at ss / tt / ff (signoff
+* sim run P3 of 2026-12-25). V0 and the ripple per corner from the same runs at 175 uA:
 * vres_mean_v and the peak-to-peak of VRES over the pump bench's window
 * A): V0 = mean + Rp x 175 uA; the square wave's amplitude is set so that the reservoir's
 * ripple, through Rp, is the pump's, scaled to this bench's pump load (the pass current
@@ -23,10 +23,10 @@ arupump reg: the regulator alone at {iload}, VRES from a stand-in for the pump
 .param iload=100u
 .param corner_ss={vdd < 1.7}
 .param corner_ff={vdd > 1.9}
-.param rp={corner_ss ? 1287 : (corner_ff ? 958 : 1080)}
+.param rp={corner_ss ? 1283 : (corner_ff ? 958 : 1079)}
 * pump bench at 175 uA: mean VRES (V) and its ripple peak to peak (V) at ss / tt / ff
-.param vres175={corner_ss ? 2.9773 : (corner_ff ? 3.7416 : 3.3644)}
-.param vpp175={corner_ss ? 0.0537 : (corner_ff ? 0.0447 : 0.0494)}
+.param vres175={corner_ss ? 2.9707 : (corner_ff ? 3.7359 : 3.3583)}
+.param vpp175={corner_ss ? 0.0543 : (corner_ff ? 0.0445 : 0.0493)}
 .param ipump={52.5u + iload + 3u}
 .param v0={vres175 + rp*175u}
 * square wave through Rp into CRES: peak-to-peak at VRES = A*T/(2*Rp*C) for a half period

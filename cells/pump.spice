@@ -37,11 +37,13 @@
 * Junction areas: single finger per copy, ad = as = W*0.29, pd = ps = 2*(W+0.29).
 .subckt pump VDD VSS PA PB VRES
 
-* charge switches: 60 um (6 x 10 um); ~130 ohm at VGS = 1.3 V, ss/-40 C, body at
-* source; tau = 130 ohm x 36 pF ~ 5 ns against the 50 ns half period. Gate charge on
-* the opposite top plate ~0.1 pF.
-XMN1 VDD T2 T1 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-XMN2 VDD T1 T2 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
+* charge switches: 80/1 um (8 x 10/1 um). L = 1 um, not the 0.5 um minimum: this device's
+* threshold falls with L (0.958 / 0.921 / 0.897 V at L = 0.5 / 1 / 2 um, ss/-40 C, VSB = 0,
+* run V1), which lifts the end-of-charge overdrive at ss from 0.378 to 0.407 V (R5, pump
+* bench run P3). 80 um keeps Rp at ss at 1.28 kohm; 100 and 120 um only add gate charge on
+* the opposite top plate (runs P1, P2, notes/failures.md).
+XMN1 VDD T2 T1 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XMN2 VDD T1 T2 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
 
 * delivery switches: 240 um (24 x 10 um); ~250 ohm at VSG = 1.3 V, ss/-40 C;
 * tau = 250 ohm x 26 pF ~ 6.5 ns. Gate charge ~0.45 pF on the opposite top plate

@@ -114,10 +114,18 @@
   Vth = 0.964 V: 0.38 V of overdrive against the 0.4 V asked of a body-effect fix.
 - Cause: with the p-well on VDD the body term is gone (VSB = 0); what remains is the
   ss/-40 C threshold of nfet_g5v0d10v5 against a gate drive of VRES - VDD.
-- Fix: none by sizing (L is at its 0.5 um minimum; the native device may not sit on
-  these nodes). The charge still completes: Rp at ss is 1.262 kohm against 1.20 kohm
-  for ideal switches at cap low (1/(2 f C) - 1/(4 f (C + CRES)) for the mean of
-  VRES), about 11 mV at 175 uA. Open as a review point.
+- Fix (first version): none; L was taken to be at its best at the 0.5 um minimum. After the
+  R6 repair the figure was 0.378 V (run f_ss), listed as pump_nmos_overdrive.
+- Cause found later: nfet_g5v0d10v5's threshold rises as L shrinks (reverse short-channel
+  effect): 0.958 / 0.950 / 0.936 / 0.921 / 0.897 V at L = 0.5 / 0.6 / 0.8 / 1 / 2 um
+  (ss_1v62_m40, VGS 1.38 V, VSB 0; run V1: signoff sim of an operating-point deck, 2026-12-25).
+- Attempts at L = 1 um (pump bench at the three corners, 175 uA, schematic, 2026-12-25):
+  P1, W = 120 um: overdrive 0.3996 V at ss (short by 0.4 mV), VRES minimum 2.931 V, and
+  nolclk's own current 122.6 uA at ff (over its 120 uA) from the larger gate charge on the
+  top plates; P2, W = 100 um: 0.403 V, 117.5 uA at ff; P3, W = 80 um: 0.407 V at ss, nolclk's
+  own current 75 / 88 / 112 uA, VRES minimum 2.939 V (2.945 V before), Rp 1.283 / 1.079 /
+  0.958 kohm, peak reverse current 0.92 / 0.25 / 0.20 mA (0.96 / 0.32 / 0.32 before).
+- Fix: P3 (80/1 um) is kept.
 
 ## bias: NBIAS switch too weak at ss/-40 C (reg_model bench, schematic, averaged pump)
 - Symptom: after EN rose, VOUT stayed at 0.32 V at ss_1v62_m40 with 100 uA load; NBIAS
