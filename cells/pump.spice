@@ -2,10 +2,10 @@
 * Switches g5v0d10v5, L = 0.5 um (T1, T2, VRES reach 4 V); one finger a copy, ad=as=0.29*W, pd=ps=2*(W+0.29)
 .subckt pump VDD VSS PA PB VRES
 
-* charge switches: 60 um (6 x 10 um), ~130 ohm at ss/-40 C, tau ~5 ns on 36 pF against the 50 ns half
-* period; body on VDD (isolated p-well): V_SB = 0 at the end of charge (R5)
-XMN1 VDD T2 T1 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-XMN2 VDD T1 T2 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
+* charge switches: 80/1 um (8 x 10/1 um): L = 1 um for a threshold 37 mV under L = 0.5 um's, so
+* 0.407 V of overdrive at the end of charge at ss (R5); body on VDD (isolated p-well): V_SB = 0
+XMN1 VDD T2 T1 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XMN2 VDD T1 T2 VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
 
 * delivery switches: 240 um (24 x 10 um), ~250 ohm at V_SG = 1.3 V, ss/-40 C: tau ~6.5 ns on C1 in
 * series with CRES; the PMOS sets the size. Each in its own n-well W1/W2 (R6)

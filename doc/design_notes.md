@@ -191,9 +191,16 @@ Time constants below about 8 ns keep the pump in its slow-switching limit within
 cap low 1/(2 f C) = 1.40 kohm for the minimum of VRES, 1/(2 f C) - 1/(4 f (C + CRES)) =
 1.20 kohm for its mean.
 
-- Charge switches MN1/MN2: 60 um (6 x 10 um), ~130 ohm at V_GS = 1.3 V, ss/-40 C, body at
-  source; tau = 130 ohm x 36 pF ~ 5 ns against the 50 ns half period. Gate charge on the
-  opposite top plate ~0.1 pF.
+- Charge switches MN1/MN2: 80/1 um (8 x 10/1 um), body at source (p-well on VDD). The first
+  version was 60/0.5 um (~130 ohm at V_GS = 1.3 V, ss/-40 C; tau ~5 ns on 36 pF against the
+  50 ns half period), which left 0.378 V of overdrive at the end of charge at ss against the
+  0.4 V of R5. This device's threshold falls as L grows (reverse short-channel effect):
+  0.958 / 0.950 / 0.936 / 0.921 / 0.897 V at L = 0.5 / 0.6 / 0.8 / 1 / 2 um (ss_1v62_m40,
+  V_GS 1.38 V, V_SB 0; run V1, an operating-point deck through signoff sim, 2026-12-25). At
+  L = 1 um, 80 um of width gives 0.407 V of overdrive at ss and Rp 1.283 / 1.079 / 0.958 kohm
+  at ss / tt / ff (run P3, pump bench, 175 uA, schematic); 120 and 100 um (runs P1, P2) only
+  added gate charge on the opposite top plate (nolclk's own current 122.6 and 117.5 uA at
+  ff). Gate charge on the opposite top plate ~0.25 pF.
 - Delivery switches MP1/MP2: 240 um (24 x 10 um), ~250 ohm at V_SG = 1.3 V, ss/-40 C;
   tau = 250 ohm x 26 pF ~ 6.5 ns. Gate charge ~0.45 pF on the opposite top plate (about
   1.3 % of the flying cap: the top-plate parasitic that costs boost).
