@@ -7,14 +7,14 @@
   crossings of 2026-12-25, before this change). A settle run per crossing would let the
   short window serve there too; it is not built.
 - The reg bench takes its pump stand-in (VRES at 175 uA, Rp, ripple) by supply, as at the
-  locked corners: X1, X2 and X4 (1.62 V) use ss_1v62_m40's (2.977 V mean, 1.287 kohm), X3
-  (1.98 V) uses ff_1v98_85's (3.742 V, 0.958 kohm). The pump bench at the crossings (table
-  above) gives 3.031 / 2.979 / 3.693 / 3.030 V mean and 1.02 / 1.22 / 1.20 / 0.99 kohm at
-  X1 / X2 / X3 / X4: the stand-in is within 2 mV of the pump's VRES at X2, 53 mV below it at
-  X1 and X4, and 49 mV above it with 0.24 kohm less Rp at X3, where VRES still sits 1.2 V
+  locked corners: X1, X2 and X4 (1.62 V) use ss_1v62_m40's (2.971 V mean, 1.283 kohm), X3
+  (1.98 V) uses ff_1v98_85's (3.736 V, 0.958 kohm). The pump bench at the crossings (table
+  above) gives 3.025 / 2.973 / 3.685 / 3.024 V mean and 1.02 / 1.22 / 1.20 / 1.00 kohm at
+  X1 / X2 / X3 / X4: the stand-in is within 2 mV of the pump's VRES at X2, 53-54 mV below it
+  at X1 and X4, and 51 mV above it with 0.24 kohm less Rp at X3, where VRES still sits 1.2 V
   above VOUT.
 - Pump, design aims of the R6 repair (no locked row; signoff/pending, pump_start_junctions):
-  peak PMOS reverse current in operation (irev_peak_ma) 1.10 / 0.13 / 0.51 / 0.20 mA at X1 /
+  peak PMOS reverse current in operation (irev_peak_ma) 1.07 / 0.10 / 0.43 / 0.15 mA at X1 /
   X2 / X3 / X4, so X1 (slow, cold, passives high) is above the 1 mA aim that the locked
-  corners meet (0.957 mA at ss_1v62_m40); start-up forward bias (vfwd_start_v) 0.567 /
-  0.555 / 0.624 / 0.580 V, above the 0.5 V aim as at the locked corners (0.547-0.740 V).
+  corners meet (0.924 mA at ss_1v62_m40); start-up forward bias (vfwd_start_v) 0.550 /
+  0.591 / 0.605 / 0.590 V, above the 0.5 V aim as at the locked corners (0.540-0.738 V).
