@@ -1,0 +1,248 @@
+"""arupump/datasheet.py on small hand-written inputs (tests/cases/datasheet/).
+
+project/ is a stand-in project root (top level, limits, pending, README with a crossings
+block, design notes, a curves list); runs/ the spec folders and report.json of two signoff
+runs (values.csv in several variants: exact, reversed order with ss and ff exchanged, a
+corner missing, a garbled value, a short row; post.log and cells.spice of some runs);
+make/ stands in for the outputs of make budget and make mc.  Each test copies the project
+into tmp_path and makes it a git repository, since the datasheet names the commit whose
+files the run's report.json hashed.
+"""
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+sys.path[:0] = [str(ROOT)]
+from arupump import datasheet  # noqa: E402
+
+
+def project(tmp_path):
+    """A git repository holding the stand-in project, its runs beside it."""
+    root = tmp_path / "project"
+    shutil.copytree(CASES / "project", root)
+    shutil.copytree(CASES / "runs", tmp_path / "runs")
+    git = ["git", "-C", str(root), "-c", "user.name=test", "-c", "user.email=test@localhost"]
+    subprocess.run([*git, "init", "-q"], check=True)
+    subprocess.run([*git, "add", "-A"], check=True)
+    subprocess.run([*git, "commit", "-q", "-m", "stand-in"], check=True)
+    return root, git
+
+
+def run(tmp_path, values="values.csv", budget=None, root=None, extra=()):
+    if root is None:
+        root, _ = project(tmp_path)
+    runs = tmp_path / "runs"
+    out = tmp_path / "datasheet.md"
+    args = [sys.executable, "-m", "arupump.datasheet", "--root", str(root),
+            "--values", str(runs / "arupump" / "spec" / values),
+            "--table", str(runs / "arupump" / "spec" / "table.md"),
+            "--limits", str(root / "signoff" / "arupump.limits.toml"),
+            "--core-values", str(runs / "regulator" / "spec" / "values.csv"),
+            "--core-table", str(runs / "regulator" / "spec" / "table.md"),
+            "--core-limits", str(root / "signoff" / "regulator.limits.toml"),
+            "--budget", str(budget or CASES / "make" / "budget.json"), "--mc", str(CASES / "make" / "mc.txt"),
+            "--readme", str(root / "README.md"), "--notes", str(root / "doc" / "design_notes.md"),
+            "--curves", str(root / "doc" / "curves.json"), "--top", str(root / "cells" / "arupump.spice"),
+            "--pending", str(root / "signoff" / "pending"), "--out", str(out), *extra]
+    r = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return r.returncode, (out.read_text() if out.is_file() else None), r.stderr
+
+
+def rows_of(text, run="A"):
+    """{(row, conditions): (min, typ, max, status)} of one run's table in the datasheet."""
+    lines = text.splitlines()
+    start = next(i for i, ln in enumerate(lines) if ln.startswith(f"**Run {run}**"))
+    out = {}
+    for ln in lines[start + 2:]:
+        if not ln.startswith("|"):
+            break
+        c = [x.strip() for x in ln.strip("|").split("|")]
+        if c[0] in ("row",) or set(c[0]) <= {"-"}:
+            continue
+        out[(c[0], c[2])] = (c[3], c[4], c[5], c[8])
+    return out
+
+
+# --- min / typ / max on known values -----------------------------------------------------
+
+@pytest.mark.parametrize("values", ["values.csv", "values_reversed.csv"])
+def test_min_typ_max(tmp_path, values):
+    code, text, err = run(tmp_path, values)
+    assert code == 0, err
+    r = rows_of(text)
+    # 0 uA: tt 4.0; 3.1 and 5.3 at ss and ff (exchanged in the reversed file)
+    assert r[("output_accuracy", "0 uA")][:3] == ("3.1", "4", "5.3")
+    assert r[("output_accuracy", "100 uA")][:3] == ("3.9", "4.2", "4.8")
+    # typical is the tt value, neither end: 80 and 90 at ss and ff
+    assert r[("phase_margin", "0 uA")][:3] == ("80", "85", "90")
+    assert r[("ripple_stretch (stretch)", "100 uA")][:3] == ("1.1", "1.6", "2.3")
+    # a row set at the typical corner alone; a row set only at ss has no typical
+    assert r[("supply_current", "100 uA")][:3] == ("0.389", "0.389", "0.389")
+    assert r[("pump_headroom", "175 uA")][:3] == ("2.945", "-", "2.945")
+    assert r[("mismatch_yield", "100 uA; mean of 40 samples")][:3] == ("1", "-", "1")
+    # the status is signoff's; the open row is printed with its pending reason
+    assert r[("output_accuracy", "0 uA")][3] == "met"
+    assert r[("model_agreement", "-")][:3] == ("-", "-", "-")
+    assert r[("model_agreement", "-")][3].startswith("open: not built yet")
+    # a command bench's row: no netlist of its own, its bench named
+    assert r[("logic_bench", "-")] == ("0", "0", "0", "met")
+    assert "ctrl_bench: ctrl's self-checking bench, RTL in Icarus (a command bench)" in text
+    core = rows_of(text, "B")
+    assert core[("output_accuracy", "0 uA")][:3] == ("3.11", "4.06", "5.31")
+
+
+def test_document_sections(tmp_path):
+    code, text, err = run(tmp_path)
+    assert code == 0, err
+    first = text.splitlines()[0]
+    assert first.startswith("Generated by `make datasheet` (arupump/datasheet.py)")
+    for head in ("## Pins", "## Operating conditions", "## Electrical characteristics",
+                 "## Error budget (model)", "## Output noise (estimate)", "## Mismatch", "## Curves",
+                 "## Corners at the crossings", "## Open items", "## Design notes"):
+        assert head in text
+    # the noise is labelled an estimate from .noise
+    assert "an estimate from .noise" in text
+    # the budget's total and worst, term by term
+    assert "| total | +3.100 | 12.900 |" in text
+    assert "16.000 mV against the specification's +-50 mV" in text
+    # the netlists are read from each bench's runs: pump schematic, rail with the extracted core
+    assert "pump: schematic" in text
+    assert "rail: extracted: regulator (Magic); the rest schematic" in text
+    # the design notes, one level down
+    assert "### Regulator" in text
+    assert "| VDD | supply |" in text
+
+
+# --- inputs that must fail ----------------------------------------------------------------
+
+def others_of(text, run="A"):
+    """{(bench, figure, load): (min, typ, max, unit)} of the figures judged by no row."""
+    out = {}
+    for ln in text.splitlines():
+        c = [x.strip() for x in ln.strip("|").split("|")]
+        if ln.startswith("|") and len(c) == 8 and c[7] != f"corners (run {run})" and not set(c[0]) <= {"-"}:
+            out[(c[0], c[1], c[2])] = tuple(c[3:7])
+    return out
+
+
+def test_figures_judged_by_no_row(tmp_path):
+    code, text, err = run(tmp_path)
+    assert code == 0, err
+    o = others_of(text)
+    # 2.503 at ss, 2.504 at tt (typical), 2.505 at ff (its folder named iload_0.0, as signoff does)
+    assert o[("rail", "vout_v", "0 uA")] == ("2.503", "2.504", "2.505", "V")
+    assert o[("loop", "ugf_khz", "0 uA")] == ("60.2", "60.2", "60.2", "kHz")
+    assert o[("pump", "rp_kohm", "0 uA")] == ("1.08", "1.08", "1.08", "kohm")
+    assert o[("reg", "vout_v", "0 uA")] == ("2.504", "2.504", "2.504", "V")
+    # the rows' own figures are in the main table, not here; a mismatch sample is not read
+    assert not any(k[1] in ("error_mv", "idd_ma", "pm_deg", "vout_min_v") for k in o)
+
+
+def test_garbled_post_log_fails(tmp_path):
+    root, _ = project(tmp_path)
+    post = tmp_path / "runs" / "arupump" / "spec" / "loop" / "tt_1v80_27_iload_0" / "post.log"
+    post.write_text("pm_deg = 85.0\nugf_khz = sixty\n")
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and "post.log:2" in err
+
+
+def test_missing_corner_fails(tmp_path):
+    code, text, err = run(tmp_path, "values_missing_ff.csv")
+    assert code == 1 and text is None
+    assert "output_accuracy" in err and "ff_1v98_85" in err and "100 uA" in err
+
+
+def test_garbled_value_fails(tmp_path):
+    code, text, err = run(tmp_path, "values_garbled.csv")
+    assert code == 1 and text is None
+    assert "values_garbled.csv:9" in err and "8O.0" in err
+
+
+def test_short_row_fails(tmp_path):
+    code, text, err = run(tmp_path, "values_short.csv")
+    assert code == 1 and text is None
+    assert "values_short.csv:11" in err
+
+
+def test_missing_budget_fails(tmp_path):
+    code, text, err = run(tmp_path, budget=tmp_path / "nowhere" / "budget.json")
+    assert code == 1 and text is None
+    assert "nowhere/budget.json: no such file" in err
+
+
+@pytest.mark.parametrize("damage", ["drop worst_mv", "text noise_uvrms", "term without sigma3_mv",
+                                    "no terms"])
+def test_bad_budget_fails(tmp_path, damage):
+    b = json.loads((CASES / "make" / "budget.json").read_text())
+    if damage == "drop worst_mv":
+        del b["worst_mv"]
+    elif damage == "text noise_uvrms":
+        b["noise_uvrms"] = "120 uV"
+    elif damage == "term without sigma3_mv":
+        del b["terms"][1]["sigma3_mv"]
+    else:
+        b["terms"] = []
+    path = tmp_path / "budget.json"
+    path.write_text(json.dumps(b))
+    code, text, err = run(tmp_path, budget=path)
+    assert code == 1 and text is None, damage
+    assert "budget.json" in err
+
+
+def test_changed_input_fails(tmp_path):
+    """A run whose hashed input differs from the commit's copy can't be named by that commit."""
+    root, git = project(tmp_path)
+    (root / "cells" / "regulator.spice").write_text("* changed after the run\n")
+    subprocess.run([*git, "commit", "-q", "-am", "change"], check=True)
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and text is None
+    assert "cells/regulator.spice differs" in err
+
+
+def test_ports_must_match_pins(tmp_path):
+    root, git = project(tmp_path)
+    top = root / "cells" / "arupump.spice"
+    top.write_text(top.read_text().replace(" FBD FB", " FB FBD"))
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and "ports" in err
+
+
+def test_unknown_row_fails(tmp_path):
+    root, _ = project(tmp_path)
+    values = tmp_path / "runs" / "arupump" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "no_such_row,tt_1v80_27,1.0,mV,layout\n")
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and "no_such_row" in err
+
+
+def test_missing_mc_and_crossings_fail(tmp_path):
+    code, text, err = run(tmp_path, extra=["--mc", str(tmp_path / "mc.txt")])
+    assert code == 1 and "mc.txt: no such file" in err
+    root, _ = project(tmp_path / "b")
+    readme = root / "README.md"
+    readme.write_text(readme.read_text().replace("<!-- crossings:end -->", ""))
+    code, text, err = run(tmp_path / "b", root=root)
+    assert code == 1 and "crossings" in err
+
+
+def test_fmt_at_and_where():
+    assert datasheet.fmt_at((("iload", "100u"),)) == "100 uA"
+    assert datasheet.fmt_at((("iload", "0"),)) == "0 uA"
+    assert datasheet.parse_where("ss_1v62_m40 iload=100u, mean of 40 samples", "x") == \
+        ("ss_1v62_m40", (("iload", "100u"),), "mean of 40 samples")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_where("tt_1v80_27 iload", "x")
+
+
+def test_histogram_of_another_run_fails(tmp_path):
+    root, _ = project(tmp_path)
+    (root / "doc" / "mc_histogram.png").write_text("the plot of an earlier run\n")
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and "make mc-png" in err
