@@ -20,7 +20,7 @@ VOUT's signed error at a corner and load I, against the nominal 2.5 V:
                                           (the regulator on the pump stand-in); its mechanism is
                                           not separated (rectification in the pass device's and
                                           the pair's curvature, less what the loop corrects, is
-                                          the likely one); +0.12 to +0.22 mV at ff, tt and ss
+                                          the likely one); +0.11 to +0.22 mV at ff, tt and ss
                                           (model bench, extracted regulator, 2026-12-25)
 
 VOUT's ripple, peak to peak: the reservoir's ripple over one clock period (pump block run,

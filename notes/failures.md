@@ -387,12 +387,13 @@
 
 ## model_error under the divider slip: the row misses, the model follows (fault divider_extra_top_unit, ss_1v62_m40, 2026-12-25)
 - Symptom (wanted): with tests/faults/divider_extra_top_unit.patch applied to a copy of the
-  tree (make rtl layout; LVS of the drawn core still matches, signoff extract), `signoff sim
-  signoff/arupump.toml model --corner ss_1v62_m40` printed predicted_error_mv = 124.66 mV
-  against the model_error row's 50 mV: missed, so the fault is caught.
+  tree (make rtl layout; LVS of the drawn core still matches, signoff extract, checked before
+  the merge of the 80/1 um pump switches), `signoff sim signoff/arupump.toml model --corner
+  ss_1v62_m40` printed predicted_error_mv = 124.67 mV against the model_error row's 50 mV:
+  missed, so the fault is caught (run after that merge; 124.66 mV before it).
 - The model follows the slip: term_divider_mv = +100.00 (beta = 12/26), systematic
-  +103.09 mV against the whole circuit's signed mean +102.61 mV (extracted regulator, rail
-  window 3-8 us, started at the model's VOUT): agreement_mv = 0.483 mV (0.072 mV without the
-  slip, same corner). Ripple under the slip: predicted 2.36 mV, measured 2.95 mV p-p
-  (without it: 2.35 and 2.36 mV).
+  +103.10 mV against the whole circuit's signed mean +102.61 mV (extracted regulator, rail
+  window 3-8 us, started at the model's VOUT): agreement_mv = 0.488 mV (0.070 mV without the
+  slip, same corner). Ripple under the slip: predicted 2.37 mV, measured 2.96 mV p-p
+  (without it: 2.36 and 2.38 mV).
 - Not run: the fault through `signoff run --only faults` (it reruns the row's corner only, ss).
