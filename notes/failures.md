@@ -315,7 +315,7 @@
   bounds the unlisted harmonics through the largest gain of the upper half of the list, at
   VOUT, against 5 % of the predicted ripple.
 
-## model bench: the whole circuit's window mean remembers where VOUT started (model bench, tt, 2026-12-25)
+## model bench: the whole circuit's window mean remembers where VOUT started (model bench, tt, 2026-12-25, before the 80/1 um pump switches)
 - Symptom: the whole-circuit run of the model bench (benches/rail.sp, window 3-8 us) gave a
   signed mean error of +3.571 mV from the settled start of benches/settled.spice (VOUT
   2.502879 V at tt, 100 uA) and +3.741 mV with VOUT started at the model's 2.503719 V.
