@@ -14,8 +14,9 @@ included) and runs in ngspice, one thread:
    rejection VOUT/VRES at the clock's harmonics, and .noise.
 4. ripple (benches/model_rip.sp): the closed loop with the pump's ripple, for its mean shift.
 5. mismatch (benches/model_mm.sp): MM_SAMPLES closed-loop operating points, fixed seeds 1..N.
-6. the whole circuit (benches/rail.sp as it is, its start at the model's VOUT): the signed mean
-   of VOUT - 2.5 V over whole clock periods (arupump.post's rail measure) and its ripple.
+6. the whole circuit (benches/rail.sp as it is, from its settled start, window 15-20 us): the
+   signed mean of VOUT - 2.5 V over whole clock periods (arupump.post's rail measure) and its
+   ripple.
 
 It prints ``name = number`` lines: agreement_mv = |predicted systematic - measured signed mean|,
 each term, ripple predicted and measured, predicted_error_mv (|systematic| + 3 sigma + half the
@@ -38,6 +39,12 @@ from .waves import WaveError, read_par, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_ILOAD = 100e-6      # A: the model_agreement row has no `at`; the bench's default load
+# The whole circuit's window starts at 15 us. The rail bench's start is the nominal circuit's
+# settled state; a circuit that settles elsewhere (the divider slip: 100 mV away) approaches
+# its own level with the loop's time constant, 1/(2 pi f_u) = 2-3.3 us at the corners
+# (f_u 48-84 kHz, run C1), so at 3 us its window mean still holds some 20 % of the distance
+# (model bench runs of 2026-12-25). After 15 us less than 1 % of it remains.
+T_WIN_WHOLE = "15u"
 MM_SAMPLES = 40             # block mismatch set, seeds 1..MM_SAMPLES (make mc's N)
 F_CLK = 10e6                # Hz: the benches' clock (benches/fixture.spice, model_pump.sp)
 NOISE_BAND = (10.0, 1e6)    # Hz: band of the noise estimate (model_cl.sp's .noise)
@@ -277,17 +284,12 @@ def noise_figures(f, s, summary, band=NOISE_BAND):
 
 # --- the whole circuit ------------------------------------------------------------------------
 
-def run_whole(r, iload, vout_start):
-    """benches/rail.sp at this corner and load, VOUT starting at the model's prediction (the rest
-    of the state from benches/settled.spice): its figures from arupump.post's rail measure."""
-    start = inline(ROOT / "benches/start.spice")
-    n = start.count("{ic_vout}")
-    if n != 2:
-        raise BenchError(f"benches/start.spice: '{{ic_vout}}' occurs {n} times, expected 2")
-    (r.folder / "start_model.spice").write_text(start.replace("{ic_vout}", "{vout_start}"))
-    deck = r.deck("rail", "benches/rail.sp", {"iload": iload, "t_win": "3u", "vout_start": vout_start},
-                  body_subs=[(".param iload=100u t_win=3u\n", ""),
-                             (".include benches/start.spice", f".include {r.folder / 'start_model.spice'}")])
+def run_whole(r, iload):
+    """benches/rail.sp at this corner and load, from its own settled start (benches/start.spice,
+    the nominal circuit's state, independent of the model), its window at T_WIN_WHOLE: its
+    figures from arupump.post's rail measure."""
+    deck = r.deck("rail", "benches/rail.sp", {"iload": iload, "t_win": T_WIN_WHOLE},
+                  body_subs=[(".param iload=100u t_win=3u\n", "")])
     r.run(deck, ["rail.dat", "rail.par", "start.par"])
     figs, _ = post.figures("rail", r.folder)
     return figs
@@ -321,8 +323,7 @@ def main():
         ripple_pred = model.ripple_through(wave, F_CLK, cl["freqs"], cl["h"])
         figs = model.evaluate(params, ripple_pred)
         noise, noise_res, n_res = noise_figures(cl["noise_f"], cl["noise_s"], cl["noise2"])
-        e_pred = figs["systematic_mv"] / 1e3
-        whole = run_whole(r, iload, model.VNOM + e_pred)
+        whole = run_whole(r, iload)
     except (BenchError, model.ModelError, WaveError, measure.MeasureError, OSError) as e:
         print(f"arupump.modelbench: FAIL: {e}", file=sys.stderr)
         return 1
