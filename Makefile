@@ -180,9 +180,14 @@ layout-png: layout
 # systematic error and its sigma from the block mismatch set, printed and drawn over the histogram.
 MC_CORNER := ss_1v62_m40
 MC_LOAD   := 100u
+# The window starts at 10 us, not at the rail bench's 3 us: every sample starts from the nominal
+# circuit's settled state and approaches its own level with the loop's time constant (~2 us at
+# ss), so the 3-8 us window reads about 0.8 of a sample's offset (run MB: 4 samples at 3 and at
+# 15 us, 0.74-0.85); at 10-15 us under 1 % of it remains.
+MC_TWIN   := 10u
 mc: venv rtl layout
 	status=0; \
-	signoff sim signoff/arupump.toml rail --corner $(MC_CORNER) --samples $(N) --at iload=$(MC_LOAD) \
+	signoff sim signoff/arupump.toml rail --corner $(MC_CORNER) --samples $(N) --at iload=$(MC_LOAD) --at t_win=$(MC_TWIN) \
 	  -j $(JOBS) --out build/mc 2>&1 | tee build/mc.log || status=$$?; \
 	mkdir -p build/mc; mv build/mc.log build/mc/sim.log; \
 	rm -rf build/mc_model; \

@@ -3,8 +3,11 @@ arupump rail: the whole circuit regulating at {iload}
 * that holds charge at its value from a settled run at this corner and load. The measure
 * takes the window [t0, t1] of whole clock periods and refuses it unless it has settled.
 * Window: 5 us from t_win. From the settled start VOUT moves by less than 0.1 mV over the
-* first 8 us at tt, 100 uA (signoff sim of 2026-12-25), so t_win = 3 us leaves room for a
-* mismatch sample to find its own level. Away from the corners whose state benches/settled.spice
+* first 8 us at tt, 100 uA (signoff sim of 2026-12-25). A mismatch sample starts from the
+* nominal state and finds its own level with the loop's time constant (~2 us at ss): at
+* t_win = 3 us the window reads about 0.8 of its offset (run MB, 4 samples at 3 and 15 us), a
+* bias toward 2.5 V that the mismatch_yield row's margin covers; make mc takes t_win = 10 us
+* and reads the settled offsets. Away from the corners whose state benches/settled.spice
 * holds (the crossings of make crossings), the start is the state of the corner at that
 * supply, not the run's own: those runs take t_win = 35 us (the settle bench's 25 us
 * recovery from rest, and margin).
