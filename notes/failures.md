@@ -322,13 +322,15 @@
 - Cause: the loop's slowest settling (crossover ~60-85 kHz) still carries ~20 % of the start's
   offset into the window's mean: both runs fit a settled mean of +3.745 mV with that share.
   The settled state's VOUT is taken at one clock edge, 0.87 mV below the mean at tt.
-- Fix: the model bench starts the whole circuit with VOUT at the model's prediction and every
-  other node at its settled value (the settled state of the slip-free circuit is not the
-  faulted circuit's, and an EN-low start costs 25 us). Where the model is right this is the
-  settled state; where it is off by x the window's mean moves ~0.2 x toward it, so the
-  agreement printed is ~0.8 x; by the same settling share (an estimate, not run) a start
-  more than about 10 mV off leaves more than 2 mV between the window's halves, which the
-  rail measure refuses, so a model printing 0 under the divider slip (100 mV) fails the bench.
+- Fix, first: the model bench started the whole circuit with VOUT at the model's prediction.
+  That leans the measured figure toward the model (a model off by x printed ~0.8 x), so it
+  was dropped.
+- Fix, kept: the model bench runs benches/rail.sp from its own settled start (the slip-free
+  circuit's state, independent of the model) with the window at 15-20 us (t_win = 15u),
+  where less than 1 % of a start's offset remains. Run M3 (model bench at the three corners,
+  100 uA, extracted regulator, 2026-12-25): agreement 0.137 / 0.067 / 0.011 mV at ss / tt /
+  ff; under the divider slip (run MF, patched copy, ss) the whole circuit reached +102.87 mV
+  from the slip-free start against +103.10 mV predicted: 0.233 mV.
 
 ## model: predicted sigma 1.6 times the measured one (model bench at ss_1v62_m40 against make mc, 2026-12-25)
 - Symptom: the model's sigma of VOUT at ss_1v62_m40, 100 uA is 6.96 mV (40-sample block set
@@ -336,12 +338,18 @@
   mV; make budget CORNER=ss_1v62_m40), against 4.37 mV measured by make mc (run MC, 40
   whole-circuit samples, rail bench; arupump.mc on a copy of that run's post logs).
 - Cause (in part): the rail bench starts each sample from the slip-free settled state, and its
-  window's mean keeps ~20 % of a start's offset (entry above), so a sample's offset shows at
-  ~0.8 of its size: ~5.5 mV once that is allowed for. The two sets draw different devices
-  from the same seeds (the whole circuit holds the pump and logic too), and a 40-sample
-  sigma carries ~11 % of sampling error. Not run: the same block set with more samples, or a
-  longer rail window for the mismatch set.
-- Fix: none yet; both figures stand side by side in make mc's text and plot.
+  3-8 us window's mean keeps ~20 % of a start's offset (entry above). Run MB (2026-12-25:
+  `signoff sim ... rail --samples 4` at ss_1v62_m40, 100 uA, with t_win = 3 us and 15 us):
+  samples 1-4 read -4.34 / -1.15 / -0.32 / -3.30 mV from the nominal run at 3 us and -5.47 /
+  -1.35 / -0.43 / -4.32 mV at 15 us, ratios 0.74-0.85. The two sets also draw different
+  devices from the same seeds (the whole circuit holds the pump and logic too), and a 40-sample
+  sigma carries ~11 % of sampling error.
+- Tried: an operating-point start (no .ic on VOUT, G and NZ, so each sample's regulator finds
+  its own DC level; run OPS, nominal and 2 samples at ss): the nominal run drifted 2.6 mV
+  between the window's halves and was refused; the DC point is not the clocked circuit's.
+- Fix: make mc takes its window at 10-15 us (t_win = 10u), where the offsets have settled.
+  The mismatch_yield row in CI keeps the rail bench's 3-8 us window, a bias toward 2.5 V of
+  about 20 % of each sample's offset that its margin covers (make mc's settled figures, README).
 
 ## nolclk: supply current twice its budget (pump bench, schematic, runs f_ss, f_tt, f_ff)
 - Symptom: nolclk's supply drew 0.240 / 0.253 / 0.278 mA at ss / tt / ff with 175 uA on VRES
@@ -392,8 +400,8 @@
   ss_1v62_m40` printed predicted_error_mv = 124.67 mV against the model_error row's 50 mV:
   missed, so the fault is caught (run after that merge; 124.66 mV before it).
 - The model follows the slip: term_divider_mv = +100.00 (beta = 12/26), systematic
-  +103.10 mV against the whole circuit's signed mean +102.61 mV (extracted regulator, rail
-  window 3-8 us, started at the model's VOUT): agreement_mv = 0.488 mV (0.070 mV without the
-  slip, same corner). Ripple under the slip: predicted 2.37 mV, measured 2.96 mV p-p
-  (without it: 2.36 and 2.38 mV).
+  +103.10 mV against the whole circuit's signed mean +102.87 mV (extracted regulator, rail
+  window 15-20 us from the slip-free settled start; run MF): agreement_mv = 0.233 mV (0.137 mV
+  without the slip, same corner, run M3). With the earlier start at the model's VOUT and a
+  3-8 us window it read +102.61 mV and 0.488 mV.
 - Not run: the fault through `signoff run --only faults` (it reruns the row's corner only, ss).
