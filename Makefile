@@ -2,7 +2,7 @@
 #
 #   make sim CORNER=tt_1v80_27   every bench at one corner (signoff sim, JOBS runs at a time),
 #                                one table of figures in build/sim/CORNER/figures.txt
-#   make test                    builds from source, runs pytest and signoff run on each
+#   make test                    builds from source, runs pytest and signoff run --release on each
 #                                configuration in signoff/, prints signoff/pending
 #
 #   make layout                  draws the regulator core (build/layout/regulator.gds)
@@ -138,8 +138,10 @@ crossings: venv rtl layout
 pytest: venv
 	$(PY) -m pytest -q tests
 
+# Each configuration at the release bars (--release: a pending signoff item fails instead of
+# standing open; only a row with three recorded attempts in its locked out_of_reach may stand).
 signoff: venv rtl layout
-	for c in $(CONFIGS); do signoff run $$c; done
+	for c in $(CONFIGS); do signoff run --release $$c; done
 
 test: venv rtl pytest signoff
 	@echo "== signoff/pending: every row, cell and fault not met or not built yet"
