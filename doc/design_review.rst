@@ -53,16 +53,20 @@ whether it comes from the schematic, the extracted core or the model.
      - medium
      - ctrl gives ENS to nolclk and ENB to bias; the pump has no enable.
      - Met: plates at most 0.18 mV while EN is low, in run 1 and with EN high at
-       power-up, every corner (startup bench, C1). ctrl's own bench and reset test are not
-       built yet (signoff/pending logic_bench, logic_reset).
+       power-up, every corner (startup bench, C1). ctrl's self-checking bench (EN at
+       random phases, short pulses, EN low inside a CLKG pulse) prints failures = 0 and
+       the reset test unknown_outputs = 0 (Icarus, run L1 and C4); the planted clear on
+       the wrong edge of EN gives 2615 failures and 16 unknown outputs (L1) and is caught
+       by the faults check (C4).
    * - R5
      - Body effect on the pump's NMOS switches: the flying caps stall short of VDD at ss.
      - medium
      - NMOS pair in an isolated p-well tied to VDD (VSB = 0 at the end of charge).
-     - Pump bench at ss_1v62_m40, 175 uA (schematic, run f_ss): VRES minimum 2.945 V
-       against 2.65 V, met; Rp 1.29 kohm. NMOS overdrive at the end of charge 0.378 V
-       against the 0.4 V asked: missed by 22 mV, open (signoff/pending
-       pump_nmos_overdrive).
+     - Met. Pump bench at ss_1v62_m40, 175 uA (schematic, run P3): NMOS overdrive at the
+       end of charge 0.407 V against the 0.4 V asked, with the charge switches at 80/1 um
+       (this device's threshold falls with L: 0.958 V at 0.5 um, 0.921 V at 1 um, run V1;
+       attempts P1 and P2 at 120 and 100 um, notes/failures.md); VRES minimum 2.939 V
+       against 2.65 V, Rp 1.28 kohm. It was 0.378 V at 60/0.5 um (run f_ss).
    * - R6
      - Reverse conduction at the plate edges; drain-to-n-well junctions of the delivery
        PMOS forward biased (a latch-up trigger the models do not show).
@@ -156,13 +160,25 @@ whether it comes from the schematic, the extracted core or the model.
      - medium
      - The slip is caught by a project row on the model's predicted error; agreement is
        recorded under it.
-     - Not built yet: comes with the error model (signoff/pending fault_model).
+     - Met: tests/faults/divider_extra_top_unit.patch wires the divider's left end dummy
+       into the top half (14 units over 12) in cells/divider.spice and
+       layout/regulator.tcl alike, ``build = "make layout"``. The project row model_error
+       (the model's |systematic| + 3 sigma + half its ripple, at most 50 mV at
+       ss_1v62_m40) reads 124.67 mV under it and misses (run MF; the faults check of C4).
+       The model follows the slip: +103.10 mV predicted against +102.87 mV measured on
+       the whole circuit, agreement 0.233 mV (MF).
    * - S5
      - Agreement at nominal cannot tell a good model from none (errors are 3-5 mV).
      - medium
      - Signed mean against signed prediction, ripple apart; the model shown under the
        fault and by predicted against measured sigma.
-     - Not built yet: comes with the error model (signoff/pending error_model).
+     - Met: the model bench prints agreement_mv = |signed systematic prediction - signed
+       mean of VOUT - 2.5 V over whole clock periods|, the whole circuit run from its own
+       settled start (window 15-20 us), ripple apart (predicted against measured p-p), and
+       every term: 0.137 / 0.067 / 0.011 mV at ss / tt / ff (run M3, extracted regulator;
+       C4's figures in the README). Where errors are large: 0.233 mV under the divider slip
+       (MF). Sigma: the model's 6.96 mV (40-sample block set) against make mc's settled
+       figure (run MC2, README); the tests hold each term to a known input (pytest).
 
 Runs
 ----
@@ -180,6 +196,33 @@ schematics; "schematic" means every block from its schematic.
 - **C2**: the same as C1 on the final commit (the start check moved into
   benches/start.spice, one reader of post logs): every row's value at every point equal to
   C1's; 129.0 CPU-minutes.
+- **C4**: ``bash .ci/run`` on a clean clone of the final code with an empty HOME: pytest,
+  then ``signoff run --release`` on signoff/arupump.toml (whole circuit with the regulator
+  extracted, the model bench, the logic's benches and flow, the mismatch samples, the
+  faults: divider slip and logic) and on signoff/regulator.toml (DRC, LVS, extraction, its
+  row, the R1 and layout faults). Its figures are the README's results and the datasheet's.
+- **N1**: the pump bench at the three corners, 175 uA, with a second measure of nolclk's
+  supply at the bench's half load (schematic): nolclk's own current 70.1 / 82.7 / 107.3 uA.
+- **V1**: an operating-point deck of nfet_g5v0d10v5 at L = 0.5-2 um through ``signoff sim``
+  at ss_1v62_m40: the threshold against L.
+- **P1, P2, P3**: the pump bench at the three corners, 175 uA (schematic), with the charge
+  switches at 120/1, 100/1 and 80/1 um; P3 is the circuit now.
+- **MS-ss2**: ``make sim CORNER=ss_1v62_m40`` after the R5 change (extracted).
+- **X**: ``make crossings`` after the R5 change (pump on the schematic; reg and rail
+  extracted); the README's table.
+- **M3**: ``signoff sim signoff/arupump.toml model`` at the three corners, 100 uA (block runs
+  and whole circuit with the regulator extracted).
+- **MF**: the same at ss_1v62_m40 on a copy of the tree with
+  tests/faults/divider_extra_top_unit.patch applied and the layout rebuilt.
+- **MB**: ``signoff sim ... rail --samples 4`` at ss_1v62_m40, 100 uA, with the window at
+  3 us and at 15 us (extracted): how much of a sample's offset the 3-8 us window reads.
+- **OPS**: the rail bench at ss_1v62_m40 with an operating-point start (no .ic on VOUT, G,
+  NZ) on a copy of the tree: refused as unsettled (notes/failures.md).
+- **MC2**: ``make mc N=40`` with its window at 10-15 us (extracted).
+- **L1**: ``signoff sim signoff/arupump.toml ctrl_bench`` (and ctrl_reset, ctrl_flow) at
+  tt_1v80_27, and the two Icarus benches on a copy with
+  tests/faults/ctrl_sync_clear_edge.patch applied.
+- **CU**: ``make curves`` at tt_1v80_27 after the R5 change (doc/curves.json names it).
 - **MS-ss, MS-tt, MS-ff**: ``make sim CORNER=...`` at ss_1v62_m40, tt_1v80_27 and
   ff_1v98_85, each with an empty HOME (extracted; loop_model on the schematic).
 - **MC**: ``make mc N=40`` (rail bench, ss_1v62_m40, 100 uA, extracted).

@@ -332,7 +332,7 @@
   ff; under the divider slip (run MF, patched copy, ss) the whole circuit reached +102.87 mV
   from the slip-free start against +103.10 mV predicted: 0.233 mV.
 
-## model: predicted sigma 1.6 times the measured one (model bench at ss_1v62_m40 against make mc, 2026-12-25)
+## model: predicted sigma 1.4-1.6 times the measured one (model bench at ss_1v62_m40 against make mc, 2026-12-25)
 - Symptom: the model's sigma of VOUT at ss_1v62_m40, 100 uA is 6.96 mV (40-sample block set
   of the extracted regulator, closed-loop operating points; divider 1.46 mV, amplifier 6.37
   mV; make budget CORNER=ss_1v62_m40), against 4.37 mV measured by make mc (run MC, 40
@@ -349,7 +349,14 @@
   between the window's halves and was refused; the DC point is not the clocked circuit's.
 - Fix: make mc takes its window at 10-15 us (t_win = 10u), where the offsets have settled.
   The mismatch_yield row in CI keeps the rail bench's 3-8 us window, a bias toward 2.5 V of
-  about 20 % of each sample's offset that its margin covers (make mc's settled figures, README).
+  about 20 % of each sample's offset that its margin covers. Run MC2 (make mc N=40 at 10 us,
+  extracted regulator): mean +2.88 mV, sigma 4.82 mV, worst +13.56 mV (sample 34), 40 of 40
+  within +-50 mV (4.37 mV sigma and +12.45 mV worst at the 3-8 us window, run MC).
+- Still open: the model's 6.96 mV is 1.44 times MC2's 4.82 mV, more than the 11 % sampling
+  error of two 40-sample sets explains; the cause is not traced (signoff/pending
+  model_sigma). The model's sigma is the larger, so its 3-sigma term in model_error and
+  make budget is on the safe side.
+E).
 
 ## nolclk: supply current twice its budget (pump bench, schematic, runs f_ss, f_tt, f_ff)
 - Symptom: nolclk's supply drew 0.240 / 0.253 / 0.278 mA at ss / tt / ff with 175 uA on VRES
