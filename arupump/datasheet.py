@@ -345,9 +345,23 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def characteristics(name, limits, values_path, table_path, pending, root):
-    """The lines of one configuration's table, and the run that made it."""
+def project_rows(config):
+    """The [[spec]] rows that a configuration adds to its locked limits (the project's own rows),
+    each marked project = True."""
+    path = need(config, "the sign-off configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise DatasheetError(f"{path}: {e}") from None
+    return [dict(r, project=True) for r in data.get("spec") or []]
+
+
+def characteristics(name, limits, values_path, table_path, pending, root, config=None):
+    """The lines of one configuration's table, and the run that made it: the locked rows, then
+    the configuration's own (project) rows."""
     corners, typical, rows = read_limits(limits)
+    if config is not None:
+        rows = rows + project_rows(config)
     corner_names = [c["name"] for c in corners]
     known = {r["name"]: r for r in rows}
     values = read_values(values_path, known)
@@ -391,7 +405,8 @@ def characteristics(name, limits, values_path, table_path, pending, root):
             typ = got[typical][0] if typical in got else None
             cond = fmt_at(at) + (f"; {', '.join(sorted(stat))}" if stat else "")
             st = status[label] + (f" (signoff/pending: {reason})" if reason else "")
-            lines.append([rname + (" (stretch)" if row.get("stretch") else ""), label, cond,
+            lines.append([rname + (" (stretch)" if row.get("stretch") else "")
+                          + (" (project row)" if row.get("project") else ""), label, cond,
                           fmt(min(vals)), fmt(typ), fmt(max(vals)), unit, limit_text(row), st,
                           f"{bench}: {sources[bench]}"])
     others = other_figures(folder / "spec", corner_names, typical, {r["figure"] for r in rows})
@@ -576,9 +591,10 @@ def document(a):
     pending = read_pending(a.pending)
     pins = read_pins(a.top)
     corners, typical, _ = read_limits(a.limits)
-    main_lines, main_run = characteristics("arupump", a.limits, a.values, a.table, pending, root)
+    main_lines, main_run = characteristics("arupump", a.limits, a.values, a.table, pending, root,
+                                           a.config)
     core_lines, core_run = characteristics("regulator", a.core_limits, a.core_values, a.core_table,
-                                           pending, root)
+                                           pending, root, a.core_config)
     budget = read_budget(a.budget)
     mc = read_mc(a.mc, root / "doc" / "mc_histogram.png")
     need(root / "doc" / "regulator_layout.png", "the layout picture of make layout-png")
@@ -719,6 +735,8 @@ def main(argv=None):
     ap.add_argument("--values", default="build/signoff/arupump/spec/values.csv")
     ap.add_argument("--table", default="build/signoff/arupump/spec/table.md")
     ap.add_argument("--limits", default="signoff/arupump.limits.toml")
+    ap.add_argument("--config", default="signoff/arupump.toml")
+    ap.add_argument("--core-config", default="signoff/regulator.toml")
     ap.add_argument("--core-values", default="build/signoff/regulator/spec/values.csv")
     ap.add_argument("--core-table", default="build/signoff/regulator/spec/table.md")
     ap.add_argument("--core-limits", default="signoff/regulator.limits.toml")

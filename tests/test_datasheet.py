@@ -44,6 +44,8 @@ def run(tmp_path, values="values.csv", budget=None, root=None, extra=()):
             "--values", str(runs / "arupump" / "spec" / values),
             "--table", str(runs / "arupump" / "spec" / "table.md"),
             "--limits", str(root / "signoff" / "arupump.limits.toml"),
+            "--config", str(root / "signoff" / "arupump.toml"),
+            "--core-config", str(root / "signoff" / "regulator.toml"),
             "--core-values", str(runs / "regulator" / "spec" / "values.csv"),
             "--core-table", str(runs / "regulator" / "spec" / "table.md"),
             "--core-limits", str(root / "signoff" / "regulator.limits.toml"),
@@ -246,3 +248,14 @@ def test_histogram_of_another_run_fails(tmp_path):
     (root / "doc" / "mc_histogram.png").write_text("the plot of an earlier run\n")
     code, text, err = run(tmp_path, root=root)
     assert code == 1 and "make mc-png" in err
+
+
+def test_project_row_without_a_value_fails(tmp_path):
+    """A [[spec]] row of the configuration (a project row) is held to the run like a locked one."""
+    root, _ = project(tmp_path)
+    with open(root / "signoff" / "arupump.toml", "a") as f:
+        f.write('[[spec]]\nname = "model_error"\nfigure = "model.predicted_error_mv"\nmax = 50\n'
+                'unit = "mV"\ncorners = ["ss_1v62_m40"]\nreason = "test"\n')
+    rc, text, err = run(tmp_path, root=root)
+    assert rc != 0 and text is None
+    assert "model_error" in err and "no value" in err

@@ -1,0 +1,2 @@
+# Stand-in configuration for the datasheet tests (hand-written): the locked rows only.
+include = "signoff/arupump.limits.toml"
