@@ -67,24 +67,52 @@ Figures judged by no row:
   power-up VOUT stays above 2.55 V for 1.74 us at ss and never at tt or ff. At ss the 8.2 us
   start-up is set by the decay of that overshoot. Before the pump's R6 repair it was
   142.8 mV at ss (make sim at ss of 2026-12-25, extracted regulator).
-- **Pump** (pump bench at 175 uA, schematic, C1 at ss and runs f_tt, f_ff): VRES minimum
-  and mean 2.945 / 2.977 V at ss, 3.336 / 3.364 V at tt, 3.717 / 3.742 V at ff; Rp 1.29 /
-  1.08 / 0.96 kohm; PMOS reverse charge 0.017 / 0.003 / 0.005 pC per cycle, peak reverse
-  current 0.957 / 0.320 / 0.316 mA; drain-to-well forward bias in operation at most 0.037 V,
-  at start-up 0.547 / 0.611 / 0.740 V (above the 0.5 V aim: signoff/pending,
-  pump_start_junctions).
-- **Mismatch histogram** (`make mc N=40`, run MC: the rail bench at ss_1v62_m40, 100 uA, 40
-  fixed-seed samples, extracted regulator): signed output error (mean VOUT over the window
-  less 2.5 V) mean +2.79 mV, sigma 4.37 mV, worst +12.45 mV (sample 34), 40 of 40 within
-  +-50 mV; 10 samples in -10..0 mV, 27 in 0..+10 mV, 3 in +10..+20 mV. The bench's peak
-  error (ripple included, the mismatch_yield row's figure) is at most 14.17 mV.
-  doc/mc_histogram.png is that run's plot.
-- **Model figures** (labelled model, judged by no row): the averaged-pump AC view of the
-  regulator (benches/loop_model.sp on the schematic core, 0 uA) gives a phase margin of
-  80.3 deg at tt_1v80_27 and 82.9 deg at ff_1v98_85 (runs MS-tt, MS-ff) and 76.2 deg at
-  ss_1v62_m40 (run MS-ss), against 82.7, 84.9 and 79.3 deg from the transient loop bench
-  on the whole circuit with the extracted core (C1). Noise is not yet estimated (it comes
-  with the error model, from .noise, and will be labelled an estimate).
+- **Pump** (pump bench at 175 uA, schematic, run P3, after the charge switches became
+  80/1 um): VRES minimum and mean 2.939 / 2.971 V at ss, 3.331 / 3.358 V at tt, 3.711 /
+  3.736 V at ff; Rp 1.28 / 1.08 / 0.96 kohm; NMOS overdrive at the end of charge 0.407 V at
+  ss (R5); peak PMOS reverse current 0.924 / 0.250 / 0.201 mA; drain-to-well forward bias
+  in operation at most 0.036 V, at start-up 0.540 / 0.640 / 0.738 V (above the 0.5 V aim:
+  signoff/pending, pump_start_junctions). nolclk's own current (the zero-load intercept of
+  its supply over the bench's two loads; its supply also carries the charge the plate
+  drivers lift into the flying caps) 75 / 88 / 112 uA against its 120 uA budget (P3).
+- **Mismatch** (`make mc N=40`, run MC2: the rail bench at ss_1v62_m40, 100 uA, 40
+  fixed-seed samples, extracted regulator, window at 10-15 us): signed output error (mean
+  VOUT over the window less 2.5 V) mean +2.88 mV, sigma 4.82 mV, worst +13.56 mV (sample
+  34), 40 of 40 within +-50 mV; 10 samples in -10..0 mV, 26 in 0..+10 mV, 4 in +10..+20 mV;
+  the bench's peak error (ripple included) at most 14.44 mV. doc/mc_histogram.png is that
+  run's plot. The mismatch_yield row in CI reads the same samples at the rail bench's 3-8 us
+  window, which holds about 0.8 of each sample's offset (run MB; notes/failures.md): its
+  figure leans toward 2.5 V, inside a margin of more than three times.
+- **Error model** (arupump/model.py; the model bench, run M3, model figures with parameters
+  from block runs of the extracted regulator and the schematic pump): predicted systematic
+  error +2.97 / +3.72 / +4.45 mV at ss / tt / ff, 100 uA, against the whole circuit's
+  +2.83 / +3.66 / +4.46 mV (agreement 0.137 / 0.067 / 0.011 mV); the terms: divider 0,
+  offset at balance -0.001 to -0.04 mV, finite gain +2.97 / +3.88 / +4.86 mV, load
+  regulation -0.21 / -0.32 / -0.49 mV, ripple mean shift +0.21 / +0.17 / +0.11 mV. Ripple
+  predicted 2.36 / 1.55 / 1.10 mV p-p against 2.21 / 1.51 / 1.06 mV measured. Under the
+  divider slip (run MF) the model predicts +103.10 mV and the circuit gives +102.87 mV.
+  Predicted sigma 6.96 mV at ss against make mc's 4.82 mV (signoff/pending model_sigma).
+  `make budget CORNER=...` prints the budget term by term.
+- **Noise** (an estimate from .noise on the regulator at its operating point, extracted, with
+  the averaged pump; ngspice has no periodic noise analysis, so the pump's switching is not
+  in it): VOUT noise 10 Hz to 1 MHz 76.8 / 82.9 / 87.4 uV rms at ss / tt / ff, of which the
+  res_high_po units (divider and Rz) make 32.0 / 33.9 / 35.1 uV rms (run M3).
+- **Model figures of the loop** (labelled model, judged by no row): the averaged-pump AC
+  view of the regulator (benches/loop_model.sp on the schematic core, 0 uA) gives a phase
+  margin of 80.3 deg at tt_1v80_27 and 82.9 deg at ff_1v98_85 (runs MS-tt, MS-ff) and
+  76.2 deg at ss_1v62_m40 (run MS-ss).
+- **Logic** (run L1 and C4): rtl/ctrl.sv is mapped by Yosys to sky130_fd_sc_hd (`make rtl`),
+  and every whole-circuit deck simulates that mapped netlist, build/rtl/ctrl.spice: the kit
+  cells' transistors, unplaced, with the top level's estimated wire loads. The routed
+  layout of the flow adds a clock tree (5 clkbuf_8 and one clkbuf_1 load) and 4 port
+  buffers, which the decks do not hold. `make ctrl-tb` runs the self-checking bench
+  (rtl/tb/ctrl_tb.sv, failures = 0) and the reset test (rtl/tb/ctrl_reset_tb.sv,
+  unknown_outputs = 0); `make flow` (flow/run.sh) places and routes the netlist with the
+  stock OpenROAD flow (sky130hd) and times the routed design with its extracted parasitics
+  at ss 1.60 V and ff 1.95 V, each at -40 and 100 C, with a 5 % derate: setup slack
+  48.40 ns, hold slack 0.19 ns (the clock gate's own check, at ff -40 C), 0 violations
+  (routing DRC and antenna nets). The kit's fast library is at 1.95 V, 30 mV under the
+  specification's 1.98 V.
 
 **The drawn core** (layout/regulator.tcl, `make layout`; picture doc/regulator_layout.png,
 generated by `make layout-png`): 368 x 167 um (Magic's bounding box in `make layout`). The
