@@ -210,7 +210,9 @@ def read_table(path):
     lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
     if len(lines) < 2:
         raise DatasheetError(f"{path}: no table")
-    cells = lambda ln: [c.strip() for c in ln.strip().strip("|").split("|")]  # noqa: E731
+    # a cell may hold an escaped pipe (\|), as signoff writes a row's about text
+    cells = lambda ln: [c.strip().replace("\\|", "|")  # noqa: E731
+                        for c in re.split(r"(?<!\\)\|", ln.strip().strip("|"))]
     if cells(lines[0]) != TABLE_HEAD:
         raise DatasheetError(f"{path}:1: header must be {' | '.join(TABLE_HEAD)}")
     out = {}

@@ -259,3 +259,14 @@ def test_project_row_without_a_value_fails(tmp_path):
     rc, text, err = run(tmp_path, root=root)
     assert rc != 0 and text is None
     assert "model_error" in err and "no value" in err
+
+
+def test_table_cell_with_escaped_pipes(tmp_path):
+    """signoff escapes a pipe inside a row's about text as \\|: one cell, the pipe kept."""
+    from arupump.datasheet import read_table
+    t = tmp_path / "table.md"
+    t.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                 "|---|---|---|---|---|---|---|---|\n"
+                 "| Error: \\|systematic\\| + 3 sigma | at most 50 | 23.7 | mV | ss | 23.7 | 23.7 | met |\n"
+                 "| Ripple | at most 15 | 2.3 | mV | ss | 1.1 | 2.3 | missed |\n")
+    assert read_table(t) == {"Error: |systematic| + 3 sigma": "met", "Ripple": "missed"}
