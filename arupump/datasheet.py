@@ -673,7 +673,10 @@ def document(a):
     o.append(f"From `make budget CORNER={budget['corner']}` (the Python error model, arupump/model.py, "
              f"fitted at {budget['corner']}, load {budget['load']}): {budget['source']}; run {budget['run']}.")
     o.append("")
-    trows = [[t["name"], f"{t['systematic_mv']:+.3f}", f"{t['sigma3_mv']:.3f}"] for t in budget["terms"]]
+    # a term of either sign (half the ripple peak to peak) carries its size as ripple_half_mv
+    trows = [[t["name"], (f"+-{float(t['ripple_half_mv']):.3f}" if "ripple_half_mv" in t
+                          else f"{t['systematic_mv']:+.3f}"), f"{t['sigma3_mv']:.3f}"]
+             for t in budget["terms"]]
     trows.append(["total", f"{budget['total_systematic_mv']:+.3f}", f"{budget['total_3sigma_mv']:.3f}"])
     o.append(table(["term", "systematic (mV)", "3 sigma (mV)"], trows))
     o.append("")
