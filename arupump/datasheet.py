@@ -649,7 +649,9 @@ def document(a):
              f"value at {typical} ('-' where the row is not set there). Status is signoff's, from the "
              "run's table. The source names the bench and the netlists it simulated, read from the "
              "run's cells.spice: the regulator core extracted from its layout (Magic), the other "
-             "blocks from their schematics.")
+             "blocks from their schematics. signoff's status reads 'met on the schematic' wherever "
+             "any block of a bench is a schematic, the extracted regulator's benches too: the "
+             "source column is the one that says which netlists ran.")
     o.append("")
     for tag, run, lines in (("A", main_run, main_lines), ("B", core_run, core_lines)):
         what = "the whole circuit" if tag == "A" else "the drawn regulator core alone"
