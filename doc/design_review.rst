@@ -25,27 +25,27 @@ whether it comes from the schematic, the extracted core or the model.
      - FB on M1 (the mirror's diode side), VREF on M2, G at M2/M4.
      - Met. The planted swap (tests/faults/r1_pair_swap.patch, in the schematic and the
        layout alike) is caught on the extracted block: signoff/regulator.toml's fault
-       check, output_accuracy fails (C1: faults 2 of 2). The loop bench prints dc_sign =
-       +1 at all 9 points (C1); the sign-flipped synthetic loop is refused (pytest, C1).
+       check, output_accuracy fails (C4: faults 2 of 2). The loop bench prints dc_sign =
+       +1 at all 9 points (C4); the sign-flipped synthetic loop is refused (pytest, C4).
    * - R2
      - Start-up slews Cc at I_tail/Cc (~0.1 V/us): 20-29 us against 20 us; with EN high at
        power-up VOUT follows VRES for 15-25 us.
      - high
      - Slew boosts that act only on a large FB-VREF difference, with a pass replica
        against wind-up.
-     - Met: EN to VOUT within +-2 % in 8.2 / 9.5 / 13.9 us at ss / tt / ff against
-       20 us (C1, extracted regulator). Printed since this step (no row): the start-up
-       overshoot, 195.1 / 4.2 / 4.3 mV at ss / tt / ff (C1, MS-ss; 142.8 mV at ss in a
-       make sim of the pump before its R6 repair); with EN high at power-up VOUT stays
-       above 2.55 V for 1.74 us at ss, never at tt and ff (C1).
+     - Met: EN to VOUT within +-2 % in 7.6 / 9.6 / 13.9 us at ss / tt / ff against
+       20 us (C4, extracted regulator). Printed (no row): the start-up overshoot, 184.7 /
+       4.2 / 4.3 mV at ss / tt / ff (C4; 195.1 mV at ss before the R5 change, C1, and
+       142.8 mV before the pump's R6 repair); with EN high at power-up VOUT stays above
+       2.55 V for 1.62 us at ss, never at tt and ff (C4).
    * - R3
      - Phase margin taken on an ideal V0 + Rp stand-in for the pump.
      - high
      - Multi-tone injection at FB on the whole transistor circuit, loop gain by DFT over
        whole periods; the averaged AC bench (loop_model) stays a labelled model figure.
      - Met on the whole circuit with the extracted core: PM 79.3-91.8 deg over 3 corners
-       x 0/10/100 uA, f_u 47.5-84.1 kHz (C1). The synthetic loops of known margin pass
-       and garbled, drifting or missing inputs are refused (pytest, C1). Model view
+       x 0/10/100 uA, f_u 47.5-84.1 kHz (C4). The synthetic loops of known margin pass
+       and garbled, drifting or missing inputs are refused (pytest, C4). Model view
        (loop_model, schematic, 0 uA): 76.2 / 80.3 / 82.9 deg at ss / tt / ff (MS-ss,
        MS-tt, MS-ff).
    * - R4
@@ -53,7 +53,7 @@ whether it comes from the schematic, the extracted core or the model.
      - medium
      - ctrl gives ENS to nolclk and ENB to bias; the pump has no enable.
      - Met: plates at most 0.18 mV while EN is low, in run 1 and with EN high at
-       power-up, every corner (startup bench, C1). ctrl's self-checking bench (EN at
+       power-up, every corner (startup bench, C4). ctrl's self-checking bench (EN at
        random phases, short pulses, EN low inside a CLKG pulse) prints failures = 0 and
        the reset test unknown_outputs = 0 (Icarus, run L1 and C4); the planted clear on
        the wrong edge of EN gives 2615 failures and 16 unknown outputs (L1) and is caught
@@ -73,28 +73,30 @@ whether it comes from the schematic, the extracted core or the model.
      - high
      - Complementary plate edges crossing near VDD/2 with matched paths; start-up
        repair in the pump.
-     - Pump bench (schematic, runs f_ss, f_tt, f_ff, f_ff162): after three recorded
+     - Pump bench (schematic, run P3, after the R5 change): after three recorded
        attempts (notes/failures.md) the PMOS wells follow the higher of plate and VRES and
-       the plates cross at or above VDD/2. Peak PMOS reverse current in operation 0.957 /
-       0.320 / 0.316 / 0.160 mA at ss / tt / ff / ff at 1.62 V: under 1 mA, met (3.9-5.0 mA
-       before). Start-up forward bias 0.547 / 0.611 / 0.740 / 0.595 V against 0.5 V:
-       missed (1.09-1.17 V before), above 0.5 V for 0.08-0.30 ns, model peaks at most
-       64 uA; open (signoff/pending pump_start_junctions).
+       the plates cross at or above VDD/2. Peak PMOS reverse current in operation 0.924 /
+       0.250 / 0.201 mA at ss / tt / ff: under 1 mA, met (3.9-5.0 mA before the repair);
+       1.07 mA at crossing X1 (run X). Start-up forward bias 0.540 / 0.640 / 0.738 V
+       against 0.5 V: missed (1.09-1.17 V before), for fractions of a nanosecond; open
+       (signoff/pending pump_start_junctions). Before the R5 change (runs f_ss, f_tt,
+       f_ff, f_ff162): 0.957 / 0.320 / 0.316 / 0.160 mA and 0.547 / 0.611 / 0.740 /
+       0.595 V at ss / tt / ff / ff at 1.62 V.
    * - R7
      - Pump resistance at ss taken from typical: undershoot up to 159 mV.
      - medium
      - Rp(ss) <= 1.5 kohm as a budget line; the step bench prints the pair's peak input
        difference.
-     - Met: Rp 1.29 / 1.08 / 0.96 kohm at ss / tt / ff against 1.5 kohm (pump bench,
-       schematic: C1 at ss, f_tt, f_ff); undershoot at ss 94.4 mV with a 59.2 mV peak
-       pair input difference (step bench, C1, extracted regulator).
+     - Met: Rp 1.28 / 1.08 / 0.96 kohm at ss / tt / ff against 1.5 kohm (pump bench,
+       schematic: C4 at ss, P3); undershoot at ss 94.2 mV with a 59.1 mV peak pair input
+       difference (step bench, C4, extracted regulator).
    * - R8
      - Loop centred at typical: 32-48 deg at ss/-40 C/cap low/0 uA.
      - high
      - Loop centred at ss/0 uA (f_u <= 0.6 p2); 3 pF feed-forward across the divider's
        top half.
      - Met on the extracted core: at ss_1v62_m40, 0 uA, f_u 81.6 kHz, p2 430 kHz
-       (f_u/p2 = 0.19 against 0.6), PM 79.3 deg (C1). The FB wire estimate left the
+       (f_u/p2 = 0.19 against 0.6), PM 79.3 deg (C4). The FB wire estimate left the
        regulator's schematic when it was drawn; the extraction holds the wires.
    * - R9
      - Ideal loads pull nodes below ground; baselines and windows on a ramp read a false
@@ -105,7 +107,7 @@ whether it comes from the schematic, the extracted core or the model.
      - Met: kit-transistor sinks fed from the bench; the measures refuse unsettled
        windows and baselines and measure an out-of-band rail (tests/cases rail_ramp,
        step_ramp, pump_unsettled, startup_short, rail_flat1v, rail_drift_low,
-       rail_drift_high, bad_start; pytest, C1). Every bench of C1 ran with no ngspice
+       rail_drift_high, bad_start; pytest, C4). Every bench of C4 ran with no ngspice
        error, and every bench of MS-ss, MS-tt and MS-ff.
    * - case 1
      - Rows asked of the extracted core could pass on a schematic core with no wire loads
@@ -114,7 +116,7 @@ whether it comes from the schematic, the extracted core or the model.
      - The regulator has its layout key in signoff/arupump.toml: the whole-circuit benches
        simulate the extraction made in the same run, and fail without it. Schematic runs
        (``--schematic``) of the top level keep the estimates between blocks.
-     - Met: signoff/arupump.toml gives the regulator its layout key; C1 simulated
+     - Met: signoff/arupump.toml gives the regulator its layout key; C4 simulated
        build/signoff/arupump/netlists/regulator.spice, "extracted by Magic", in every
        whole-circuit bench (rail, step, startup, loop); a row whose layout is missing
        fails (signoff help spec, read; not tried here).
@@ -128,8 +130,8 @@ whether it comes from the schematic, the extracted core or the model.
        ``build = "make layout"``.
      - Met: R1 planted in cells/regulator.spice and layout/regulator.tcl with
        ``build = "make layout"`` in signoff/regulator.toml, caught against
-       output_accuracy on the extracted block (C1). The layout fault
-       (tests/faults/layout_pair_dummy_gate.patch) fails LVS (C1). A first try rebuilt
+       output_accuracy on the extracted block (C4). The layout fault
+       (tests/faults/layout_pair_dummy_gate.patch) fails LVS (C4). A first try rebuilt
        the faulted layout over the old one and shorted FB to VREF (notes/failures.md).
    * - S2
      - Rail, step and loop benches spent 10 us recovering from their EN-low start (VOUT
@@ -140,8 +142,9 @@ whether it comes from the schematic, the extracted core or the model.
      - Met: rail, step and loop start with EN high from benches/settled.spice (run ST);
        each refuses a start whose .ic nodes are more than 1 mV off in all (pytest cases
        bad_start, bad_nostart). Windows 8 / 23 / 60 us (were 30 / 45 / 75 us); rail at a
-       1 ns and loop at a 4 ns maximum step (REF). .ci/run took 136.0 and 129.0 CPU-minutes (C1, C2),
-       against the 150 set for a 2-core machine.
+       1 ns and loop at a 4 ns maximum step (REF). .ci/run took 136.0 and 129.0
+       CPU-minutes before the model and the flow (C1, C2) and 163.3 CPU-minutes with them
+       (C4), against the 180 set for that step (about 85 minutes on 2 cores).
    * - S3
      - A crossing cannot be a corner for one row (an added corner runs every row; ``at``
        reaches only vdd, temp and parameters).
@@ -152,7 +155,7 @@ whether it comes from the schematic, the extracted core or the model.
        ff/1.62 V/85 C/passives low, X3 ss/1.98 V/-40 C, X4 tt/1.62 V/85 C/passives high:
        pump headroom, the drawn regulator's row and the whole rail met at all four
        (README table). The rail takes its window at 35-40 us there (its settled start is a
-       locked corner's state). The pump's peak reverse current is 1.10 mA at X1, over
+       locked corner's state). The pump's peak reverse current is 1.07 mA at X1, over
        the R6 aim (signoff/pending pump_start_junctions).
    * - S4
      - A model-moving fault aimed at model_agreement passes: a correct model follows a
@@ -227,7 +230,7 @@ schematics; "schematic" means every block from its schematic.
   ff_1v98_85, each with an empty HOME (extracted; loop_model on the schematic).
 - **MC**: ``make mc N=40`` (rail bench, ss_1v62_m40, 100 uA, extracted).
 - **X**: ``make crossings`` (pump on the schematic; reg and rail extracted).
-- **ST**: ``make settled`` (settle bench, three corners, 0, 10 and 100 uA, extracted),
+- **ST**: ``make settled`` (settle bench, three corners, 0, 10 and 100 uA, extracted; run again after the R5 change),
   which wrote benches/settled.spice.
 - **f_ss, f_tt, f_ff, f_ff162**: ``signoff sim signoff/arupump.toml pump`` at ss, tt, ff
   and ff at 1.62 V (schematic), after the third R6 attempt (notes/failures.md).
