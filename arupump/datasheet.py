@@ -36,6 +36,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .waves import WaveError, read_figures
+
 GENERATOR = "arupump/datasheet.py"
 VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -107,7 +109,6 @@ BENCHES = {
 POST_BENCHES = ("rail", "step", "startup", "loop", "pump", "reg")
 UNITS = {"mv": "mV", "v": "V", "ma": "mA", "us": "us", "pc": "pC", "kohm": "kohm", "deg": "deg",
          "khz": "kHz", "db": "dB"}
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 
 
 class DatasheetError(Exception):
@@ -418,20 +419,13 @@ def characteristics(name, limits, values_path, table_path, pending, root, config
 
 
 def read_post(path):
-    """{name: value} of a post.log: 'name = number' lines and '#' notes, nothing else."""
+    """{name: value} of a post.log, read as every other reader of the project reads it
+    (waves.read_figures: 'name = number' lines and '#' notes, nothing else)."""
     path = need(path, "a run's figures (its post script did not finish)")
-    out = {}
-    for n, ln in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        t = ln.strip()
-        if not t or t.startswith("#"):
-            continue
-        m = FIGURE.match(t)
-        if not m:
-            raise DatasheetError(f"{path}:{n}: not a 'name = number' line: {t!r}")
-        if m.group(1) in out:
-            raise DatasheetError(f"{path}:{n}: {m.group(1)} printed twice")
-        out[m.group(1)] = finite(m.group(2), f"{path}:{n}")
-    return out
+    try:
+        return read_figures(path)
+    except WaveError as e:
+        raise DatasheetError(str(e)) from None
 
 
 def other_figures(spec_folder, corner_names, typical, row_figures):
