@@ -36,6 +36,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import crossings
 from .waves import WaveError, read_figures
 
 GENERATOR = "arupump/datasheet.py"
@@ -338,14 +339,11 @@ def fmt_at(at):
 
 
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    if not parts:
+    """The row's bounds as text (crossings.limit_text); a row with neither min nor max fails."""
+    text = crossings.limit_text(row)
+    if not text:
         raise DatasheetError(f"row {row['name']}: no min or max in the limits")
-    return " and ".join(parts)
+    return text
 
 
 def project_rows(config):
