@@ -154,7 +154,8 @@ def loop_gain(whole, corner, out, plt):
         par = read_par(f / "loop.par")
         freq, T = measure.loop_gain(d["time"], d["vx"], d["vy"], t0=par.float("t0"), t1=par.float("t1"),
                                     f0=par.float("f0"), tones=par.ints("tones"),
-                                    settle_mv=par.float("settle_mv"))
+                                    settle_mv=par.float("settle_mv"),
+                                    others=par.ints("others") if "others" in par else ())
         fig = figures(f, "pm_deg", "ugf_khz")
         ph = np.degrees(np.unwrap(np.angle(T)))
         lab = f"{load_ua(load):g} uA: PM {fig['pm_deg']:.1f} deg at {fig['ugf_khz']:.1f} kHz"

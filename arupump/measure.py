@@ -17,6 +17,10 @@ SLACK = 1e-6          # relative slack on window ends and period counts (float r
 MIN_POINTS = 3        # raw samples a window must hold
 LOOP_GRID = 64        # resampling points per period of the highest loop tone
 LOOP_MIN_RAW = 8      # raw samples per period of the highest tone, on average
+TONE_MIN_PTS = 8      # tone fit: the longest step in the window is at most 1/8 period of the highest tone
+TONE_MIN_VDD = 1e-5   # V: a VDD tone smaller than this is absent (no supply rejection to measure)
+DRIFT_ROOM = 0.01     # tone fit: least share of the ramp's half-window weight left by the tones
+SERIES_THETA = 0.5    # Fourier weights: power series below this phase step (rad), closed form above
 
 
 class MeasureError(Exception):
@@ -252,19 +256,31 @@ def loop_drift(grid, y, t0, b, f0, tones):
     return abs(coef[1]) * (b - t0)
 
 
-def loop_gain(t, vx, vy, *, t0, t1, f0, tones, settle_mv):
+def check_tones(tones, others):
+    """Sorted tones and others; both distinct positive harmonics, no harmonic in both."""
+    tones, others = sorted(tones), sorted(others)
+    every = tones + others
+    if not tones or len(set(every)) != len(every) or every and min(every) < 1:
+        raise MeasureError(f"tones {tones} and others {others} must be distinct positive harmonics")
+    return tones, others
+
+
+def loop_gain(t, vx, vy, *, t0, t1, f0, tones, settle_mv, others=()):
     """Loop gain T = -Vy/Vx at each tone h*f0, from one DFT over the whole
     base periods in [t0, t1].
 
     Both waveforms are interpolated linearly onto the same uniform grid of
     LOOP_GRID points per period of the highest tone.  Each must not drift by
     more than settle_mv over the window (loop_drift; R9): a drift leaks into
-    the lowest tones.  The ratio is taken bin by bin.  Returns (frequencies
-    in Hz, complex T).
+    the lowest tones.  `others` are harmonics of f0 that the bench puts on
+    the record besides the loop's tones (the supply tones): fitted in the
+    drift check with the tones, not measured.  The ratio is taken bin by
+    bin.  Returns (frequencies in Hz, complex T).
     """
-    tones = sorted(tones)
-    if len(set(tones)) != len(tones) or tones[0] < 1:
-        raise MeasureError(f"tones {tones} must be distinct positive harmonics")
+    tones, others = check_tones(tones, others)
+    if others and others[-1] >= LOOP_GRID * tones[-1] // 2:
+        raise MeasureError(f"other tone {others[-1]} is above the loop grid's Nyquist limit "
+                           f"({LOOP_GRID * tones[-1] // 2})")
     cycles = (t1 - t0) * f0
     n = round(cycles)
     if n < 1 or abs(cycles - n) > 1e-3:
@@ -279,7 +295,7 @@ def loop_gain(t, vx, vy, *, t0, t1, f0, tones, settle_mv):
     gx = np.interp(grid, t, vx)
     gy = np.interp(grid, t, vy)
     for name, g in (("vy", gy), ("vx", gx)):
-        drift = loop_drift(grid, g, t0, b, f0, tones)
+        drift = loop_drift(grid, g, t0, b, f0, tones + others)
         if drift > settle_mv / 1e3:
             raise NotSettled(f"loop window not settled: drift {drift * 1e3:.4g} mV over the window "
                              f"> settle_mv = {settle_mv:g} mV ({name})")
@@ -327,9 +343,154 @@ def phase_margin(f, T):
     }
 
 
-def loop(t, vx, vy, *, t0, t1, f0, tones, settle_mv):
+def loop(t, vx, vy, *, t0, t1, f0, tones, settle_mv, others=()):
     """Loop figures from the injected-tone record."""
-    return phase_margin(*loop_gain(t, vx, vy, t0=t0, t1=t1, f0=f0, tones=tones, settle_mv=settle_mv))
+    return phase_margin(*loop_gain(t, vx, vy, t0=t0, t1=t1, f0=f0, tones=tones, settle_mv=settle_mv,
+                                   others=others))
+
+
+# --- tones by Fourier integral on the linear record ----------------------------------
+
+def _weights(theta):
+    """phi0 = int_0^1 exp(-j theta u) du and phi1 = int_0^1 u exp(-j theta u) du for
+    each phase step theta >= 0: a power series for small theta (no cancellation),
+    the closed form above SERIES_THETA."""
+    theta = np.asarray(theta, dtype=float)
+    phi0 = np.empty(theta.shape, complex)
+    phi1 = np.empty(theta.shape, complex)
+    lo = theta < SERIES_THETA
+    x = -1j * theta[lo]
+    term = np.ones_like(x)              # x^n / n!
+    s0 = np.zeros_like(x)
+    s1 = np.zeros_like(x)
+    for n in range(18):                 # 0.5^18 / 18! ~ 6e-22
+        s0 += term / (n + 1)
+        s1 += term / (n + 2)
+        term = term * x / (n + 1)
+    phi0[lo], phi1[lo] = s0, s1
+    th = theta[~lo]
+    e = np.exp(-1j * th)
+    phi0[~lo] = (1 - e) / (1j * th)
+    phi1[~lo] = 1j * e / th + (e - 1) / th ** 2
+    return phi0, phi1
+
+
+def fourier(t, y, a, b, freqs, what="window"):
+    """c(f) = 2/(b - a) * integral over [a, b] of y(t) exp(-j 2 pi f (t - a)) dt at
+    each frequency, exact for the record taken as linear between its samples (no
+    resampling: a component far above the tones, such as the pump's ripple, adds
+    only its own true share).  A tone A cos(2 pi f (t - a) + p) that is whole
+    periods in [a, b] gives A exp(j p)."""
+    ts, ys = clip(t, y, a, b, what)
+    h = np.diff(ts)
+    keep = h > 0                        # repeated time points (breakpoints) hold no area
+    u, h = ts[:-1][keep] - a, h[keep]
+    y0, y1 = ys[:-1][keep], ys[1:][keep]
+    out = []
+    for f in np.atleast_1d(freqs):
+        w = 2 * math.pi * f
+        phi0, phi1 = _weights(w * h)
+        seg = h * np.exp(-1j * w * u) * (y0 * (phi0 - phi1) + y1 * phi1)
+        out.append(seg.sum() * 2 / (b - a))
+    return np.array(out)
+
+
+def tone_fit(t, y, a, b, f0, harmonics, what="window"):
+    """Tones at the harmonics h*f0 and a straight-line drift, fitted jointly over
+    [a, b], which holds whole periods of f0.
+
+    Model: y = mean + s*(t - t_mid) + sum of the tones + anything periodic in
+    each half-window (the clock's harmonics, multiples of 500 f0, when each half
+    holds whole clock periods).  Equations: the Fourier integral of y at each
+    harmonic (fourier) and the difference of the two half-window means (as
+    check_settled).  A ramp leaks into the sine part of every tone, and tones
+    of an odd number of cycles in the window move the half means: both are
+    solved for exactly.  Returns (phasors relative to t = 0, so that
+    A cos(2 pi f t + p) gives A exp(j p); drift s*(b - a) in the unit of y).
+    """
+    W = b - a
+    m = np.array([round(h * (b - a) * f0) for h in harmonics])
+    w = 2 * math.pi * f0 * np.array(harmonics, dtype=float)
+    c = fourier(t, y, a, b, w / (2 * math.pi), what)
+    mid = a + W / 2
+    hdiff = W / 2 * (window_mean(t, y, mid, b, what) - window_mean(t, y, a, mid, what))
+    odd = m % 2 == 1
+    fs = -W / 2 * c.imag                # integral of y sin(w (t - a))
+    room = W ** 2 / 4 - np.sum(8 / w[odd] ** 2)
+    if room < DRIFT_ROOM * W ** 2 / 4:
+        raise MeasureError(f"{what}: the tones leave no room to tell a drift from them "
+                           f"({room / (W ** 2 / 4):.3g} of the half-window weight)")
+    slope = (hdiff + np.sum(8 * fs[odd] / (W * w[odd]))) / room
+    p = c.real - 1j * (-c.imag + 2 * slope / w)
+    return p * np.exp(-1j * w * a), slope * W
+
+
+def tone_window(t, *, t0, t1, f0, harmonics, what):
+    """The whole periods of f0 in [t0, t1] (a non-whole window fails), covered by
+    the record, with every step at most 1/TONE_MIN_PTS period of the highest
+    harmonic.  Returns (t0, b)."""
+    cycles = (t1 - t0) * f0
+    n = round(cycles)
+    if n < 1 or abs(cycles - n) > 1e-3:
+        raise MeasureError(f"{what} holds {cycles:.6g} base periods: not a whole number")
+    b = t0 + n / f0
+    check_cover(t, t0, b, SLACK / f0, what)
+    ts = clip(t, t, t0, b, what)[0]
+    step = np.diff(ts).max()
+    need = 1 / (TONE_MIN_PTS * max(harmonics) * f0)
+    if step > need * (1 + SLACK):
+        raise MeasureError(f"{what}: too few points for tone {max(harmonics)}*f0: a step of {step:.4g} s, "
+                           f"at most {need:.4g} s ({TONE_MIN_PTS} a period)")
+    return t0, b
+
+
+def tone_name(f):
+    """'20k' for 20 kHz, '12p5k' for 12.5 kHz."""
+    k = f / 1e3
+    if abs(k - round(k)) < 1e-6:
+        return f"{round(k)}k"
+    return np.format_float_positional(k, precision=6, trim="-").replace(".", "p") + "k"
+
+
+def psr_tones(t, vdd, vout, vres, *, t0, t1, f0, tones, settle_mv, others=()):
+    """Phasors of the supply tones h*f0 on vdd, vout and vres over the whole
+    periods of f0 in [t0, t1] (tone_fit on the simulator's own points).  Every
+    column must not drift by more than settle_mv over the window (the tones and
+    `others`, harmonics that the bench puts on the record besides the supply
+    tones, fitted).  Returns (frequencies in Hz, {column: complex phasors})."""
+    tones, others = check_tones(tones, others)
+    every = tones + others
+    a, b = tone_window(t, t0=t0, t1=t1, f0=f0, harmonics=every, what="psr window")
+    out = {}
+    for name, y in (("vdd", vdd), ("vout", vout), ("vres", vres)):
+        p, drift = tone_fit(t, y, a, b, f0, every, f"psr window ({name})")
+        if abs(drift) > settle_mv / 1e3:
+            raise NotSettled(f"psr window not settled: drift {abs(drift) * 1e3:.4g} mV over the window "
+                             f"> settle_mv = {settle_mv:g} mV ({name})")
+        out[name] = p[:len(tones)]
+    small = np.flatnonzero(np.abs(out["vdd"]) < TONE_MIN_VDD)
+    if small.size:
+        raise MeasureError("psr: tone " + ", ".join(f"{tones[i]}*f0" for i in small)
+                           + f" absent from vdd (below {TONE_MIN_VDD * 1e6:g} uV)")
+    if np.any(out["vout"] == 0) or np.any(out["vres"] == 0):
+        raise MeasureError("psr: a tone is exactly zero on vout or vres")
+    return f0 * np.array(tones, dtype=float), out
+
+
+def psr(t, vdd, vout, vres, *, t0, t1, f0, tones, settle_mv, others=()):
+    """Supply rejection from VDD to VOUT at each supply tone, in dB, positive
+    where VOUT's tone is the smaller: 20 log10(|VDD tone| / |VOUT tone|); psr_db
+    is the worst (least) of them and psr_worst_khz its frequency.  vres_<f>_db:
+    20 log10(|VRES tone| / |VDD tone|), the gain from VDD to the reservoir."""
+    f, p = psr_tones(t, vdd, vout, vres, t0=t0, t1=t1, f0=f0, tones=tones, settle_mv=settle_mv,
+                     others=others)
+    rej = 20 * np.log10(np.abs(p["vdd"]) / np.abs(p["vout"]))
+    gain = 20 * np.log10(np.abs(p["vres"]) / np.abs(p["vdd"]))
+    worst = int(np.argmin(rej))
+    out = {"psr_db": float(rej[worst]), "psr_worst_khz": float(f[worst] / 1e3)}
+    out |= {f"psr_{tone_name(x)}_db": float(r) for x, r in zip(f, rej)}
+    out |= {f"vres_{tone_name(x)}_db": float(g) for x, g in zip(f, gain)}
+    return out
 
 
 def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settle_mv):

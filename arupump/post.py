@@ -1,7 +1,8 @@
 """Post-processing of a whole-circuit bench: ``python -m arupump.post BENCH [--dir DIR]``.
 
-Reads BENCH.dat and BENCH.par from the run folder ($SIGNOFF_DIR if set,
-else --dir, else the current directory) and prints one ``name = value``
+Reads each record of the bench, STEM.dat and STEM.par (BENCHES below; the
+loop bench writes two, loop and psr), from the run folder ($SIGNOFF_DIR if
+set, else --dir, else the current directory) and prints one ``name = value``
 line per figure on stdout.  Any failure prints no figure for the bench, a
 message on stderr, and exits 1.
 """
@@ -17,7 +18,10 @@ from . import measure
 from .waves import WaveError, read_par, read_wrdata
 
 # bench -> files it reads: (stem, columns required, columns passed to the
-# measure, float par keys, integer-list par keys, measure)
+# measure, float par keys, integer-list par keys, measure); an integer-list key
+# ending in '?' may be absent (the measure's default, none, then)
+PSR = ("psr", ["vdd", "vout", "vres"], ["vdd", "vout", "vres"], ["t0", "t1", "f0", "settle_mv"],
+       ["tones", "others?"], measure.psr)
 BENCHES = {
     "rail": [("rail", ["vout", "idd"], ["vout", "idd"],
               ["t0", "t1", "period", "vnom", "band_mv", "settle_mv"], [], measure.rail)],
@@ -30,7 +34,11 @@ BENCHES = {
                  ["t_en", "vnom", "band_pct", "hold", "dis_t0", "dis_t1", "t_end"], [], measure.startup),
                 ("startup2", ["vout", "pa", "pb"], ["vout", "pa", "pb"],
                  ["hi_level", "dis_t0", "dis_t1"], [], measure.startup2)],
-    "loop": [("loop", ["vx", "vy"], ["vx", "vy"], ["t0", "t1", "f0", "settle_mv"], ["tones"], measure.loop)],
+    # the whole circuit's loop (tones at FB) and its supply rejection (tones on VDD), one run
+    "loop": [("loop", ["vx", "vy"], ["vx", "vy"], ["t0", "t1", "f0", "settle_mv"], ["tones", "others?"],
+              measure.loop), PSR],
+    # the regulator alone (signoff/regulator.toml): supply rejection on a stand-in for the pump
+    "psr": [PSR],
     "pump": [("pump", ["vres", "irev", "vfwd"], ["vres", "irev", "vfwd"],
               ["t_a0", "t_a1", "i_a", "t_b0", "t_b1", "i_b", "period", "settle_mv"], [], measure.pump)],
     "settle": [("settle", list(measure.SETTLE_NODES), list(measure.SETTLE_NODES),
@@ -63,9 +71,17 @@ def figures(bench, folder):
     for stem, columns, passed, keys, int_keys, fn in BENCHES[bench]:
         data = read_wrdata(folder / f"{stem}.dat", columns)
         par = read_par(folder / f"{stem}.par")
-        kwargs = {k: par.float(k) for k in keys} | {k: par.ints(k) for k in int_keys}
+        kwargs = {k: par.float(k) for k in keys}
+        for k in int_keys:
+            if k.endswith("?"):
+                if k[:-1] in par:
+                    kwargs[k[:-1]] = par.ints(k[:-1])
+            else:
+                kwargs[k] = par.ints(k)
         result = fn(data["time"], *(data[c] for c in passed), **kwargs)
         for name, value in result.items():
+            if name in out:
+                raise measure.MeasureError(f"{name} printed by two records of {bench}")
             if value is None:
                 notes.append(f"# note: {name} omitted: pm outside (0, 89) deg, "
                              "the one-pole-plus-p2 estimate does not apply")

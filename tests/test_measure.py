@@ -205,6 +205,17 @@ def true_loop():
     return fc, pm
 
 
+LOOP_NAMES = ["pm_deg", "ugf_khz", "dc_sign", "gain_low_db", "p2_khz"]
+
+
+def loop_part(figs):
+    """The loop figures of the loop bench's output; the rest is the supply record's
+    (psr_first beside every loop case: its names, tests/test_psr.py checks its values)."""
+    rest = [k for k in figs if k not in LOOP_NAMES]
+    assert rest[:2] == ["psr_db", "psr_worst_khz"] and figs["psr_db"] == pytest.approx(10.0, abs=1e-4)
+    return {k: v for k, v in figs.items() if k in LOOP_NAMES}
+
+
 def check_loop(figs):
     fc, pm = true_loop()
     assert pm == pytest.approx(55.0, abs=1e-9)
@@ -213,7 +224,7 @@ def check_loop(figs):
     assert figs["dc_sign"] == 1
     assert figs["gain_low_db"] == pytest.approx(20 * math.log10(abs(synth.loop_T(synth.F0))), abs=0.1)
     assert figs["p2_khz"] == pytest.approx(synth.LOOP_P2 / 1e3, rel=0.05)
-    assert list(figs) == ["pm_deg", "ugf_khz", "dc_sign", "gain_low_db", "p2_khz"]
+    assert list(figs) == LOOP_NAMES
 
 
 LOOP_KEYS = ["t0", "t1", "f0", "settle_mv"]
@@ -222,7 +233,7 @@ LOOP_KEYS = ["t0", "t1", "f0", "settle_mv"]
 def test_loop_cli():
     rc, figs, err = cli("loop", CASES / "loop_pm55")
     assert rc == 0, err
-    check_loop(figs)
+    check_loop(loop_part(figs))
 
 
 def test_loop_function():
@@ -280,6 +291,7 @@ def test_loop_creep_measured():
     # lowest tone moves it by about 0.8 dB.
     rc, figs, err = cli("loop", CASES / "loop_creep")
     assert rc == 0, err
+    figs = loop_part(figs)
     d, p = load("loop_creep", "loop", ["vx", "vy"])
     got = measure.loop(d["time"], d["vx"], d["vy"], **floats(p, LOOP_KEYS), tones=p.ints("tones"))
     for f in (figs, got):
@@ -479,8 +491,11 @@ def test_loop_cli_omits_p2_at_90_deg(tmp_path):
     (tmp_path / "loop.dat").write_text(synth.dat(["time", "vx", "vy"], t, vx, vy))
     (tmp_path / "loop.par").write_text(synth.par(**synth.LOOP_PAR))
     (tmp_path / "start.par").write_text(synth.start()["start.par"])
+    for name in ("psr.dat", "psr.par"):
+        shutil.copy(CASES / "psr_first" / name, tmp_path)
     rc, figs, err = cli("loop", tmp_path)
     assert rc == 0, err
+    figs = {k: v for k, v in figs.items() if not k.startswith(("psr_", "vres_"))}
     assert list(figs) == ["pm_deg", "ugf_khz", "dc_sign", "gain_low_db"]
     assert figs["pm_deg"] == pytest.approx(90.0, abs=1.0)
     assert figs["ugf_khz"] == pytest.approx(300.0, rel=0.03)

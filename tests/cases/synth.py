@@ -283,7 +283,8 @@ def loop_T(f, scale=1.0):
 
 def loop_case(scale=1.0, flip=False, drift=0.0):
     """Series injection of 10 mV per tone: vx = vinj / (1 + T), vy = -T vx,
-    sampled at jittered steps (about 40 per period of the highest tone).
+    sampled at jittered steps (about 40 per period of the highest tone), with
+    psr_first's record beside it (the loop bench writes both).
     `drift` (V) is a straight line added to both vx and vy, rising by that
     much over the window [t0, t1]."""
     rng = np.random.default_rng(20240611)
@@ -305,7 +306,9 @@ def loop_case(scale=1.0, flip=False, drift=0.0):
     line = drift * (t - LOOP_PAR["t0"]) / (LOOP_PAR["t1"] - LOOP_PAR["t0"])
     vx += line
     vy += line
-    return {"loop.dat": dat(["time", "vx", "vy"], t, vx, vy), "loop.par": par(**LOOP_PAR), **start()}
+    # the loop bench's second record, the supply tones' (psr_first: psr_db 10 dB at 100 kHz)
+    return {"loop.dat": dat(["time", "vx", "vy"], t, vx, vy), "loop.par": par(**LOOP_PAR), **psr_first(),
+            **start()}
 
 
 def loop_pm55():
@@ -332,6 +335,183 @@ def loop_creep():
     """loop_pm55 with vx and vy drifting 0.3 mV over the window: under
     settle_mv = 1, measured; pm still 55 deg."""
     return loop_case(drift=0.3e-3)
+
+
+# --- supply rejection ----------------------------------------------------------
+
+PSR_F0 = 100e3
+PSR_TONES = [1, 5, 7, 10, 14, 20, 28, 40]               # supply tones: 100 kHz to 4 MHz
+PSR_PHASES = [3.1, 0.1, 1.2, 4.9, 5.9, 0.6, 3.0, 2.8]   # rad, of sin(2 pi f t + phase) on vdd
+PSR_VDD = 3e-3                                           # V per tone on vdd
+PSR_H = 25e-9                                            # record step: vertices of the 20 MHz ripple
+PSR_PAR = dict(t0=1 * US, t1=11 * US, f0=PSR_F0, tones=",".join(map(str, PSR_TONES)), settle_mv=1)
+PSR_REJ = [10.0, 13.0, 16.0, 19.0, 22.0, 25.0, 28.0, 31.0]   # dB, VDD -> VOUT, worst first
+PSR_GAIN = [6.0, 5.0, 4.0, 3.0, 2.0, 1.0, 0.0, -1.0]        # dB, VDD -> VRES
+LOOP2_TONES = [2, 3, 4, 6, 8, 12, 16, 24]                # loop tones beside them (200 kHz to 2.4 MHz)
+
+
+def psr_grid(t_stop=12 * US, h=PSR_H):
+    """A uniform grid of step h, and the points where a record built on it gets
+    extra samples (psr_record): 300 pseudo-random times and one repeated point."""
+    t = h * np.arange(round(t_stop / h) + 1)
+    rng = np.random.default_rng(20261226)
+    extra = np.concatenate((rng.uniform(0, t_stop, 300), [4 * US + 3 * h]))
+    return t, extra
+
+
+def psr_record(t, cols, extra):
+    """The record of `cols` (sampled at t) with extra samples on its own linear
+    segments: a non-uniform grid, as ngspice writes, whose linear record is the
+    uniform one's (so the answers below stay exact)."""
+    te = np.sort(np.concatenate((t, extra)))
+    return te, [np.interp(te, t, c) for c in cols]
+
+
+def tones(t, amps, phases, freqs):
+    return sum(a * np.sin(2 * math.pi * f * t + p) for a, f, p in zip(amps, freqs, phases))
+
+
+def triangle(t, pp, period=P):
+    """Triangle ripple of pp peak to peak, vertices at multiples of period/2."""
+    return cyclic(t, [0, 0.5], [-pp / 2, pp / 2], period)
+
+
+def psr_columns(t, rej, gain, vdd_amp=PSR_VDD, ripple=False, vout_ramp=0.0, vres_ramp=0.0, loop_tones=False):
+    """vdd, vout, vres at t: supply tones of vdd_amp on vdd; on vout the same
+    tones rej dB smaller (each lagging by 0.3 rad per tone), on vres gain dB
+    larger (lagging 0.2 rad per tone). ripple: 80 mV p-p of 20 MHz triangle on
+    vres, 2 mV on vout. *_ramp: straight lines rising by that much over
+    [t0, t1]. loop_tones: 2 mV tones at LOOP2_TONES on vout."""
+    f = PSR_F0 * np.array(PSR_TONES)
+    k = np.arange(len(PSR_TONES))
+    ph = np.array(PSR_PHASES)
+    a_out = vdd_amp * 10 ** (-np.array(rej) / 20)
+    a_res = vdd_amp * 10 ** (np.array(gain) / 20)
+    vdd = 1.8 + tones(t, [vdd_amp] * len(f), ph, f)
+    vout = 2.5 + tones(t, a_out, ph - 0.3 * (k + 1), f)
+    vres = 3.3 + tones(t, a_res, ph - 0.2 * (k + 1), f)
+    if ripple:
+        vres += triangle(t, 80e-3)
+        vout += triangle(t, 2e-3)
+    if loop_tones:
+        vout += tones(t, [2e-3] * len(LOOP2_TONES), 0.7 * np.arange(len(LOOP2_TONES)),
+                      PSR_F0 * np.array(LOOP2_TONES))
+    t0, t1 = PSR_PAR["t0"], PSR_PAR["t1"]
+    vout += vout_ramp * (t - t0) / (t1 - t0)
+    vres += vres_ramp * (t - t0) / (t1 - t0)
+    return [vdd, vout, vres]
+
+
+def psr_case(rej=PSR_REJ, gain=PSR_GAIN, h=PSR_H, t_stop=12 * US, pars=None, **kw):
+    t, extra = psr_grid(t_stop, h)
+    te, cols = psr_record(t, psr_columns(t, rej, gain, **kw), extra)
+    return {"psr.dat": dat(["time", "vdd", "vout", "vres"], te, *cols), "psr.par": par(**(pars or PSR_PAR))}
+
+
+def psr_first():
+    """Rejection 10, 13, ... 31 dB: the worst, 10 dB, at the lowest tone (100 kHz)."""
+    return psr_case()
+
+
+def psr_last():
+    """Rejection 31, 28, ... 10 dB: the worst, 10 dB, at the highest tone (4 MHz)."""
+    return psr_case(rej=PSR_REJ[::-1], gain=PSR_GAIN[::-1])
+
+
+def psr_20db():
+    """3 mV on vdd, 0.3 mV on vout at every tone: 20 dB; vres 6 mV: +6.0206 dB."""
+    return psr_case(rej=[20.0] * 8, gain=[20 * math.log10(2)] * 8)
+
+
+def psr_gain():
+    """vout's tones larger than vdd's: -3, -6, -5, -4, -3, -2, -1, -0.5 dB; the worst
+    -6 dB at 500 kHz."""
+    return psr_case(rej=[-3.0, -6.0, -5.0, -4.0, -3.0, -2.0, -1.0, -0.5])
+
+
+def psr_ripple():
+    """psr_first with a 20 MHz triangle ripple: 80 mV p-p on vres, 2 mV on vout."""
+    return psr_case(ripple=True)
+
+
+def psr_creep():
+    """psr_first with vout and vres drifting 0.3 mV over the window: measured."""
+    return psr_case(vout_ramp=0.3e-3, vres_ramp=0.3e-3)
+
+
+def psr_drift():
+    """psr_first with vout drifting 5 mV over the window: not settled."""
+    return psr_case(vout_ramp=5e-3)
+
+
+def psr_absent():
+    """No tones on vdd (avdd = 0): no supply rejection to measure."""
+    return psr_case(vdd_amp=0.0)
+
+
+def psr_truncated():
+    """psr_first cut at 8 us, inside the window (1 to 11 us)."""
+    return psr_case(t_stop=8 * US)
+
+
+def psr_sparse():
+    """psr_first sampled every 40 ns: 6.25 points a period of the 4 MHz tone, under 8."""
+    return psr_case(h=40e-9)
+
+
+def psr_nonwhole():
+    """psr_first with t1 = 10.5 us: 0.95 periods of f0."""
+    return psr_case(pars={**PSR_PAR, "t1": 10.5 * US})
+
+
+def psr_garbled():
+    """psr_first with one vres field that is not a number."""
+    lines = psr_first()["psr.dat"].splitlines(keepends=True)
+    f = lines[200].split()
+    lines[200] = f" {f[0]}  {f[1]}  {f[2]}  3.3x0 \n"
+    return {"psr.dat": "".join(lines), "psr.par": psr_first()["psr.par"]}
+
+
+def psr_nocolumn():
+    """psr_first without the vres column."""
+    lines = psr_first()["psr.dat"].splitlines(keepends=True)
+    cut = ["time vdd vout\n"] + [" ".join(ln.split()[:3]) + "\n" for ln in lines[1:]]
+    return {"psr.dat": "".join(cut), "psr.par": psr_first()["psr.par"]}
+
+
+LOOP2_PAR = dict(t0=1 * US, t1=11 * US, f0=PSR_F0, tones=",".join(map(str, LOOP2_TONES)),
+                 others=",".join(map(str, PSR_TONES)), settle_mv=1)
+
+
+def loop2_columns(t, supply=True):
+    """vx, vy of the synthetic loop T(s) (loop_T) with 10 mV series tones at
+    LOOP2_TONES of 100 kHz; with `supply`, the supply's disturbance (2 mV at
+    each supply tone) on both, as it reaches FB and FBD alike."""
+    vx = np.full_like(t, 1.2)
+    vy = np.full_like(t, 1.2)
+    for k, n in enumerate(LOOP2_TONES):
+        f = n * PSR_F0
+        T = loop_T(f)
+        inj = 10e-3 * np.exp(1j * (2 * math.pi * f * t + math.pi * k * k / len(LOOP2_TONES)))
+        vx += np.imag(inj / (1 + T))
+        vy += np.imag(-T * inj / (1 + T))
+    if supply:
+        d = tones(t, [2e-3] * len(PSR_TONES), np.array(PSR_PHASES) + 2.0, PSR_F0 * np.array(PSR_TONES))
+        vx, vy = vx + d, vy + d
+    return [vx, vy]
+
+
+def loop_psr():
+    """The loop bench's two records: loop tones at FB (pm 55 deg, crossover between
+    the 600 and 800 kHz tones) with the supply tones on FB and FBD as well, and
+    psr_first's supply record with the loop tones (2 mV) on vout and the 20 MHz
+    ripple."""
+    t, extra = psr_grid()
+    tl, cl = psr_record(t, loop2_columns(t), extra)
+    tp, cp = psr_record(t, psr_columns(t, PSR_REJ, PSR_GAIN, ripple=True, loop_tones=True), extra)
+    return {"loop.dat": dat(["time", "vx", "vy"], tl, *cl), "loop.par": par(**LOOP2_PAR),
+            "psr.dat": dat(["time", "vdd", "vout", "vres"], tp, *cp),
+            "psr.par": par(**PSR_PAR, others=",".join(map(str, LOOP2_TONES))), **start()}
 
 
 # --- pump ----------------------------------------------------------------------
@@ -484,6 +664,8 @@ CASES = {f.__name__: f for f in [
     step_a, step_b, step_ramp,
     startup_a, startup_b, startup_short, startup_never,
     loop_pm55, loop_flip, loop_low, loop_drift, loop_creep,
+    psr_first, psr_last, psr_20db, psr_gain, psr_ripple, psr_creep, psr_drift, psr_absent,
+    psr_truncated, psr_sparse, psr_nonwhole, psr_garbled, psr_nocolumn, loop_psr,
     pump_a, pump_b, pump_unsettled, pump_garbled, pump_truncated,
     bad_nofile, bad_column, bad_garbled, bad_short_row, bad_truncated, bad_decreasing, bad_nan,
     bad_parkey, bad_parline, bad_start, bad_nostart, bad_startline,
