@@ -337,7 +337,7 @@ signoff/pending, which `make test` prints.
 | rtl/ctrl.sv, rtl/tb/ | enable synchroniser (cleared at once by EN low), latch clock gate, ENS, ENB; its self-checking bench and reset test (Icarus) and their runner |
 | flow/ | run.sh and flow/ctrl/ (config.mk, constraint.sdc, sta.tcl): ctrl through the stock OpenROAD flow and its final timing at the slow and fast corners |
 | tools/ | netlist_spice.py writes build/rtl/ctrl.spice from Yosys's map; layout_png.py draws the layout picture |
-| benches/ | plain ngspice decks: pump, rail, step, startup, loop (whole circuit), reg (the drawn regulator alone), settle (source of the generated settled.spice, included by start.spice); loop_model, reg_model (averaged pump, model); model_*.sp (the error model's block runs) |
+| benches/ | plain ngspice decks: pump, rail, step, startup, loop (whole circuit: loop gain and supply rejection), reg and psr (the drawn regulator alone: accuracy, supply rejection), settle (source of the generated settled.spice, included by start.spice); loop_model, reg_model (averaged pump, model); model_*.sp (the error model's block runs) |
 | arupump/ | the error model (model.py) and its bench's command (modelbench.py), the budget (budget.py); waveform measurements (waves.py, measure.py), the post scripts (post.py), the make sim table (simtable.py), the settled start (settled.py), the mismatch histogram (mc.py), the crossings table (crossings.py), the flow's figures (flowfig.py), the datasheet (datasheet.py) and its curves (curves.py) |
 | crossings/ | the configurations of `make crossings`: the locked corners plus the four crossings |
 | tests/ | pytest on synthetic waveforms and hand-written inputs (tests/cases/); tests/faults/ planted bugs (the four of the sign-off, and the bench's own planted bugs used by tests/test_ctrl_tb.py) |
