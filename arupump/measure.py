@@ -527,10 +527,13 @@ def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settl
     }
 
 
-SETTLE_NODES = ("vout", "vres", "g", "nz", "t1", "t2")
+# the settle bench's nodes, in its record's order: the rail, the reservoir, the Miller node G and
+# the Rz-Cc node NZ, the flying capacitors' top plates, the pass gate G2, the level shift's filtered
+# bias VB and the hold timer TH (the regulator's net T)
+SETTLE_NODES = ("vout", "vres", "g", "nz", "t1", "t2", "g2", "vb", "th")
 
 
-def settle(t, vout, vres, g, nz, t1, t2, *, t_end, span, period, settle_mv, agree_mv):
+def settle(t, *nodes, t_end, span, period, settle_mv, agree_mv):
     """State of a long, settled run at the clock edge t_end (the seed of the
     other decks' .ic): each node's value at t_end, as <node>_ic_v.
 
@@ -539,6 +542,10 @@ def settle(t, vout, vres, g, nz, t1, t2, *, t_end, span, period, settle_mv, agre
     node's value at t_end agrees within agree_mv with its value a whole
     number of periods earlier, at t_end - span (the same clock phase).
     """
+    if len(nodes) != len(SETTLE_NODES):
+        raise MeasureError(f"settle: {len(nodes)} records, expected {len(SETTLE_NODES)} "
+                           f"({', '.join(SETTLE_NODES)})")
+    vout = nodes[0]
     _, b, n = whole_window(0.0, span, period)
     a = t_end - b
     check_cover(t, a, t_end, SLACK * period, "settle record")
@@ -546,7 +553,7 @@ def settle(t, vout, vres, g, nz, t1, t2, *, t_end, span, period, settle_mv, agre
         raise MeasureError(f"settle record runs past t_end = {t_end:g} s to {t[-1]:g} s")
     check_settled(t, vout, a, t_end, period, settle_mv / 1e3, "settle window")
     out = {}
-    for name, y in zip(SETTLE_NODES, (vout, vres, g, nz, t1, t2)):
+    for name, y in zip(SETTLE_NODES, nodes):
         now, before = np.interp(t_end, t, y), np.interp(a, t, y)
         if abs(now - before) > agree_mv / 1e3:
             raise NotSettled(f"{name}: not settled: {before:.6g} V at {a:g} s and {now:.6g} V at "

@@ -19,8 +19,9 @@ import tomllib
 from pathlib import Path
 
 from . import waves
+from .measure import SETTLE_NODES
 
-NODES = ("vout", "vres", "g", "nz", "t1", "t2")
+NODES = SETTLE_NODES
 # (name in the .param names, signoff's name of the load in its run folders, value in A)
 LOADS = (("0", "0.0", 0.0), ("10u", "10u", 10e-6), ("100u", "100u", 100e-6))
 

@@ -1,6 +1,9 @@
 arupump settle: the whole circuit regulating at {iload}, run long from an EN-low start
 * The source of benches/settled.spice (make settled): the state of the circuit at a clock
-* edge after 40 us of regulation, which the rail, step and loop decks take as their .ic.
+* edge after 50 us of regulation, which the rail, step and loop decks take as their .ic.
+* 50 us: the regulator's hold timer T releases VB 9-21 us after EN and then ramps on to VRES
+* (done by ~40 us at ff), and VB then settles on G2 with its 30 us low-pass; the agree check
+* below refuses a record whose nodes still move.
 * Start as the first circuit's rail bench did: EN low for 50 ns (the operating point is
 * solved with the synchroniser cleared, G clamped to VRES), VOUT and VRES from rough .ic
 * values; the loop has recovered within 2 mV by 25 us at every corner (run S1).
@@ -16,19 +19,23 @@ ILD 0 ldref {iload}
 XDUT vdd 0 clk en ibias vref vout vres fb fb arupump
 .ic v(vout)=2.5 v(vres)={2*vdd-0.35}
 .save v(vout) v(vres) v(xdut.xreg.g) v(xdut.xreg.nz) v(xdut.xpump.t1) v(xdut.xpump.t2)
++ v(xdut.xreg.g2) v(xdut.xreg.vb) v(xdut.xreg.t)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 40u 0 0.5n
+tran 0.5n 50u 0 0.5n
 let vout = v(vout)
 let vres = v(vres)
 let g = v(xdut.xreg.g)
 let nz = v(xdut.xreg.nz)
 let t1 = v(xdut.xpump.t1)
 let t2 = v(xdut.xpump.t2)
-wrdata settle.dat vout vres g nz t1 t2
-echo "t_end = 40e-6" > settle.par
+let g2 = v(xdut.xreg.g2)
+let vb = v(xdut.xreg.vb)
+let th = v(xdut.xreg.t)
+wrdata settle.dat vout vres g nz t1 t2 g2 vb th
+echo "t_end = 50e-6" > settle.par
 echo "span = 5e-6" >> settle.par
 echo "period = 100e-9" >> settle.par
 echo "settle_mv = 0.2" >> settle.par

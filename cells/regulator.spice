@@ -22,23 +22,58 @@ XMDM1 D1 VRES D1 VRES sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4
 XMDM2 G VRES G VRES sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- second stage: pass device ----------------------------------------------------------
-* pass: 1000/0.5 (40 x 25 um) for dropout: V_SD ~ 0.1 V at 152.5 uA; holds VOUT down to VRES = 2.55 V (ss)
-XMP VOUT G VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=40 ad=290 as=290 pd=2000.58 ps=2000.58
+* pass: 1000/0.5 (40 x 25 um) for dropout: V_SD ~ 0.1 V at 152.5 uA; holds VOUT down to VRES = 2.55 V (ss).
+* Its gate is G2, G moved up by the level shift below: V_SG(MP) = VB - G, which VRES does not enter.
+XMP VOUT G2 VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=40 ad=290 as=290 pd=2000.58 ps=2000.58
+
+* ---- VRES-referenced level shift, G -> G2 (supply rejection) ------------------------------
+* MLA and MLF are one matched pair in series, VRES -> MLA -> G2 -> MLF -> VSS, so one current I0 and one
+* V_SG: VRES - VB = G2 - G, i.e. V_SG(MP) = VRES - G2 = VB - G. With VB quiet (filtered below), the
+* pass device's V_SG follows G alone and G2 moves with VRES: a tone on VRES no longer reaches the pass
+* current, while G (the Miller node, Rz + Cc to VOUT) is unchanged. At DC VB = G2, so V_SG(MLA) = V_SG(MP).
+* MLA: 50/0.5 (2 x 25 um, two of MP's fingers): I0 = I_MP/20 = 2.6-7.6 uA; gm keeps G2's pole > 3 MHz
+XMLA G2 VB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* MLF: the follower, matched to MLA; in its own n-well on G2 (no body effect: equal V_SG with MLA)
+XMLF VSS G G2 G2 sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* VB = G2 low-passed: 8 res_high_po_0p35 units of 400 um (2.97 Mohm) into CB, 30 us (5 kHz): VB holds
+* G2's DC (VRES's DC less V_SG(MP)) and none of its tones above ~10 kHz
+XRLP1 G2 vb1 VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRLP2 vb1 vb2 VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRLP3 vb2 vb3 VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRLP4 vb3 vb4 VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRLP5 vb4 vb5 VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRLP6 vb5 vb6 VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRLP7 vb6 vb7 VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRLP8 vb7 VB VSS sky130_fd_pr__res_high_po_0p35 l=400
+* CB: six 29.7 um MIM units, 10.6 pF (9.4-11.8 pF over the cap corners); bottom plate on VSS
+XCB1 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCB2 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCB3 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCB4 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCB5 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCB6 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+* hold: while T is low (EN low, and ~10-20 us after EN) VB is tied to G2, so VB follows the start-up
+* ramp of VRES instead of lagging it by 30 us. MH 1/0.5: carries only CB's charge; body on G2
+XMH VB T G2 G2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* T's ramp: MTI 1/4 from PB (a quarter of MPPB's 2/2: ~60 nA) into CT (one 16 um MIM unit, 0.55 pF):
+* ~0.1 V/us, MH off once T nears G2 - |Vth| (9-20 us after EN over the corners)
+XMTI T PB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* MTR 1/0.5: ENI high (EN low) resets T to VSS
+XMTR T ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- compensation: Rz in series with Cc, G -> VOUT ------------------------------------
 * Rz: l = 3.13 um gives ~1.0 kohm = 1/gm(MP) at the 52.5 uA minimum load, tt (cancels the RHP zero)
 XRZ G NZ VSS sky130_fd_pr__res_high_po_1p41 l=3.13
-* Cc = 16 pF (one 89.4 um square's worth, 14.2-17.9 pF over the cap corners): with the 1.4 uA tail,
-* f_u <= 0.6 p2 at ss. Nine 29.7 um units (generator's 30 um limit); bottom plate on VOUT, the driven side.
+* Cc = 8.8 pF (7.9-9.8 pF over the cap corners): with the 1.4 uA tail, f_u ~ 120-230 kHz. The level
+* shift keeps VRES's movement out of the pass device, so the pump's Rp no longer degenerates it and p2
+* rises to ~1 MHz; the crossover can move up for loop gain where the supply is noisy (PM ~80 deg).
+* Five 29.7 um units (generator's 30 um limit); bottom plate on VOUT, the driven side.
 XCC1 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCC2 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCC3 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCC4 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCC5 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
-XCC6 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
-XCC7 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
-XCC8 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
-XCC9 NZ VOUT sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 
 * ---- slew boost, down (start-up: FB << VREF pulls G down) --------------------------------
 * comparator tail: 4/2 from NBIAS, 0.5 uA
@@ -75,8 +110,8 @@ XMPW NU NU VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.5
 XMPUP G NU VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---- pass replica: anti-wind-up for both boosts -----------------------------------------
-* replica 1.25/0.5 on G: ~1/100-1/160 of MP's current (0.5 uA at 52 uA of pass current)
-XMREP RP G RS VRES sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* replica 1.25/0.5 on G2 (MP's gate): ~1/100-1/160 of MP's current (0.5 uA at 52 uA of pass current)
+XMREP RP G2 RS VRES sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * limit bias: 0.25 uA diode MPPB (2/2), fed by MNPB (2/2 from NBIAS)
 XMNPB PB NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPPB PB PB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,11 +17,12 @@ KW = dict(t_end=40e-6, span=5e-6, period=P, settle_mv=0.2, agree_mv=1.0)
 
 
 def record(t_stop=40e-6, drift=None):
-    """Six nodes on a 100 ns-periodic ripple; values at t_end known. drift = (node, V)
+    """Nine nodes on a 100 ns-periodic ripple; values at t_end known. drift = (node, V)
     adds a ramp of that many volts over the last 5 us to one node."""
     t = np.linspace(0, t_stop, int(round(t_stop / (P / 20))) + 1)
     ph = (t / P) % 1.0
-    base = {"vout": 2.5, "vres": 3.4, "g": 2.6, "nz": 2.61, "t1": 1.8, "t2": 3.41}
+    base = {"vout": 2.5, "vres": 3.4, "g": 1.5, "nz": 1.51, "t1": 1.8, "t2": 3.41, "g2": 2.45,
+            "vb": 2.46, "th": 3.39}
     out = {}
     for i, (k, v) in enumerate(base.items()):
         out[k] = v + 1e-3 * (i + 1) * np.sin(2 * np.pi * ph)     # zero at every clock edge
@@ -130,3 +131,9 @@ def test_committed_table_matches_its_header():
         env = evaluate(text, vdds[corner], loads[load])
         for n, v in zip(settled.NODES, vals):
             assert env[f"ic_{n}"] == pytest.approx(float(v), abs=2e-6), (corner, load, n)
+
+
+def test_settle_refuses_a_missing_record():
+    t, y, _ = record()
+    with pytest.raises(measure.MeasureError):
+        measure.settle(t, *(y[k] for k in measure.SETTLE_NODES[:-1]), **KW)
