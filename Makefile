@@ -10,6 +10,9 @@
 #   make mc N=40                 fixed-seed mismatch at ss_1v62_m40: output-error histogram
 #                                with the error model's predicted sigma beside it
 #                                (build/mc/mc.txt, build/mc/mc_histogram.png)
+#   make window                  the rail bench's window start checked again: four fixed-seed
+#                                samples at ss_1v62_m40 read to 17 us, the share of each
+#                                offset that each window start holds (build/window/window.txt)
 #   make crossings               each block's shortest bench at the crossings of the
 #                                specification's ranges (outside CI); table in the README
 #   make budget CORNER=...       the error model fitted at that corner: its budget term by term
@@ -49,7 +52,7 @@ N          ?= 40
 # small-signal parameters by name, which an extraction renumbers) into build/sim/CORNER/model/.
 SIM_BENCHES := pump rail step startup loop
 
-.PHONY: all venv rtl flow ctrl-tb sim settled crossings test pytest signoff mc mc-png layout extract layout-png budget datasheet curves clean
+.PHONY: all venv rtl flow ctrl-tb sim settled crossings test pytest signoff mc mc-png window layout extract layout-png budget datasheet curves clean
 
 all: sim
 
@@ -182,11 +185,13 @@ layout-png: layout
 # systematic error and its sigma from the block mismatch set, printed and drawn over the histogram.
 MC_CORNER := ss_1v62_m40
 MC_LOAD   := 100u
-# The window starts at 10 us, not at the rail bench's 3 us: every sample starts from the nominal
-# circuit's settled state and approaches its own level with the loop's time constant (~2 us at
-# ss), so the 3-8 us window reads about 0.8 of a sample's offset (run MB: 4 samples at 3 and at
-# 15 us, 0.74-0.85); at 10-15 us under 1 % of it remains.
-MC_TWIN   := 10u
+# The window starts at 12 us, not at the rail bench's 7.5 us: every sample starts from the
+# nominal circuit's settled state and approaches its own level with the loop's time constant
+# (~2 us at ss); the bench's 7.5-9.5 us window, which the mismatch_yield row reads, holds at
+# least 0.95 of a sample's offset, and the 12-14 us window 0.996-0.998 of it (run MB3: 4
+# samples read to 17 us; benches/rail.sp). Before the bench's window became 2 us long make mc
+# took 10-15 us (run MC2).
+MC_TWIN   := 12u
 mc: venv rtl layout
 	status=0; \
 	signoff sim signoff/arupump.toml rail --corner $(MC_CORNER) --samples $(N) --at iload=$(MC_LOAD) --at t_win=$(MC_TWIN) \
@@ -198,6 +203,19 @@ mc: venv rtl layout
 	$(PY) -m arupump.mc build/mc --samples $(N) --model build/mc_model/spec/model/$(MC_CORNER)_iload_$(MC_LOAD)/model.json \
 	  || status=1; \
 	exit $$status
+
+# The rail bench's window start checked again (benches/rail.sp says what the window must hold):
+# four fixed-seed samples and the nominal run at MC_CORNER, MC_LOAD with the window at 15 us,
+# read by arupump.window against that settled window: the share of each sample's offset that
+# each start holds, each sample's settling (tau, A) and the shortest start at which all hold
+# 0.95. About 10.5 CPU-minutes (run MB3 at 15 us: five runs to 17 us).
+WINDOW_SAMPLES := 4
+window: venv rtl layout
+	rm -rf build/window
+	signoff sim signoff/arupump.toml rail --corner $(MC_CORNER) --samples $(WINDOW_SAMPLES) --at iload=$(MC_LOAD) \
+	  --at t_win=15u -j $(JOBS) --out build/window 2>&1 | tee build/window.log
+	mv build/window.log build/window/sim.log
+	$(PY) -m arupump.window build/window --samples $(WINDOW_SAMPLES)
 
 # The histogram for the docs (generated: doc/mc_histogram.png is build/mc/mc_histogram.png of
 # the last make mc run, N=40 unless told); it copies that run's plot and does not run it again.

@@ -14,7 +14,7 @@ included) and runs in ngspice, one thread:
    rejection VOUT/VRES at the clock's harmonics, and .noise.
 4. ripple (benches/model_rip.sp): the closed loop with the pump's ripple, for its mean shift.
 5. mismatch (benches/model_mm.sp): MM_SAMPLES closed-loop operating points, fixed seeds 1..N.
-6. the whole circuit (benches/rail.sp as it is, from its settled start, window 15-20 us): the
+6. the whole circuit (benches/rail.sp as it is, from its settled start, window 15-17 us): the
    signed mean of VOUT - 2.5 V over whole clock periods (arupump.post's rail measure) and its
    ripple.
 
@@ -39,12 +39,16 @@ from .waves import WaveError, read_par, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_ILOAD = 100e-6      # A: the model_agreement row has no `at`; the bench's default load
-# The whole circuit's window starts at 15 us. The rail bench's start is the nominal circuit's
-# settled state; a circuit that settles elsewhere (the divider slip: 100 mV away) approaches
-# its own level with the loop's time constant, 1/(2 pi f_u) = 2-3.3 us at the corners
-# (f_u 48-84 kHz, run C1), so at 3 us its window mean still holds some 20 % of the distance
-# (model bench runs of 2026-12-25). After 15 us less than 1 % of it remains.
+# The whole circuit's window starts at 15 us (the rail bench's window is 2 us long: 15-17 us).
+# The rail bench's start is the nominal circuit's settled state; a circuit that settles
+# elsewhere (the divider slip: 100 mV away) approaches its own level with the loop's time
+# constant, 1/(2 pi f_u) = 2-3.3 us at the corners (f_u 48-84 kHz, run C1), so a window at 3 us
+# still missed some 20 % of the distance (model bench runs of 2026-12-25), and the rail bench's
+# own 7.5-9.5 us window up to 5 % of it (benches/rail.sp). At 15-17 us a mismatch sample at ss
+# keeps under 0.1 % of it (run MB3); the model's agreement is judged in tenths of a millivolt.
 T_WIN_WHOLE = "15u"
+# The rail bench's parameter line, which the model bench replaces by its own parameters
+RAIL_PARAMS = ".param iload=100u t_win=7.5u\n"
 MM_SAMPLES = 40             # block mismatch set, seeds 1..MM_SAMPLES (make mc's N)
 F_CLK = 10e6                # Hz: the benches' clock (benches/fixture.spice, model_pump.sp)
 NOISE_BAND = (10.0, 1e6)    # Hz: band of the noise estimate (model_cl.sp's .noise)
@@ -289,7 +293,7 @@ def run_whole(r, iload):
     the nominal circuit's state, independent of the model), its window at T_WIN_WHOLE: its
     figures from arupump.post's rail measure."""
     deck = r.deck("rail", "benches/rail.sp", {"iload": iload, "t_win": T_WIN_WHOLE},
-                  body_subs=[(".param iload=100u t_win=3u\n", "")])
+                  body_subs=[(RAIL_PARAMS, "")])
     r.run(deck, ["rail.dat", "rail.par", "start.par"])
     figs, _ = post.figures("rail", r.folder)
     return figs

@@ -380,5 +380,12 @@ def test_inline_includes_and_substitutions(tmp_path, monkeypatch):
         modelbench.inline(tmp_path / "benches" / "deck.sp")
 
 
+def test_whole_circuit_deck_takes_its_parameters():
+    # the model bench replaces the rail bench's parameter line by its own (load, t_win = 15 us):
+    # the line must be in benches/rail.sp once, and no other t_win may be left in the deck
+    text = modelbench.inline(modelbench.ROOT / "benches" / "rail.sp", [(modelbench.RAIL_PARAMS, "")])
+    assert ".param iload=" not in text and "t_win=" not in text.replace("{t_win}", "")
+
+
 def test_no_load_prints_plain_zero():
     assert str(model.term_load(5.0, 0.0)) == "0.0"

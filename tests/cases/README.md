@@ -20,6 +20,11 @@ each test writes its set into a temporary folder laid out as `signoff sim
 ... rail --samples N` leaves it (`spec/rail/POINT_sample_K/post.log` and
 `cells.spice`), so no set is committed here.
 
+`window_synth.py` is the generator of the runs of `tests/test_window.py`: each test
+writes a nominal run and mismatch samples (`rail.dat`, `rail.par`) whose offsets settle as
+`off*(1 - A*exp(-t/tau))` into a temporary folder laid out as `signoff sim ... rail
+--samples N --at t_win=15u` leaves it; nothing of it is committed.
+
 `datasheet/` holds the hand-written inputs of `tests/test_datasheet.py`: `project/`
 a stand-in project root (top level, made-up limits, pending, a README with a crossings
 block, design notes, a curves list), `runs/` two signoff run folders (report.json,
