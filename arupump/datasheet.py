@@ -48,7 +48,8 @@ EXTRACTED = re.compile(r"^\* (\w+), extracted by (.+?)\s*$", re.M)
 CROSSINGS = ("<!-- crossings:begin -->", "<!-- crossings:end -->")
 BUDGET_KEYS = {"corner": str, "load": str, "source": str, "run": str, "terms": list,
                "total_systematic_mv": float, "total_3sigma_mv": float, "worst_mv": float,
-               "limit_mv": float, "ripple_pred_mv": float, "noise_uvrms": float,
+               "sigma_vout_mv": float, "rss_3sigma_mv": float, "parts_correlation": float,
+               "mismatch_n": float, "limit_mv": float, "ripple_pred_mv": float, "noise_uvrms": float,
                "noise_band_hz": None}
 MC_LINES = ("N", "within +-50 mV", "mean", "sigma", "worst")
 
@@ -673,6 +674,12 @@ def document(a):
              for t in budget["terms"]]
     trows.append(["total", f"{budget['total_systematic_mv']:+.3f}", f"{budget['total_3sigma_mv']:.3f}"])
     o.append(table(["term", "systematic (mV)", "3 sigma (mV)"], trows))
+    o.append("")
+    o.append(f"The total 3 sigma is three times VOUT's sigma over the model's {budget['mismatch_n']:g}-sample "
+             f"block mismatch set ({budget['sigma_vout_mv']:.3f} mV); the two terms' root sum of squares, "
+             f"{budget['rss_3sigma_mv']:.3f} mV, leaves out their correlation over the set "
+             f"(r = {budget['parts_correlation']:+.3f}; for parts from independent devices r is 0 "
+             f"within the set's sampling error, about 1/sqrt(N)).")
     o.append("")
     o.append(f"Worst case by the budget: {budget['worst_mv']:.3f} mV against the "
              f"specification's +-{budget['limit_mv']:g} mV. Predicted pump ripple at VOUT: "

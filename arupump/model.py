@@ -30,9 +30,19 @@ twice the clock.
 
 Random part, from a block mismatch set (fixed seeds) of the closed loop, where FB = beta*VOUT
 exactly and so each sample's error splits exactly into VREF/beta - 2.5 V (divider) and
-(FB - VREF)/beta (amplifier): sigma of each, and 3*sqrt(sigma_div^2 + sigma_off^2) at VOUT.
+(FB - VREF)/beta (amplifier). The model's one sigma is that of VOUT over the set (sample
+standard deviation), the same estimate that make mc takes of the whole circuit's samples; its
+3 sigma is the model_error row's term. The parts' sigmas say where it comes from; since each
+sample's error is exactly their sum,
 
-Predicted worst error (the model_error row): |e| + 3 sigma + half the predicted ripple.
+    sigma_vout^2 = sigma_div^2 + sigma_off^2 + 2*r*sigma_div*sigma_off
+
+with r the parts' correlation over the set. The parts come from different devices (divider
+units; pair and mirror), so r is expected to be 0 within the set's sampling error (about
+1/sqrt(N), 0.16 at N = 40); the parts' root sum of squares, which leaves r out, is printed
+beside the sigma of VOUT, with r, which is the whole of the difference.
+
+Predicted worst error (the model_error row): |e| + 3 sigma_vout + half the predicted ripple.
 
 Every parameter comes from a block simulation at the same corner (arupump/modelbench.py); a
 missing one raises ModelError. Noise is an estimate from .noise on the regulator at its
@@ -68,6 +78,7 @@ PARAMETERS = {
     "vout_rip_mean_v": "VOUT's mean with the pump's ripple, at I (V); extracted regulator, transient",
     "sigma_div_v": "sigma of VREF/beta over the mismatch set (V); extracted regulator",
     "sigma_off_v": "sigma of (FB - VREF)/beta over the mismatch set (V); extracted regulator",
+    "sigma_vout_v": "sigma of VOUT over the mismatch set (V); extracted regulator",
 }
 
 
@@ -163,9 +174,27 @@ def mismatch_sigmas(samples):
     return parts[:, 0].std(ddof=1), parts[:, 1].std(ddof=1), vouts.std(ddof=1)
 
 
-def sigma3(sigma_div, sigma_off):
-    """3 sigma at VOUT of the two independent random parts."""
-    return 3 * math.hypot(sigma_div, sigma_off)
+def sigma_rss(sigma_div, sigma_off):
+    """Root sum of squares of the two parts' sigmas: VOUT's sigma if they were uncorrelated."""
+    return math.hypot(sigma_div, sigma_off)
+
+
+def parts_correlation(sigma_div, sigma_off, sigma_vout):
+    """The parts' correlation r over the set, from sigma_vout^2 = sigma_div^2 + sigma_off^2 +
+    2 r sigma_div sigma_off (exact, as each sample's error is the parts' sum). Three sigmas
+    that no set can give (|r| > 1: swapped or garbled figures) raise ModelError."""
+    if not (sigma_div > 0 and sigma_off > 0 and sigma_vout >= 0):
+        raise ModelError(f"sigmas {sigma_div!r}, {sigma_off!r}, {sigma_vout!r}: need two positive parts")
+    r = (sigma_vout ** 2 - sigma_div ** 2 - sigma_off ** 2) / (2 * sigma_div * sigma_off)
+    if abs(r) > 1 + 1e-9:
+        raise ModelError(f"sigma of VOUT {sigma_vout:g} is not possible from parts of sigma {sigma_div:g} "
+                         f"and {sigma_off:g} (correlation {r:.3g}): not one mismatch set")
+    return r
+
+
+def sigma3(sigma_vout):
+    """The model's 3 sigma at VOUT: three times the sigma of VOUT over the mismatch set."""
+    return 3 * sigma_vout
 
 
 # --- ripple ---------------------------------------------------------------------------------------
@@ -268,7 +297,9 @@ def evaluate(params, ripple_pred):
     """All the model's figures in mV (and T0, Rout) from the parameters and the predicted ripple (V)."""
     terms, e_sys, rout = systematic(params)
     s_div, s_off = need(params, "sigma_div_v"), need(params, "sigma_off_v")
-    s3 = sigma3(s_div, s_off)
+    s_vout = need(params, "sigma_vout_v")
+    r = parts_correlation(s_div, s_off, s_vout)
+    s3 = sigma3(s_vout)
     t0 = loop_gain(need(params, "gain"), need(params, "beta"))
     a1 = need(params, "gain1")
     out = {f"term_{k}_mv": v * 1e3 for k, v in terms.items()}
@@ -276,7 +307,10 @@ def evaluate(params, ripple_pred):
         "systematic_mv": e_sys * 1e3,
         "sigma_divider_mv": s_div * 1e3,
         "sigma_offset_mv": s_off * 1e3,
+        "sigma_vout_mv": s_vout * 1e3,
         "sigma3_mv": s3 * 1e3,
+        "sigma_rss_mv": sigma_rss(s_div, s_off) * 1e3,
+        "parts_correlation": r,
         "ripple_pred_mv": ripple_pred * 1e3,
         "predicted_error_mv": (abs(e_sys) + s3 + ripple_pred / 2) * 1e3,
         "loop_gain_db": 20 * math.log10(t0) if t0 > 0 else float("nan"),

@@ -19,9 +19,12 @@ included) and runs in ngspice, one thread:
    ripple.
 
 It prints ``name = number`` lines: agreement_mv = |predicted systematic - measured signed mean|,
-each term, ripple predicted and measured, predicted_error_mv (|systematic| + 3 sigma + half the
-predicted ripple), the noise estimate; and writes model.json (every figure and parameter) in
-SIGNOFF_DIR for make budget. Any failed simulation, missing file or unparsed line exits 1.
+each term, ripple predicted and measured, the sigmas of the mismatch set (of VOUT, the model's
+one sigma, whose 3 sigma is sigma3_mv; of the divider and amplifier parts, their root sum of
+squares sigma_rss_mv and their correlation over the set), predicted_error_mv (|systematic| +
+3 sigma + half the predicted ripple), the noise estimate; and writes model.json (every figure
+and parameter) in SIGNOFF_DIR for make budget. Any failed simulation, missing file or unparsed
+line exits 1.
 """
 
 import json
@@ -322,7 +325,7 @@ def main():
         s_div, s_off, s_vout = model.mismatch_sigmas(samples)
         params = dict(ol) | {"iload_a": iload, "vout_dc_v": cl["vout_dc_v"], "iload2_a": cl["iload2_a"],
                              "vout_dc2_v": cl["vout_dc2_v"], "vout_rip_mean_v": rip["vout_rip_mean_v"],
-                             "sigma_div_v": s_div, "sigma_off_v": s_off}
+                             "sigma_div_v": s_div, "sigma_off_v": s_off, "sigma_vout_v": s_vout}
         wave = pump["wave"] * cl["ipump_a"] / pump["i_a_a"]
         ripple_pred = model.ripple_through(wave, F_CLK, cl["freqs"], cl["h"])
         figs = model.evaluate(params, ripple_pred)
@@ -339,8 +342,10 @@ def main():
         "systematic_mv": figs["systematic_mv"],
         "sigma_divider_mv": figs["sigma_divider_mv"],
         "sigma_offset_mv": figs["sigma_offset_mv"],
-        "sigma_vout_mv": s_vout * 1e3,
+        "sigma_vout_mv": figs["sigma_vout_mv"],
         "sigma3_mv": figs["sigma3_mv"],
+        "sigma_rss_mv": figs["sigma_rss_mv"],
+        "parts_correlation": figs["parts_correlation"],
         "ripple_pred_mv": figs["ripple_pred_mv"],
         "ripple_meas_mv": whole["ripple_mv"],
         "predicted_error_mv": figs["predicted_error_mv"],

@@ -112,8 +112,12 @@ def test_document_sections(tmp_path):
     # the noise is labelled an estimate from .noise
     assert "an estimate from .noise" in text
     # the budget's total and worst, term by term
-    assert "| total | +3.100 | 12.900 |" in text
-    assert "16.000 mV against the specification's +-50 mV" in text
+    assert "| total | +3.100 | 13.800 |" in text
+    assert "16.900 mV against the specification's +-50 mV" in text
+    # one sigma in the total, the terms' root sum of squares beside it with the reason
+    assert ("three times VOUT's sigma over the model's 40-sample block mismatch set (4.600 mV); "
+            "the two terms' root sum of squares, 12.900 mV, leaves out their correlation over the set "
+            "(r = +0.179;") in text
     # the netlists are read from each bench's runs: pump schematic, rail with the extracted core
     assert "pump: schematic" in text
     assert "rail: extracted: regulator (Magic); the rest schematic" in text
@@ -179,12 +183,12 @@ def test_missing_budget_fails(tmp_path):
     assert "nowhere/budget.json: no such file" in err
 
 
-@pytest.mark.parametrize("damage", ["drop worst_mv", "text noise_uvrms", "term without sigma3_mv",
-                                    "no terms"])
+@pytest.mark.parametrize("damage", ["drop worst_mv", "drop rss_3sigma_mv", "text noise_uvrms",
+                                    "term without sigma3_mv", "no terms"])
 def test_bad_budget_fails(tmp_path, damage):
     b = json.loads((CASES / "make" / "budget.json").read_text())
-    if damage == "drop worst_mv":
-        del b["worst_mv"]
+    if damage.startswith("drop "):
+        del b[damage.split()[1]]
     elif damage == "text noise_uvrms":
         b["noise_uvrms"] = "120 uV"
     elif damage == "term without sigma3_mv":

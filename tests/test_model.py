@@ -64,9 +64,11 @@ def test_ripple_mean_sign():
 PARAMS = {
     "vref_v": 1.2, "beta": 0.5, "fb_0_v": 1.2030, "fb_bal_v": 1.2010, "gain": 1e4, "gain1": 300.0,
     "iload_a": 100e-6, "vout_dc_v": 2.397, "iload2_a": 0.0, "vout_dc2_v": 2.398,
-    "vout_rip_mean_v": 2.3975, "sigma_div_v": 3e-3, "sigma_off_v": 4e-3,
+    "vout_rip_mean_v": 2.3975, "sigma_div_v": 3e-3, "sigma_off_v": 4e-3, "sigma_vout_v": 6e-3,
 }
-# divider -100 mV, offset +2 mV, gain +4 mV, load -1 mV (10 ohm at 100 uA), ripple +0.5 mV
+# divider -100 mV, offset +2 mV, gain +4 mV, load -1 mV (10 ohm at 100 uA), ripple +0.5 mV;
+# sigmas 3, 4 and 6 mV: the parts' root sum of squares is 5 mV, their correlation
+# (36 - 9 - 16)/(2*3*4) = 11/24, and the model's 3 sigma is 3*6 = 18 mV (not 3*5, 3*4 or 2*18)
 
 
 def test_systematic_sum():
@@ -82,10 +84,13 @@ def test_systematic_sum():
 
 def test_evaluate_worst_uses_magnitude():
     out = model.evaluate(PARAMS, 2e-3)
-    # |-94.5| + 3*5 + 2/2 mV
+    # |-94.5| + 3*6 + 2/2 mV
     assert out["systematic_mv"] == pytest.approx(-94.5, rel=1e-6)
-    assert out["sigma3_mv"] == pytest.approx(15.0, rel=1e-9)
-    assert out["predicted_error_mv"] == pytest.approx(110.5, rel=1e-6)
+    assert out["sigma3_mv"] == pytest.approx(18.0, rel=1e-9)
+    assert out["sigma_vout_mv"] == pytest.approx(6.0, rel=1e-9)
+    assert out["sigma_rss_mv"] == pytest.approx(5.0, rel=1e-9)
+    assert out["parts_correlation"] == pytest.approx(11 / 24, rel=1e-9)
+    assert out["predicted_error_mv"] == pytest.approx(113.5, rel=1e-6)
     assert out["loop_gain_db"] == pytest.approx(20 * math.log10(5e3), rel=1e-9)
     assert out["term_divider_mv"] == pytest.approx(-100.0, rel=1e-9)
 
@@ -133,8 +138,44 @@ def test_mismatch_needs_samples_and_regulation():
 
 
 def test_sigma3():
-    assert model.sigma3(3e-3, 4e-3) == pytest.approx(15e-3, rel=1e-12)
-    assert model.sigma3(4e-3, 3e-3) == pytest.approx(15e-3, rel=1e-12)
+    assert model.sigma3(6e-3) == pytest.approx(18e-3, rel=1e-12)
+    assert model.sigma_rss(3e-3, 4e-3) == pytest.approx(5e-3, rel=1e-12)
+    assert model.sigma_rss(4e-3, 3e-3) == pytest.approx(5e-3, rel=1e-12)
+
+
+def test_parts_correlation_known():
+    assert model.parts_correlation(3e-3, 4e-3, 6e-3) == pytest.approx(11 / 24, rel=1e-12)
+    assert model.parts_correlation(4e-3, 3e-3, 6e-3) == pytest.approx(11 / 24, rel=1e-12)
+    assert model.parts_correlation(3e-3, 4e-3, 5e-3) == pytest.approx(0.0, abs=1e-12)
+    # VOUT's sigma in a part's place: another answer, still a possible set
+    assert model.parts_correlation(3e-3, 6e-3, 4e-3) == pytest.approx(-29 / 36, rel=1e-12)
+
+
+@pytest.mark.parametrize("sigmas", [(3e-3, 4e-3, 8e-3), (3e-3, 4e-3, 0.5e-3), (0.0, 4e-3, 4e-3),
+                                    (3e-3, -4e-3, 5e-3)])
+def test_parts_correlation_impossible_fails(sigmas):
+    # 8 mV is more than 3 + 4, 0.5 mV less than 4 - 3: no set gives these; a part must be > 0
+    with pytest.raises(ModelError):
+        model.parts_correlation(*sigmas)
+
+
+def test_sigma_of_vout_on_a_correlated_set():
+    # a set whose parts correlate: the model's sigma is VOUT's own over the set, the parts'
+    # correlation is numpy's, and the root sum of squares of the parts is the smaller
+    vref = 1.2
+    div = np.array([0.0, 2e-3, -1e-3, 3e-3, -2e-3, 1e-3])
+    off = np.array([1e-3, 6e-3, -2e-3, 5e-3, -4e-3, -3e-3])
+    samples = []
+    for d, o in zip(div, off):
+        beta = vref / (2.5 + d)               # divider part d = VREF/beta - 2.5
+        vout = 2.5 + d + o                    # amplifier part o = (FB - VREF)/beta
+        samples.append((vout, beta * vout, vref))
+    s_div, s_off, s_vout = model.mismatch_sigmas(samples)
+    assert s_vout == pytest.approx(np.std(div + off, ddof=1), rel=1e-9)
+    out = model.evaluate(PARAMS | {"sigma_div_v": s_div, "sigma_off_v": s_off, "sigma_vout_v": s_vout}, 2e-3)
+    assert out["sigma3_mv"] == pytest.approx(3e3 * np.std(div + off, ddof=1), rel=1e-9)
+    assert out["parts_correlation"] == pytest.approx(np.corrcoef(div, off)[0, 1], rel=1e-9)
+    assert out["sigma_rss_mv"] < out["sigma_vout_mv"]
 
 
 # --- ripple ---------------------------------------------------------------------------------------
@@ -327,39 +368,89 @@ def test_run_fails_on_missing_output(tmp_path):
 
 # --- make budget's reader ---------------------------------------------------------------------
 
+# parts 2 and 6 mV (root sum of squares 6.325 mV), VOUT's sigma 7 mV over 40 samples: the
+# parts' correlation (49 - 4 - 36)/(2*2*6) = 0.375, the budget's 3 sigma 21 mV
+BUDGET_RSS = math.hypot(2, 6)
+
+
 def budget_record():
     from arupump import budget
     figs = {k: 1.0 for k in budget.NEEDED}
     figs |= {"term_divider_mv": 100.0, "term_gain_mv": 3.0, "term_offset_mv": -1.0, "systematic_mv": 102.0,
-             "sigma_divider_mv": 2.0, "sigma_offset_mv": 6.0, "sigma3_mv": 3 * math.hypot(2, 6),
-             "ripple_pred_mv": 2.0, "predicted_error_mv": 102.0 + 3 * math.hypot(2, 6) + 1.0}
-    return {"corner": "ss_1v62_m40", "iload_a": 1e-4, "noise_band_hz": [10, 1e6], "figures": figs}
+             "sigma_divider_mv": 2.0, "sigma_offset_mv": 6.0, "sigma_vout_mv": 7.0, "sigma3_mv": 21.0,
+             "sigma_rss_mv": BUDGET_RSS, "parts_correlation": 0.375,
+             "ripple_pred_mv": 2.0, "predicted_error_mv": 102.0 + 21.0 + 1.0}
+    return {"corner": "ss_1v62_m40", "iload_a": 1e-4, "noise_band_hz": [10, 1e6], "figures": figs,
+            "mismatch_samples": [[2.5, 1.2, 1.2]] * 40}
+
+
+def write_record(tmp_path, rec):
+    import json
+    run = tmp_path / "runs" / "spec" / "model" / "ss_1v62_m40"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "model.json").write_text(json.dumps(rec))
 
 
 def test_budget_known(tmp_path):
     import json
     from arupump import budget
-    run = tmp_path / "runs" / "spec" / "model" / "ss_1v62_m40"
-    run.mkdir(parents=True)
-    (run / "model.json").write_text(json.dumps(budget_record()))
+    write_record(tmp_path, budget_record())
     assert budget.main([str(tmp_path), "--corner", "ss_1v62_m40", "--command", "signoff sim x"]) == 0
     b = json.loads((tmp_path / "budget.json").read_text())
     assert b["load"] == "100 uA" and b["limit_mv"] == 50
     terms = {t["name"]: t for t in b["terms"]}
     assert terms["divider ratio"]["systematic_mv"] == 100.0 and terms["divider ratio"]["sigma3_mv"] == 6.0
     assert terms["amplifier offset"]["sigma3_mv"] == 18.0
-    assert b["worst_mv"] == pytest.approx(102 + 3 * math.hypot(2, 6) + 1, rel=1e-12)
-    assert "OUTSIDE" in (tmp_path / "budget.txt").read_text()
+    # one sigma: the total is three times VOUT's, the parts' root sum of squares stands beside it
+    assert b["total_3sigma_mv"] == pytest.approx(21.0, rel=1e-12)
+    assert b["rss_3sigma_mv"] == pytest.approx(3 * BUDGET_RSS, rel=1e-12)
+    assert b["parts_correlation"] == pytest.approx(0.375, rel=1e-12) and b["mismatch_n"] == 40
+    assert b["worst_mv"] == pytest.approx(102 + 21 + 1, rel=1e-12)
+    txt = (tmp_path / "budget.txt").read_text()
+    assert "OUTSIDE" in txt
+    assert "sum (3 sigma: of VOUT over the set)" in txt and "21.000" in txt
+    assert "7.000 mV" in txt and f"{3 * BUDGET_RSS:.3f} mV" in txt and "r = +0.375" in txt
 
 
-def test_budget_refuses_incomplete(tmp_path):
-    import json
+@pytest.mark.parametrize("damage", [
+    # 3 sigma of the parts' root sum of squares in place of VOUT's (the two sigmas swapped)
+    {"sigma3_mv": 3 * BUDGET_RSS, "predicted_error_mv": 102.0 + 3 * BUDGET_RSS + 1.0},
+    # twice VOUT's sigma, or six times it
+    {"sigma3_mv": 14.0, "predicted_error_mv": 102.0 + 14.0 + 1.0},
+    {"sigma3_mv": 42.0, "predicted_error_mv": 102.0 + 42.0 + 1.0},
+    # the worst with another 3 sigma than the budget's
+    {"predicted_error_mv": 102.0 + 3 * BUDGET_RSS + 1.0},
+    # the parts' sigmas swapped with VOUT's: a correlation the record does not give
+    {"sigma_divider_mv": 7.0, "sigma_vout_mv": 2.0, "sigma3_mv": 6.0, "predicted_error_mv": 109.0},
+    # a correlation that no set gives, and one that is not these sigmas'
+    {"sigma_vout_mv": 9.0, "sigma3_mv": 27.0, "predicted_error_mv": 130.0},
+    {"parts_correlation": 0.0},
+    {"sigma_rss_mv": 2 * BUDGET_RSS},
+])
+def test_budget_refuses_sigmas_that_do_not_fit(tmp_path, damage):
     from arupump import budget
-    run = tmp_path / "runs" / "spec" / "model" / "ss_1v62_m40"
-    run.mkdir(parents=True)
     rec = budget_record()
-    del rec["figures"]["sigma3_mv"]
-    (run / "model.json").write_text(json.dumps(rec))
+    rec["figures"] |= damage
+    write_record(tmp_path, rec)
+    assert budget.main([str(tmp_path), "--corner", "ss_1v62_m40", "--command", "x"]) == 1
+    assert not (tmp_path / "budget.json").exists()
+
+
+def test_budget_refuses_no_mismatch_set(tmp_path):
+    from arupump import budget
+    rec = budget_record()
+    del rec["mismatch_samples"]
+    write_record(tmp_path, rec)
+    assert budget.main([str(tmp_path), "--corner", "ss_1v62_m40", "--command", "x"]) == 1
+    assert not (tmp_path / "budget.json").exists()
+
+
+@pytest.mark.parametrize("name", ["sigma3_mv", "sigma_vout_mv", "sigma_rss_mv", "parts_correlation"])
+def test_budget_refuses_incomplete(tmp_path, name):
+    from arupump import budget
+    rec = budget_record()
+    del rec["figures"][name]
+    write_record(tmp_path, rec)
     assert budget.main([str(tmp_path), "--corner", "ss_1v62_m40", "--command", "x"]) == 1
     assert not (tmp_path / "budget.json").exists()
     assert budget.main([str(tmp_path), "--corner", "tt_1v80_27", "--command", "x"]) == 1
