@@ -2,9 +2,9 @@ Design review
 =============
 
 One table for every finding of the design review: the plan's review (R1-R9), the second
-reading of the plan (case 1) and the review of the drawn-core and model steps (S1-S5). Each
-line gives the failing case, its severity, the fix (or the reason for none) and the test or
-run that covers it, with its result now. Severity: *high* breaks a binding row or the
+reading of the plan (case 1), the review of the drawn-core and model steps (S1-S5) and the
+review of the built specification (P). Each line gives the failing case, its severity, the
+fix (or the reason for none) and the test or run that covers it, with its result now. Severity: *high* breaks a binding row or the
 sign-off itself; *medium* costs margin, CI time or a review point; *low* is a matter of
 reporting. The runs named in the last column are listed under the table; every figure says
 whether it comes from the schematic, the extracted core or the model.
@@ -182,6 +182,24 @@ whether it comes from the schematic, the extracted core or the model.
        C4's figures in the README). Where errors are large: 0.233 mV under the divider slip
        (MF). Sigma: the model's 6.96 mV (40-sample block set) against make mc's settled
        figure (run MC2, README); the tests hold each term to a known input (pytest).
+   * - P6
+     - Two figures read low: the mismatch row's 3-8 us window held about 0.8 of each
+       sample's offset; make budget's 3 sigma used 6.53 mV while the model bench printed
+       6.96 mV.
+     - medium
+     - The rail bench's window is 7.5-9.5 us (2 us, settled check 0.8 mV), derived from
+       four samples' settling and written down in benches/rail.sp, checked again by
+       ``make window``. One sigma: VOUT's over the model's mismatch set, in make budget
+       and model_error; the parts' root sum of squares printed beside it with their
+       correlation.
+     - Met on 4 samples (not yet in CI): at 7.5 us the samples read 0.960 / 0.973 /
+       0.956 / 0.960 of their offsets at 15 us (run MB3; 0.73-0.85 at 3 us, runs MB,
+       W0); the six corner runs meet every rail row with the new window (W1). Analysis
+       time a run 54-74 s at the corners and 75-81 s a sample, against 54-63 and
+       61-63 s before (W1, MB3, W0). make budget: 3 sigma 20.892 mV = 3 x 6.964 mV
+       (root sum of squares 19.603 mV, r = +0.31), worst 25.043 mV (run BU);
+       pytest: window.py on synthetic runs, the budget's refusal of a doubled or
+       swapped sigma.
 
 Runs
 ----
@@ -222,6 +240,20 @@ schematics; "schematic" means every block from its schematic.
 - **OPS**: the rail bench at ss_1v62_m40 with an operating-point start (no .ic on VOUT, G,
   NZ) on a copy of the tree: refused as unsettled (notes/failures.md).
 - **MC2**: ``make mc N=40`` with its window at 10-15 us (extracted).
+- **MB2** (2026-12-26): ``signoff sim signoff/arupump.toml rail --corner ss_1v62_m40
+  --at iload=100u --at t_win=15u --samples 4`` on the rail bench with its former 5 us
+  window (extracted): the four samples' records to 20 us.
+- **MB3** (2026-12-26): the same four samples and the nominal run on the rail bench with
+  its 2 us window, at its t_win of 7.5 us and at ``--at t_win=15u`` (extracted);
+  ``python -m arupump.window`` on the second.
+- **W0** (2026-12-26): the rail bench as it was before MB3 (3-8 us) with one line added
+  that prints ngspice's analysis time: ``signoff sim signoff/arupump.toml rail --samples
+  0`` (three corners, 0 and 100 uA) and the four samples of MB at ss_1v62_m40, 100 uA,
+  3 us (extracted): the cost before.
+- **W1** (2026-12-26): ``signoff sim signoff/arupump.toml rail --samples 0`` on the rail
+  bench of MB3 (extracted).
+- **BU** (2026-12-26): ``make budget CORNER=ss_1v62_m40`` after the budget took one sigma
+  (model bench, extracted regulator).
 - **L1**: ``signoff sim signoff/arupump.toml ctrl_bench`` (and ctrl_reset, ctrl_flow) at
   tt_1v80_27, and the two Icarus benches on a copy with
   tests/faults/ctrl_sync_clear_edge.patch applied.

@@ -348,10 +348,12 @@
   its own DC level; run OPS, nominal and 2 samples at ss): the nominal run drifted 2.6 mV
   between the window's halves and was refused; the DC point is not the clocked circuit's.
 - Fix: make mc takes its window at 10-15 us (t_win = 10u), where the offsets have settled.
-  The mismatch_yield row in CI keeps the rail bench's 3-8 us window, a bias toward 2.5 V of
+  The mismatch_yield row in CI kept the rail bench's 3-8 us window, a bias toward 2.5 V of
   about 20 % of each sample's offset that its margin covers. Run MC2 (make mc N=40 at 10 us,
   extracted regulator): mean +2.88 mV, sigma 4.82 mV, worst +13.56 mV (sample 34), 40 of 40
-  within +-50 mV (4.37 mV sigma and +12.45 mV worst at the 3-8 us window, run MC).
+  within +-50 mV (4.37 mV sigma and +12.45 mV worst at the 3-8 us window, run MC). Later the
+  rail bench's window moved to 7.5-9.5 us, which holds 0.95 of each offset (entry "rail bench:
+  the mismatch row's window held 0.8 of each offset" below), and make mc to 12-14 us.
 - Still open: the model's 6.96 mV is 1.44 times MC2's 4.82 mV, more than the 11 % sampling
   error of two 40-sample sets explains; the cause is not traced (signoff/pending
   model_sigma). The model's sigma is the larger, so its 3-sigma term in model_error and
@@ -412,3 +414,35 @@ E).
   without the slip, same corner, run M3). With the earlier start at the model's VOUT and a
   3-8 us window it read +102.61 mV and 0.488 mV.
 - Not run: the fault through `signoff run --only faults` (it reruns the row's corner only, ss).
+
+## rail bench: the mismatch row's window held 0.8 of each offset (rail bench at ss_1v62_m40, 100 uA, 4 samples, extracted regulator, 2026-12-26)
+- Symptom: the mismatch_yield row read each sample at the rail bench's 3-8 us window, which
+  holds 0.73-0.85 of its settled offset (run MB; again in run W0 on the same deck: -4.34 /
+  -1.15 / -0.32 / -3.30 mV against -5.47 / -1.35 / -0.44 / -4.32 mV at 15-20 us, run MB2).
+- Cause: each sample starts from the nominal circuit's settled state; it first moves the
+  wrong way, then settles on its own level with tau = 1.9-2.1 us (R(t) = A*exp(-t/tau),
+  A = 1.9-3.4; arupump.window on run MB3). A 5 us window from 3 us averages over that tail.
+- Fix: the window is 2 us (20 clock periods) from t_win = 7.5 us: read from the records of
+  four samples run to 17 us (run MB3), a 2 us window holds 0.95 of every offset from 7.3 us on;
+  the run at 7.5 us reads 0.960 / 0.973 / 0.956 / 0.960 of the offsets at 15 us (run MB3). The
+  settled check's limit went from 2 mV over 5 us to 0.8 mV over 2 us (the same 0.8 mV/us);
+  the six corner runs' halves differ by at most 0.009 mV and the samples' by 0.10 mV (runs
+  W1, MB3). Keeping 5 us would have needed a start at 6.2 us, a run to 11.2 us (MB2's
+  records). Cost, ngspice's analysis time in the run logs: 54.4-63.1 s a corner run and
+  60.7-62.6 s a sample before (runs to 8 us, run W0), 54.2-73.5 s and 74.9-80.6 s after (runs
+  to 9.5 us, runs W1, MB3). `make window` checks the start again after a change of the loop.
+
+## make budget: 3 sigma from 6.53 mV while the model bench printed 6.96 mV (make budget CORNER=ss_1v62_m40, 2026-12-25)
+- Symptom: the budget's 3-sigma total was 19.60 mV = 3 x 6.53 mV; the model bench and make mc
+  printed the model's sigma of VOUT as 6.96 mV, over the same 40-sample block set.
+- Cause: two estimates of one sigma. The budget took the root sum of squares of the divider
+  and amplifier parts' sigmas (1.46 and 6.37 mV), which assumes the parts uncorrelated; the
+  printed figure was VOUT's own sample standard deviation. Each sample's error is exactly the
+  sum of its parts, so the two differ by the parts' correlation over the set alone: r = +0.31
+  (p about 0.05 for uncorrelated parts in 40 samples; the parts come from different devices,
+  and no coupling between them is known: not traced).
+- Fix: one sigma, VOUT's over the set, in sigma3_mv, make budget and model_error (the same
+  estimate make mc takes of the whole circuit); the budget prints the parts' root sum of
+  squares and r beside it and refuses a record whose figures do not fit together. Run BU
+  (make budget CORNER=ss_1v62_m40 after the fix): 3 sigma 20.892 mV (root sum of squares
+  19.603 mV), predicted worst 25.043 mV (23.755 mV before), agreement 0.137 mV.
