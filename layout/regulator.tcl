@@ -12,17 +12,20 @@
 #   - one row of transistors, each generator cell in its own guard ring, ring tops aligned;
 #     the input pair (ABBA with a dummy at each end, one nf = 6 device sharing diffusion)
 #     and the PMOS mirror (M3 M4 between two dummies, nf = 4) sit at the left, next to the
-#     tail, then the pass device MP (40 fingers), the enable clamp, the replica, the two
-#     slew boosts and the enable level shifter;
+#     tail, then the pass device MP (40 fingers), the level shift's matched pair MLA and MLF
+#     (two of MP's fingers each, MLF in its own n-well on G2) with the hold MH and T's ramp
+#     (MTI, MTR), the enable clamp, the replica, the two slew boosts and the enable level
+#     shifter;
 #   - above the row, a channel of horizontal metal3 tracks, one a net; every source/drain
 #     stripe, gate group and guard ring rises to its net's track in metal2 (via2 at the
 #     track);
 #   - above the channel the passives: the divider's 25 res_high_po units interleaved top,
 #     bottom, top, ... with a dummy unit at each end (one generator array in one guard
-#     ring), CFF (two MIM units), Rz and Cc (nine MIM units); each comes down to its
-#     tracks in metal4 (via3 at the track).
-# Every port and the inner nets that benches probe or set (G, NZ, D1, S and the others) are
-# labelled on metal in the top cell.
+#     ring), CFF (two MIM units), VB's filter resistor (one res_high_po snake), CB (six MIM
+#     units), CT (one), Rz and Cc (five MIM units); each comes down to its tracks in metal4
+#     (via3 at the track).
+# Every port and the inner nets that benches probe or set (G, G2, VB, T, NZ, D1, S and the
+# others) are labelled on metal in the top cell.
 
 set OUT build/layout
 file mkdir $OUT
@@ -246,12 +249,25 @@ gap 3.0
 # Mirror: dummy, M3 (diode, D1), M4 (G), dummy, 2/10 each, sharing the VRES source stripe.
 mos xmirror $P 2 10 4 {D1 D1 VRES G G} {VRES D1 D1 VRES} VRES
 gap 3.0
-# Pass device: 40 fingers of 25/0.5, drains VOUT, sources VRES.
-mos xmp $P 25 0.5 40 [alt 40 VOUT VRES] [rep 40 G] VRES
+# Pass device: 40 fingers of 25/0.5, drains VOUT, sources VRES, gates G2.
+mos xmp $P 25 0.5 40 [alt 40 VOUT VRES] [rep 40 G2] VRES
+gap 3.0
+# Level shift: MLA and MLF side by side, one orientation (drain between two sources), each two
+# fingers of 25/0.5 like MP's; MLF's ring and well are G2's, apart from the VRES wells.
+mos xmla $P 25 0.5 2 {VRES G2 VRES} {VB VB} VRES
+gap 3.0
+mos xmlf $P 25 0.5 2 {G2 VSS G2} {G G} G2
+gap 3.0
+# hold MH (well on G2), T's ramp MTI from PB and its reset MTR
+mos xmh $P 1 0.5 1 {VB G2} {T} G2
+gap 3.0
+mos xmti $P 1 4 1 {T VRES} {PB} VRES
+gap 3.0
+mos xmtr $N 1 0.5 1 {T VSS} {ENI} VSS
 gap 3.0
 mos xmen $P 4 0.5 1 {G VRES} {ENH} VRES
 gap 3.0
-mos xmrep $P 1.25 0.5 1 {RP RS} {G} VRES
+mos xmrep $P 1.25 0.5 1 {RP RS} {G2} VRES
 gap 3.0
 mos xmpl $P 16 2 4 {RS VRES RS VRES RS} [rep 4 PB] VRES
 gap 3.0
@@ -317,7 +333,7 @@ set rowend $rowx
 
 # ---- the channel -------------------------------------------------------------------------
 # One metal3 track a net, 0.4 um wide (1.0 um for the supplies and the rail), above the row.
-set tracks {VSS VDD VRES VOUT G D1 S FB FBD VREF NBIAS EN ENI ENH X1 SA DA Y NL SC DC Z NU NL2 RP RS PB}
+set tracks {VSS VDD VRES VOUT G G2 D1 S FB FBD VREF NBIAS EN ENI ENH X1 SA DA Y NL SC DC Z NU NL2 RP RS PB VB T}
 set wide {VSS VDD VRES VOUT}
 set ychan [expr {$rowtop + 2.0}]
 set y $ychan
@@ -431,6 +447,43 @@ lassign [mimarray xcff 27.32 2 1 $px $ybar FBD VOUT] cx1 cx2 cright ctop
 pin FBD $cx1 $ybar m4
 set px [expr {$cright + 6.0}]
 
+# VB's filter: the schematic's eight 400 um res_high_po_0p35 units in series as one generator
+# snake of 40 fingers of 80 um (l = 3200 um; LVS merges the series units). Both ends lie at
+# the bottom: G2 at the left, VB at the right, each up to metal4 from its poly contact; the
+# ring (VSS) goes down from the middle of its bottom side.
+set geo [gencell xrlp sky130_fd_pr__res_high_po_0p35 {l 80 nx 40 snake 1}]
+lassign [dict get $geo ring] rx1 ry1 rx2 ry2
+set ox [gr [expr {$px - $rx1}]]
+set oy [gr [expr {$pbase - $ry1 + 1.0}]]
+place xrlp $ox $oy
+set ends [lsort -real -index 0 [dict get $geo xpolycontact]]
+if {[llength $ends] != 2} { error "VB filter: [llength $ends] end contacts" }
+foreach r $ends net {G2 VB} {
+    lassign $r x1 y1 x2 y2
+    set x [expr {$ox + ($x1 + $x2) / 2.0}]
+    set y [expr {$oy + ($y1 + $y2) / 2.0}]
+    mcon $x $y
+    stack14 $x $y
+    pin $net $x $y m4
+}
+set x [expr {$ox + ($rx1 + $rx2) / 2.0}]
+set y [expr {$oy + $ry1}]
+mcon $x $y
+stack14 $x $y
+pin VSS $x $y m4
+set px [expr {$ox + $rx2 + 4.0}]
+
+# CB: 6 units of 29.7 um, two columns of three (6 x 2 fF/um^2 x (29.7 + 0.15)^2 = 10.69 pF);
+# top plates VB, bottom plates VSS
+lassign [mimarray xcb 29.7 2 3 $px $ybar VB VSS] cx1 cx2 cright ctop
+pin VB $cx1 $ybar m4
+set px [expr {$cright + 6.0}]
+
+# CT: one 16 um unit (0.55 pF); top plate T, bottom plate VSS
+lassign [mimarray xct 16 1 1 $px $ybar T VSS] cx1 cx2 cright ctop
+pin T $cx1 $ybar m4
+set px [expr {$cright + 6.0}]
+
 # Rz: res_high_po_1p41, l = 3.13 um; its top contact (NZ) joins Cc's top-plate bar in
 # metal4, its bottom contact (G) goes down to the channel.
 set geo [gencell xrz sky130_fd_pr__res_high_po_1p41 {l 3.13}]
@@ -458,8 +511,8 @@ pin G {*}$rzg m4
 stack14 {*}$rznz
 set px [expr {$ox + $rx2 + 5.0}]
 
-# Cc: 9 units of 29.7 um (9 x 2 fF/um^2 x (29.7 + 0.15)^2 = 16.04 pF, as one 89.4 um unit)
-lassign [mimarray xcc 29.7 3 3 $px $ybarc NZ VOUT] ccx1 ccx2 ccright cctop
+# Cc: 5 units of 29.7 um in one row (5 x 2 fF/um^2 x (29.7 + 0.15)^2 = 8.91 pF)
+lassign [mimarray xcc 29.7 5 1 $px $ybarc NZ VOUT] ccx1 ccx2 ccright cctop
 # NZ: Rz's top contact to the bar in metal4
 R m4 [expr {[lindex $rznz 0] - 0.4}] [expr {$ybarc - 0.4}] [expr {$ccx1}] [expr {$ybarc + 0.4}]
 load $TOP
