@@ -479,7 +479,7 @@ lassign [mimarray xcb 29.7 2 3 $px $ybar VB VSS] cx1 cx2 cright ctop
 pin VB $cx1 $ybar m4
 set px [expr {$cright + 6.0}]
 
-# CT: one 16 um unit (0.55 pF); top plate T, bottom plate VSS
+# CT: one 16 um unit (2 fF/um^2 x (16 + 0.15)^2 = 0.52 pF); top plate T, bottom plate VSS
 lassign [mimarray xct 16 1 1 $px $ybar T VSS] cx1 cx2 cright ctop
 pin T $cx1 $ybar m4
 set px [expr {$cright + 6.0}]
