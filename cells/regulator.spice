@@ -55,9 +55,9 @@ XCB6 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 * hold: while T is low (EN low, and ~10-20 us after EN) VB is tied to G2, so VB follows the start-up
 * ramp of VRES instead of lagging it by 30 us. MH 1/0.5: carries only CB's charge; body on G2
 XMH VB T G2 G2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* T's ramp: MTI 1/4 from PB (a quarter of MPPB's 2/2: ~60 nA) into CT (one 16 um MIM unit, 0.55 pF):
-* ~0.1 V/us, MH off once T nears G2 - |Vth| (9-20 us after EN over the corners)
-XMTI T PB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* T's ramp: MTI 1/8 from PB (an eighth of MPPB's 2/2: ~30 nA) into CT (one 16 um MIM unit, 0.55 pF):
+* ~0.05 V/us, MH off once T nears G2 - |Vth| (13-40 us after EN over the corners), when VRES is up
+XMTI T PB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * MTR 1/0.5: ENI high (EN low) resets T to VSS
 XMTR T ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -261,7 +261,7 @@ gap 3.0
 # hold MH (well on G2), T's ramp MTI from PB and its reset MTR
 mos xmh $P 1 0.5 1 {VB G2} {T} G2
 gap 3.0
-mos xmti $P 1 4 1 {T VRES} {PB} VRES
+mos xmti $P 1 8 1 {T VRES} {PB} VRES
 gap 3.0
 mos xmtr $N 1 0.5 1 {T VSS} {ENI} VSS
 gap 3.0
