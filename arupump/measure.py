@@ -528,9 +528,10 @@ def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settl
 
 
 # the settle bench's nodes, in its record's order: the rail, the reservoir, the Miller node G and
-# the Rz-Cc node NZ, the flying capacitors' top plates, the pass gate G2, the level shift's filtered
-# bias VB and the hold timer TH (the regulator's net T)
-SETTLE_NODES = ("vout", "vres", "g", "nz", "t1", "t2", "g2", "vb", "th")
+# the Rz-Cc node NZ, the flying capacitors' top plates, the pass gate G2 and the level shift's
+# filtered bias VB (the hold timer T is not among them: it ramps on towards VRES for up to ~70 us,
+# and the settled start sets it at VRES, its end)
+SETTLE_NODES = ("vout", "vres", "g", "nz", "t1", "t2", "g2", "vb")
 
 
 def settle(t, *nodes, t_end, span, period, settle_mv, agree_mv):

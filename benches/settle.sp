@@ -1,9 +1,9 @@
 arupump settle: the whole circuit regulating at {iload}, run long from an EN-low start
 * The source of benches/settled.spice (make settled): the state of the circuit at a clock
 * edge after 50 us of regulation, which the rail, step and loop decks take as their .ic.
-* 50 us: the regulator's hold timer T releases VB 9-21 us after EN and then ramps on to VRES
-* (done by ~40 us at ff), and VB then settles on G2 with its 30 us low-pass; the agree check
-* below refuses a record whose nodes still move.
+* 50 us: the regulator's hold timer T releases VB 13-40 us after EN, once VRES is up, so VB has
+* followed G2 until then; the agree check below refuses a record whose nodes still move. T ramps
+* on towards VRES after that (to ~70 us at ff) and is not recorded: the other decks start it at VRES.
 * Start as the first circuit's rail bench did: EN low for 50 ns (the operating point is
 * solved with the synchroniser cleared, G clamped to VRES), VOUT and VRES from rough .ic
 * values; the loop has recovered within 2 mV by 25 us at every corner (run S1).
@@ -19,7 +19,7 @@ ILD 0 ldref {iload}
 XDUT vdd 0 clk en ibias vref vout vres fb fb arupump
 .ic v(vout)=2.5 v(vres)={2*vdd-0.35}
 .save v(vout) v(vres) v(xdut.xreg.g) v(xdut.xreg.nz) v(xdut.xpump.t1) v(xdut.xpump.t2)
-+ v(xdut.xreg.g2) v(xdut.xreg.vb) v(xdut.xreg.t)
++ v(xdut.xreg.g2) v(xdut.xreg.vb)
 .control
 set num_threads=1
 set wr_singlescale
@@ -33,8 +33,7 @@ let t1 = v(xdut.xpump.t1)
 let t2 = v(xdut.xpump.t2)
 let g2 = v(xdut.xreg.g2)
 let vb = v(xdut.xreg.vb)
-let th = v(xdut.xreg.t)
-wrdata settle.dat vout vres g nz t1 t2 g2 vb th
+wrdata settle.dat vout vres g nz t1 t2 g2 vb
 echo "t_end = 50e-6" > settle.par
 echo "span = 5e-6" >> settle.par
 echo "period = 100e-9" >> settle.par

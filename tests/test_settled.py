@@ -17,12 +17,12 @@ KW = dict(t_end=40e-6, span=5e-6, period=P, settle_mv=0.2, agree_mv=1.0)
 
 
 def record(t_stop=40e-6, drift=None):
-    """Nine nodes on a 100 ns-periodic ripple; values at t_end known. drift = (node, V)
+    """Eight nodes on a 100 ns-periodic ripple; values at t_end known. drift = (node, V)
     adds a ramp of that many volts over the last 5 us to one node."""
     t = np.linspace(0, t_stop, int(round(t_stop / (P / 20))) + 1)
     ph = (t / P) % 1.0
     base = {"vout": 2.5, "vres": 3.4, "g": 1.5, "nz": 1.51, "t1": 1.8, "t2": 3.41, "g2": 2.45,
-            "vb": 2.46, "th": 3.39}
+            "vb": 2.46}
     out = {}
     for i, (k, v) in enumerate(base.items()):
         out[k] = v + 1e-3 * (i + 1) * np.sin(2 * np.pi * ph)     # zero at every clock edge
