@@ -22,8 +22,10 @@
 #   make ctrl-tb                 ctrl's self-checking bench and reset test in Icarus
 #   make datasheet               doc/datasheet.md (generated) from the last signoff runs, make budget
 #                                and make mc, running those first where their outputs are absent
-#   make curves                  the datasheet's curves (generated PNGs in doc/) from signoff sim
-#                                runs at CURVE_CORNER
+#   make curves                  the datasheet's curves (generated PNGs in doc/): the loop bench's
+#                                from the last signoff run of signoff/arupump.toml (make signoff;
+#                                fails, naming it, where its runs are absent), the rest from
+#                                signoff sim runs at CURVE_CORNER
 #
 
 SHELL      := /bin/bash
@@ -279,21 +281,29 @@ build/mc/mc.txt:
 	test -s $@
 
 # The datasheet's curves (generated: doc/startup.png, load_step.png, loop_gain.png, ripple.png,
-# vres_load.png and their list doc/curves.json, by arupump/curves.py; commit them with it).
-# Two signoff sim calls at CURVE_CORNER, each into its own folder (a second call would empty
-# the first's): the whole-circuit benches at their rows' loads, and the pump bench at
-# CURVE_LOADS. Not a sign-off; each caption names its run and netlists.
-CURVE_CORNER := tt_1v80_27
-CURVE_LOADS  := 25u,50u,100u,175u,250u
+# vres_load.png, supply_rejection.png and their list doc/curves.json, by arupump/curves.py;
+# commit them with it). The loop bench's curves, loop_gain.png at CURVE_CORNER and
+# supply_rejection.png at the three corners and 0, 10 and 100 uA, are read from the runs of the
+# last sign-off, CURVE_SIGNOFF (build/signoff/arupump/spec/loop/, left by `signoff run
+# signoff/arupump.toml`, i.e. make signoff or make test): nine whole-circuit runs of about 5
+# CPU-minutes each, not simulated twice. make curves does not run them: it checks them first
+# and fails (exit 1, nothing written) when they are absent or incomplete, naming that command.
+# Two signoff sim calls at CURVE_CORNER, each into its own folder (a second call would empty the
+# first's), make the rest: rail, step and startup at their rows' loads, and the pump bench at
+# CURVE_LOADS. Each caption names its run and netlists; the signoff sim runs are not a sign-off.
+CURVE_CORNER  := tt_1v80_27
+CURVE_LOADS   := 25u,50u,100u,175u,250u
+CURVE_SIGNOFF := build/signoff/arupump
 curves: venv rtl layout
+	$(PY) -m arupump.curves --check --signoff $(CURVE_SIGNOFF) --corner $(CURVE_CORNER)
 	rm -rf build/curves
 	mkdir -p build/curves
-	signoff sim signoff/arupump.toml rail step startup loop --corner $(CURVE_CORNER) --samples 0 \
+	signoff sim signoff/arupump.toml rail step startup --corner $(CURVE_CORNER) --samples 0 \
 	  -j $(JOBS) --out build/curves/whole 2>&1 | tee build/curves/whole.log
 	signoff sim signoff/arupump.toml pump --corner $(CURVE_CORNER) --at iload=$(CURVE_LOADS) \
 	  --samples 0 -j $(JOBS) --out build/curves/pump 2>&1 | tee build/curves/pump.log
 	$(PY) -m arupump.curves --whole build/curves/whole --pump build/curves/pump \
-	  --corner $(CURVE_CORNER) --out doc
+	  --signoff $(CURVE_SIGNOFF) --corner $(CURVE_CORNER) --out doc
 
 clean:
 	rm -rf build
