@@ -255,6 +255,9 @@ budget: venv rtl layout
 # the error budget at BUDGET_CORNER and the mismatch histogram. arupump.datasheet fails, and
 # writes nothing, on a missing input, an unparsed line, a row without a value at one of its
 # corners (unless signoff/pending lists it) or a run whose inputs differ from HEAD's files.
+# Its supply rejection section reads the loop (and psr) runs of the same signoff runs, and
+# doc/supply_rejection.png must be the plot of those runs (doc/curves.json holds the sha256 of
+# each post.log it plotted): after a new signoff run, make curves before make datasheet.
 # After a change to the circuit, remove build/signoff/NAME (or rerun signoff) before it.
 BUDGET_CORNER := ss_1v62_m40
 DATASHEET_IN := build/signoff/arupump/spec/values.csv build/signoff/regulator/spec/values.csv \

@@ -11,6 +11,15 @@ Reads what the sign-off and the make targets left, and writes one Markdown file:
 - doc/design_notes.md, doc/curves.json (the curves of ``make curves``), the pins of
   cells/arupump.spice, the corners and rows of the locked limits and signoff/pending.
 
+Supply rejection: the supply_rejection row of each configuration that holds one (a project
+row; signoff/arupump.toml must): the worst tone (psr_db, psr_worst_khz) at each corner and
+load of the row and, per tone, the least VDD -> VOUT attenuation and the greatest VDD -> VRES
+gain over them, read from the post.log of each run folder of the row's bench in the same run
+(arupump.curves.supply_run: the tones of its psr.par); for the whole circuit also
+doc/supply_rejection.png, whose entry in doc/curves.json must hold the sha256 of each of those
+post.logs (the plot is of the same runs).  A run missing at a point of the row fails unless
+signoff/pending lists the row; a missing figure or tone, or a garbled post.log, fails.
+
 Electrical characteristics: for each row of the limits and each of its load points, the
 minimum, typical (the tt corner) and maximum over the corners where the row is set, the
 limit, signoff's status from table.md, the netlists simulated (read from the runs'
@@ -36,7 +45,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import crossings
+from . import crossings, curves
 from .waves import WaveError, read_figures
 
 GENERATOR = "arupump/datasheet.py"
@@ -96,9 +105,10 @@ BENCHES = {
     "rail": "whole circuit, VOUT over whole clock periods",
     "step": "whole circuit, 10 -> 100 -> 10 uA load steps",
     "startup": "whole circuit from rest, EN rising",
-    "loop": "whole circuit, tones injected at FB (transient), loop gain by DFT",
+    "loop": "whole circuit, tones injected at FB (transient), loop gain by DFT; supply tones on VDD",
     "pump": "ctrl, nolclk and pump, open loop (no regulator)",
     "reg": "drawn regulator alone, bias from its schematic, pump stand-in",
+    "psr": "drawn regulator alone, supply tones on VDD and twice them on a pump stand-in",
     "model": "error model against the whole circuit",
     "ctrl_bench": "ctrl's self-checking bench, RTL in Icarus",
     "ctrl_reset": "ctrl's reset test, RTL in Icarus",
@@ -107,8 +117,11 @@ BENCHES = {
 
 
 # benches whose post script prints figures into each run's post.log (the others print theirs
-# in run.log, and only their rows' figures are shown)
-POST_BENCHES = ("rail", "step", "startup", "loop", "pump", "reg")
+# in run.log, and only their rows' figures are shown); the supply benches' per-tone figures
+# (psr_<f>_db, vres_<f>_db) and psr_worst_khz are shown in the supply rejection section instead
+POST_BENCHES = ("rail", "step", "startup", "loop", "pump", "reg", "psr")
+# configuration -> the bench of its supply_rejection row (the section reads its runs)
+SUPPLY_BENCHES = {"arupump": "loop", "regulator": "psr"}
 UNITS = {"mv": "mV", "v": "V", "ma": "mA", "us": "us", "pc": "pC", "kohm": "kohm", "deg": "deg",
          "khz": "kHz", "db": "dB"}
 
@@ -413,7 +426,8 @@ def characteristics(name, limits, values_path, table_path, pending, root, config
                           f"{bench}: {sources[bench]}"])
     others = other_figures(folder / "spec", corner_names, typical, {r["figure"] for r in rows})
     run = {"command": command, "date": date, "commit": commit, "verdict": verdict,
-           "corners": corner_names, "report": report, "others": others}
+           "corners": corner_names, "typical": typical, "report": report, "others": others,
+           "folder": folder, "status": status, "rows": known, "sources": sources}
     return lines, run
 
 
@@ -447,8 +461,9 @@ def other_figures(spec_folder, corner_names, typical, row_figures):
             if load and re.fullmatch(r"0(\.0*)?", load):
                 load = "0"
             for name, value in read_post(run / "post.log").items():
-                if f"{bench}.{name}" in row_figures:
-                    continue
+                if f"{bench}.{name}" in row_figures or (bench in SUPPLY_BENCHES.values() and (
+                        curves.TONE_FIGURE.match(name) or name == "psr_worst_khz")):
+                    continue        # a row's, or in the supply rejection section
                 found.setdefault((bench, name, load), {})[corner] = value
     lines = []
     def order(item):
@@ -464,6 +479,77 @@ def other_figures(spec_folder, corner_names, typical, row_figures):
         lines.append([bench, name, where, fmt(min(vals)), fmt(by_corner.get(typical)), fmt(max(vals)), unit,
                       ", ".join(c for c in corner_names if c in by_corner)])
     return lines
+
+
+# ---- supply rejection --------------------------------------------------------------------
+
+def supply(name, run, pending, values_path):
+    """The supply_rejection row of a configuration and its runs: None where the configuration
+    holds no such row, else {row, bench, runs [(corner, at, SupplyRun or None)], reason}.  A
+    point without its run folder fails unless signoff/pending lists the row."""
+    row = run["rows"].get(curves.SUPPLY_ROW)
+    if row is None:
+        return None
+    bench = SUPPLY_BENCHES.get(name)
+    if bench is None or row["figure"] != f"{bench}.psr_db":
+        raise DatasheetError(f"row {row['name']} of {name}: figure {row['figure']!r}, the section reads "
+                             f"{bench}.psr_db ({GENERATOR})")
+    reason = pending_reason(pending, name, row["name"])
+    base = Path(run["folder"]) / "spec" / bench
+    out = []
+    for corner, at in points(row, run["corners"]):
+        load = dict(at).get("iload")
+        if load is None:
+            raise DatasheetError(f"row {row['name']} of {name}: no iload in its 'at'")
+        try:
+            folder = curves.point_folder(base, corner, load)
+            if folder is None and reason is None:
+                raise DatasheetError(f"{base}: no run folder of {corner} at {fmt_at(at)} for row "
+                                     f"{row['name']}, which signoff/pending does not list; rerun "
+                                     f"`signoff run signoff/{name}.toml`")
+            out.append((corner, at, None if folder is None else curves.supply_run(folder, corner, load)))
+        except curves.CurveError as e:
+            raise DatasheetError(str(e)) from None
+    got = [r for _, _, r in out if r is not None]
+    for r in got[1:]:
+        if r.freq_khz.tolist() != got[0].freq_khz.tolist():
+            raise DatasheetError(f"{r.folder}: tones {r.freq_khz.tolist()} kHz differ from "
+                                 f"{got[0].folder}'s {got[0].freq_khz.tolist()} kHz")
+    return {"row": row, "bench": bench, "runs": out, "reason": reason}
+
+
+def supply_tables(s):
+    """The worst tone per corner and load, and per tone the least attenuation and the greatest
+    VRES gain over the runs, with where."""
+    worst = []
+    for corner, at, r in s["runs"]:
+        if r is None:
+            worst.append([corner, fmt_at(at), "-", "-", f"open: {s['reason']}"])
+        else:
+            worst.append([corner, fmt_at(at), fmt(r.worst_db), fmt(r.worst_khz), r.folder.name])
+    got = [(corner, at, r) for corner, at, r in s["runs"] if r is not None]
+    tones = []
+    for i, f in enumerate(got[0][2].freq_khz if got else []):
+        c_a, at_a, r_a = min(got, key=lambda x: x[2].att_db[i])
+        c_v, at_v, r_v = max(got, key=lambda x: x[2].vres_db[i])
+        tones.append([f"{f:g}", fmt(r_a.att_db[i]), f"{c_a}, {fmt_at(at_a)}",
+                      fmt(r_v.vres_db[i]), f"{c_v}, {fmt_at(at_v)}"])
+    return worst, tones
+
+
+def supply_curve(curves_list, s, path):
+    """The entry of doc/supply_rejection.png, which must be the plot of the runs in `s`."""
+    entries = [c for c in curves_list if Path(c["png"]).name == curves.SUPPLY_PNG]
+    if len(entries) != 1:
+        raise DatasheetError(f"{path}: {len(entries)} entries for {curves.SUPPLY_PNG}, need one; run make curves")
+    digests = entries[0].get("post_logs")
+    if not isinstance(digests, dict):
+        raise DatasheetError(f"{path}: {curves.SUPPLY_PNG} has no post_logs; run make curves")
+    for _, _, r in s["runs"]:
+        if r is not None and digests.get(r.folder.name) != r.digest:
+            raise DatasheetError(f"{path}: {curves.SUPPLY_PNG} was not plotted from {r.folder}/post.log "
+                                 "(its sha256 differs or is absent); run make curves after the sign-off")
+    return entries[0]
 
 
 # ---- other inputs ------------------------------------------------------------------------
@@ -562,15 +648,15 @@ def read_curves(path, root):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as e:
         raise DatasheetError(f"{path}: {e}") from None
-    curves = data.get("curves") if isinstance(data, dict) else None
-    if not curves:
+    listed = data.get("curves") if isinstance(data, dict) else None
+    if not listed:
         raise DatasheetError(f"{path}: no 'curves'")
-    for c in curves:
+    for c in listed:
         for key in ("png", "caption"):
             if not isinstance(c.get(key), str):
                 raise DatasheetError(f"{path}: a curve has no {key!r}")
         need(Path(root) / c["png"], f"a curve listed in {path}")
-    return curves
+    return listed
 
 
 # ---- the document ------------------------------------------------------------------------
@@ -595,7 +681,13 @@ def document(a):
     need(root / "doc" / "regulator_layout.png", "the layout picture of make layout-png")
     crossings = read_crossings(a.readme)
     notes = read_notes(a.notes)
-    curves = read_curves(a.curves, root)
+    curves_list = read_curves(a.curves, root)
+    supplies = {"A": supply("arupump", main_run, pending, a.values),
+                "B": supply("regulator", core_run, pending, a.core_values)}
+    if supplies["A"] is None:
+        raise DatasheetError(f"{a.config}: no [[spec]] row {curves.SUPPLY_ROW}; the datasheet's supply "
+                             "rejection section reads its runs")
+    supply_png = supply_curve(curves_list, supplies["A"], a.curves)
     figs = core_run["report"].get("figures", {})
     for key in ("regulator.area_um2", "regulator.wiring_fF"):
         if key not in figs:
@@ -663,6 +755,53 @@ def document(a):
             o.append(table(["bench", "figure", "load", "min", "typ", "max", "unit", f"corners (run {tag})"],
                            run["others"]))
             o.append("")
+    o.append("## Supply rejection")
+    o.append("")
+    sa = supplies["A"]
+    row = sa["row"]
+    label = row.get("about", row["name"])
+    tones = next((r.freq_khz for _, _, r in sa["runs"] if r is not None), None)
+    span = (f"{len(tones)} tones from {tones[0]:g} to {tones[-1]:g} kHz" if tones is not None
+            else "its tones")
+    limit = f"{limit_text(row)} {row.get('unit', '')}".strip()
+    status = main_run["status"].get(label, "-") + (f" (signoff/pending: {sa['reason']})" if sa["reason"] else "")
+    o.append(f"The loop bench (run A, whole circuit) puts {span} on the IP's VDD pin, beside its own "
+             "tones at FB, and gives at each tone the attenuation from VDD to VOUT, 20 log10(|VDD tone| / "
+             "|VOUT tone|), positive where VOUT's tone is the smaller, and the gain from VDD to VRES "
+             "(arupump.measure.psr: Fourier integral of the record over whole periods of the lowest tone). "
+             f"Limit: {row['name']} (project row of signoff/arupump.toml, not locked), {label}: {limit} at "
+             f"every corner and load; signoff's status in run A: {status}.")
+    o.append("")
+    for tag, sup, run in (("A", sa, main_run), ("B", supplies["B"], core_run)):
+        if sup is None:
+            continue
+        worst, per_tone = supply_tables(sup)
+        bench = sup["bench"]
+        src = run["sources"].get(bench) or bench_netlists(Path(run["folder"]) / "spec", bench)
+        if tag == "B":
+            o.append(f"The drawn regulator alone (run B, bench {bench}: {BENCHES[bench]}; {src}), row "
+                     f"{sup['row']['name']} of signoff/regulator.toml ({limit_text(sup['row'])} "
+                     f"{sup['row'].get('unit', '')}, project row), signoff's status: "
+                     f"{run['status'].get(sup['row'].get('about', sup['row']['name']), '-')}.")
+            o.append("")
+        o.append(f"Worst tone at each corner and load (run {tag}, bench {bench}: psr_db and psr_worst_khz "
+                 "of each run's post.log):")
+        o.append("")
+        o.append(table(["corner", "load", "least attenuation VDD -> VOUT (dB)", "at tone (kHz)",
+                        f"run folder (run {tag}, spec/{bench}/)"], worst))
+        o.append("")
+        if per_tone:
+            o.append(f"Per tone, over the {sum(r is not None for *_, r in sup['runs'])} runs above "
+                     f"(run {tag}, psr_<f>_db and vres_<f>_db of each post.log):")
+            o.append("")
+            o.append(table(["tone (kHz)", "least attenuation VDD -> VOUT (dB)", "where",
+                            "greatest gain VDD -> VRES (dB)", "where"], per_tone))
+            o.append("")
+        if tag == "A":
+            o.append(f"![supply rejection]({curves.SUPPLY_PNG})")
+            o.append("")
+            o.append(supply_png["caption"])
+            o.append("")
     o.append("## Error budget (model)")
     o.append("")
     o.append(f"From `make budget CORNER={budget['corner']}` (the Python error model, arupump/model.py, "
@@ -707,7 +846,9 @@ def document(a):
     o.append("")
     o.append("## Curves")
     o.append("")
-    for c in curves:
+    for c in curves_list:
+        if Path(c["png"]).name == curves.SUPPLY_PNG:
+            continue        # in the supply rejection section
         rel = Path(c["png"]).name
         o.append(f"![{Path(rel).stem}]({rel})")
         o.append("")

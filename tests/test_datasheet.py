@@ -274,3 +274,142 @@ def test_table_cell_with_escaped_pipes(tmp_path):
                  "| Error: \\|systematic\\| + 3 sigma | at most 50 | 23.7 | mV | ss | 23.7 | 23.7 | met |\n"
                  "| Ripple | at most 15 | 2.3 | mV | ss | 1.1 | 2.3 | missed |\n")
     assert read_table(t) == {"Error: |systematic| + 3 sigma": "met", "Ripple": "missed"}
+
+
+# --- supply rejection ---------------------------------------------------------------------
+# runs/arupump/spec/loop/: the loop bench's supply figures at three corners, 0 and 100 uA (the
+# ss zero load in a folder named iload_0.0, as signoff names a load given by --at), 5 tones of
+# psr.par (20, 100, 200, 800, 2800 kHz); runs/regulator/spec/psr/: the psr bench at 100 uA.
+
+def section(text, head="## Supply rejection"):
+    i = text.index(head)
+    return text[i:text.index("\n## ", i + 1)]
+
+
+def table_rows(text, first_head):
+    """The rows of the Markdown table whose header starts with `first_head`."""
+    lines = text.splitlines()
+    start = next(i for i, ln in enumerate(lines) if ln.startswith(f"| {first_head} |"))
+    out = []
+    for ln in lines[start + 2:]:
+        if not ln.startswith("|"):
+            break
+        out.append([x.strip() for x in ln.strip("|").split("|")])
+    return out
+
+
+def test_supply_rejection_section(tmp_path):
+    code, text, err = run(tmp_path)
+    assert code == 0, err
+    s = section(text)
+    assert "5 tones from 20 to 2800 kHz" in s
+    assert "Limit: supply_rejection (project row of signoff/arupump.toml, not locked)" in s
+    assert ">= 20 dB at every corner and load; signoff's status in run A: met." in s
+    a, b = s.split("The drawn regulator alone")
+    # the worst tone per corner and load, in the row's order (corners, then loads)
+    assert [r[:4] for r in table_rows(a, "corner")] == [
+        ["tt_1v80_27", "0 uA", "22", "200"], ["tt_1v80_27", "100 uA", "23", "200"],
+        ["ss_1v62_m40", "0 uA", "20.5", "200"], ["ss_1v62_m40", "100 uA", "21", "200"],
+        ["ff_1v98_85", "0 uA", "24.5", "800"], ["ff_1v98_85", "100 uA", "25.5", "800"]]
+    assert table_rows(a, "corner")[2][4] == "ss_1v62_m40_iload_0.0"
+    # per tone, ascending: the least attenuation and the greatest VRES gain, and where
+    assert table_rows(a, "tone (kHz)") == [
+        ["20", "28", "ss_1v62_m40, 0 uA", "11.1", "ff_1v98_85, 100 uA"],
+        ["100", "21.5", "ss_1v62_m40, 0 uA", "10.2", "ff_1v98_85, 100 uA"],
+        ["200", "20.5", "ss_1v62_m40, 0 uA", "8.3", "ff_1v98_85, 100 uA"],
+        ["800", "24.5", "ff_1v98_85, 0 uA", "2.6", "ff_1v98_85, 100 uA"],
+        ["2800", "33", "ss_1v62_m40, 100 uA", "-3.5", "ff_1v98_85, 100 uA"]]
+    # the figure and its caption here, not again under Curves
+    assert "![supply rejection](supply_rejection.png)\n\nSupply rejection (test caption)." in a
+    assert "supply_rejection.png" not in section(text, "## Curves")
+    # the drawn regulator alone, its own row
+    assert "row supply_rejection of signoff/regulator.toml (>= 20 dB, project row), signoff's status: met" in b
+    assert [r[:4] for r in table_rows(b, "corner")] == [
+        ["tt_1v80_27", "100 uA", "28", "800"], ["ss_1v62_m40", "100 uA", "27.5", "800"],
+        ["ff_1v98_85", "100 uA", "27", "800"]]
+    assert table_rows(b, "tone (kHz)")[3] == ["800", "27", "ff_1v98_85, 100 uA", "5.5", "ff_1v98_85, 100 uA"]
+    # the project row in the characteristics, both configurations
+    r = rows_of(text)
+    assert r[("supply_rejection (project row)", "0 uA")] == ("20.5", "22", "24.5", "met")
+    assert r[("supply_rejection (project row)", "100 uA")] == ("21", "23", "25.5", "met")
+    assert rows_of(text, "B")[("supply_rejection (project row)", "100 uA")] == ("27", "28", "28", "met")
+    # the per-tone figures and the worst tone's frequency are not repeated among the others
+    assert not any(k[0] in ("loop", "psr") and k[1].startswith(("psr_", "vres_")) for k in others_of(text))
+    assert not any(k[0] == "psr" for k in others_of(text, "B"))
+
+
+def test_supply_missing_run_fails(tmp_path):
+    root, _ = project(tmp_path)
+    shutil.rmtree(tmp_path / "runs" / "arupump" / "spec" / "loop" / "ff_1v98_85_iload_100u")
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and text is None
+    assert "no run folder of ff_1v98_85 at 100 uA" in err and "signoff run signoff/arupump.toml" in err
+
+
+def test_supply_missing_run_of_a_pending_row_is_open(tmp_path):
+    root, git = project(tmp_path)
+    shutil.rmtree(tmp_path / "runs" / "arupump" / "spec" / "loop" / "ff_1v98_85_iload_100u")
+    with open(root / "signoff" / "pending", "a") as f:
+        f.write("arupump:spec:supply_rejection  the test's stand-in for an open row\n")
+    subprocess.run([*git, "commit", "-q", "-am", "pending"], check=True)
+    code, text, err = run(tmp_path, root=root)
+    assert code == 0, err
+    rows = table_rows(section(text), "corner")
+    assert rows[5] == ["ff_1v98_85", "100 uA", "-", "-", "open: the test's stand-in for an open row"]
+    assert rows[4][:3] == ["ff_1v98_85", "0 uA", "24.5"]
+
+
+@pytest.mark.parametrize("drop", ["vres_800k_db", "psr_2800k_db", "psr_worst_khz"])
+def test_supply_missing_figure_fails(tmp_path, drop):
+    root, _ = project(tmp_path)
+    post = tmp_path / "runs" / "arupump" / "spec" / "loop" / "ss_1v62_m40_iload_100u" / "post.log"
+    post.write_text("".join(ln for ln in post.read_text().splitlines(True) if not ln.startswith(drop + " ")))
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and text is None
+    assert f"ss_1v62_m40_iload_100u/post.log: no {drop}" in err
+
+
+def test_supply_garbled_post_log_fails(tmp_path):
+    root, _ = project(tmp_path)
+    post = tmp_path / "runs" / "regulator" / "spec" / "psr" / "tt_1v80_27_iload_100u" / "post.log"
+    post.write_text(post.read_text().replace("psr_200k_db = 30.5", "psr_200k_db = 30.5 dB"))
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and text is None
+    assert "tt_1v80_27_iload_100u/post.log:5" in err
+
+
+def test_supply_curve_of_other_runs_fails(tmp_path):
+    """doc/supply_rejection.png must be the plot of the runs the datasheet reads."""
+    root, _ = project(tmp_path)
+    post = tmp_path / "runs" / "arupump" / "spec" / "loop" / "tt_1v80_27_iload_100u" / "post.log"
+    post.write_text(post.read_text().replace("vres_20k_db = 7.1", "vres_20k_db = 7.2"))
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and text is None
+    assert "supply_rejection.png was not plotted from" in err and "run make curves" in err
+
+
+def test_supply_curve_absent_fails(tmp_path):
+    root, git = project(tmp_path)
+    listing = json.loads((root / "doc" / "curves.json").read_text())
+    listing["curves"] = [c for c in listing["curves"] if "supply" not in c["png"]]
+    (root / "doc" / "curves.json").write_text(json.dumps(listing))
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and "0 entries for supply_rejection.png" in err
+
+
+def test_supply_row_absent_or_without_value_fails(tmp_path):
+    root, _ = project(tmp_path)
+    values = tmp_path / "runs" / "arupump" / "spec" / "values.csv"
+    values.write_text("".join(ln for ln in values.read_text().splitlines(True)
+                              if not ln.startswith("supply_rejection,tt_1v80_27 iload=100u")))
+    code, text, err = run(tmp_path, root=root)
+    assert code == 1 and text is None
+    assert "row supply_rejection has no value at tt_1v80_27 100 uA" in err
+    # a configuration without the row: the section has nothing to read
+    root, _ = project(tmp_path / "b")
+    config = root / "signoff" / "arupump.toml"
+    config.write_text(config.read_text().split("# A project row")[0])
+    values = tmp_path / "b" / "runs" / "arupump" / "spec" / "values.csv"
+    values.write_text("".join(ln for ln in values.read_text().splitlines(True) if not ln.startswith("supply_rejection")))
+    code, text, err = run(tmp_path / "b", root=root)
+    assert code == 1 and "no [[spec]] row supply_rejection" in err

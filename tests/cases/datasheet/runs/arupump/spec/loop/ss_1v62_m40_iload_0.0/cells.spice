@@ -1,0 +1,5 @@
+* The cells of bench loop
+* regulator, extracted by Magic
+.subckt regulator A B
+.ends
+* nolclk

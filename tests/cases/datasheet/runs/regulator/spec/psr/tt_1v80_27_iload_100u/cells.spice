@@ -1,0 +1,3 @@
+* The cells of bench psr
+* regulator, extracted by Magic
+* divider

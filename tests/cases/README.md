@@ -35,7 +35,15 @@ writes a nominal run and mismatch samples (`rail.dat`, `rail.par`) whose offsets
 --samples N --at t_win=15u` leaves it; nothing of it is committed.
 
 `datasheet/` holds the hand-written inputs of `tests/test_datasheet.py`: `project/`
-a stand-in project root (top level, made-up limits, pending, a README with a crossings
-block, design notes, a curves list), `runs/` two signoff run folders (report.json,
-spec/values.csv in variants, spec/table.md, each bench's cells.spice), and `make/`
-stand-ins for the outputs of `make budget` and `make mc`.
+a stand-in project root (top level, made-up limits, a supply_rejection project row in
+each stand-in configuration, pending, a README with a crossings block, design notes, a
+curves list whose supply_rejection.png entry holds the sha256 of each loop run's post.log),
+`runs/` two signoff run folders (report.json, spec/values.csv in variants, spec/table.md,
+each bench's cells.spice; `spec/loop/` at three corners and 0 and 100 uA and `spec/psr/` at
+three corners and 100 uA with a psr.par of five tones and known per-tone figures, which
+`tests/test_datasheet.py` states), and `make/` stand-ins for the outputs of `make budget`
+and `make mc`.
+
+`tests/test_curves.py` writes its supply-rejection runs (the loop bench's psr.par, post.log
+with known figures per tone at three corners and two loads, cells.spice) into a temporary
+folder laid out as `signoff run` leaves them; nothing of it is committed.

@@ -8,3 +8,4 @@
 | ctrl self-checking bench: failures | at most 0 | 0 |  | tt_1v80_27 | 0 | 0 | met |
 | Error model against the whole circuit | at most 10 | - | mV | - | - | - | not measured |
 | ripple_stretch | at most 5 | 2.3 | mV | ss_1v62_m40 iload=100u | 1.1 | 2.3 | met (stretch) |
+| Supply rejection: worst tone, VDD to VOUT | at least 20 | 20.5 | dB | ss_1v62_m40 iload=0 | 20.5 | 25.5 | met |
