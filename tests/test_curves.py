@@ -261,3 +261,31 @@ def test_check_without_signoff_runs_fails(tmp_path):
     assert r.returncode == 1
     assert "loop.dat: no such file" in r.stderr
     assert list(out.iterdir()) == []
+
+
+def test_main_writes_supply_curve_and_digests(tmp_path, monkeypatch):
+    """main with the waveform curves left out: the PNG, its caption (run folder, date, netlists,
+    limit) and the sha256 of each post.log it plotted in curves.json."""
+    import hashlib
+    import json
+    supply_set(tmp_path / "signoff")
+    out = tmp_path / "doc"
+    out.mkdir()
+    monkeypatch.setattr(curves, "CURVES", ())
+    code = curves.main(["--whole", str(tmp_path / "none"), "--pump", str(tmp_path / "none"),
+                        "--signoff", str(tmp_path / "signoff"), "--corner", "tt_1v80_27", "--out", str(out),
+                        "--limits", str(ROOT / "signoff" / "arupump.limits.toml"),
+                        "--config", str(ROOT / "signoff" / "arupump.toml"), "--root", str(ROOT)])
+    assert code == 0
+    png = out / "supply_rejection.png"
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    (entry,) = json.loads((out / "curves.json").read_text())["curves"]
+    assert entry["png"] == str(png)
+    cap = entry["caption"]
+    assert f"`signoff sim` runs in {tmp_path / 'signoff'} of " in cap
+    assert "extracted regulator (Magic), the rest schematic" in cap
+    assert "at least 20 dB (project row, signoff/arupump.toml)" in cap
+    loop = tmp_path / "signoff" / "spec" / "loop"
+    assert entry["post_logs"] == {d.name: hashlib.sha256((d / "post.log").read_bytes()).hexdigest()
+                                  for d in loop.iterdir()}
+    assert len(entry["post_logs"]) == 6
