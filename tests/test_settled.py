@@ -123,7 +123,7 @@ def test_garbled_line_fails(tmp_path):
 def test_committed_table_matches_its_header():
     # benches/settled.spice: the values in its header are the ones its .params give
     text = (ROOT / "benches" / "settled.spice").read_text()
-    rows = re.findall(r"^\* (\w+_\w+_\w+)\s+(\S+)\s+" + r"\s+".join([r"(\S+)"] * 6) + r"\s*$", text, re.M)
+    rows = re.findall(r"^\* (\w+_\w+_\w+)\s+(\S+)\s+" + r"\s+".join([r"(\S+)"] * len(settled.NODES)) + r"\s*$", text, re.M)
     assert len(rows) == 9
     vdds = dict(settled.corners(LIMITS))
     loads = {name: x for name, _, x in settled.LOADS}
