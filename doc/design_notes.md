@@ -82,6 +82,30 @@ gm/I ~ 19/V, the thick-oxide slope factor n ~ 2). At 152.5 uA, V_SG = 0.97 V (tt
 (V_SD 138 mV, DC loop gain 67 dB) and with VRES = 2.55 V (V_SD 47 mV, 47 dB); at
 VRES = 2.50 V it is in dropout.
 
+**Level shift MLA/MLF (supply rejection, design review P1).** Without it, above the dominant
+pole Cc holds MP's gate to the quiet VOUT, so MP's V_SG takes all of VRES's tone (VRES carries
+about twice VDD's below 1 MHz) and the rail passed VDD's tones on at -4 to +4 dB (runs L1, P1).
+MP's gate is now G2, and between G (the Miller node, Rz + Cc to VOUT, unchanged) and G2 sit two
+matched PMOS in series, VRES -> MLA -> G2 -> MLF -> VSS: MLA's gate is VB, MLF's gate G. One
+current, one size, one V_SG (MLF in its own n-well on G2, so no body effect):
+VRES - VB = G2 - G, hence V_SG(MP) = VRES - G2 = VB - G. With VB quiet, G alone sets the pass
+current and G2 moves with VRES. VB is G2 low-passed (eight res_high_po_0p35 units, 2.97 Mohm,
+into CB = 10.6 pF: 30 us, 5 kHz), so at DC V_SG(MLA) = V_SG(MP): MLA sits at MP's density
+(50/0.5 against 1000/0.5: I0 = I_MP/20 = 2.6-7.6 uA from 0 to 100 uA) and stays saturated
+(V_SD(MLA) = V_SG(MP) > V_ov). Below the filter's corner the level shift is a divider (G2
+takes half of VRES's tone), where the loop gain is large. Limits of the tracking: G2's load to
+the quiet side (MP's gate-drain capacitance) against the pair's 1/gm, and VB's residual tone.
+The AC model (averaged pump) gave 22.2-27 dB over the corners and loads, the psr bench
+(regulator alone, extracted, run PSX) 22.6-25.5 dB and the whole circuit (loop bench, run LP1)
+23.1-24.4 dB. Side effect: with G2 following VRES, the pump's Rp no longer degenerates MP
+(gm_eff was gm2/(1 + gm2 Rp)), so p2 rises from 120-155 kHz to ~0.9-1.8 MHz; Cc went from 16 to
+8.8 pF (five 29.7 um units) for a crossover of 103-210 kHz with PM 83-98 deg (LP1). G now sits
+one V_SG lower than before (G = VRES - 2 V_SG(MP)): 0.74 V at ss, 100 uA, against the pair's
+source at 0.25 V (settle bench, run ST2).
+*Start-up hold.* VB's 30 us would lag VRES's start-up ramp: MH (1/0.5, gate T) ties VB to G2
+while T is low; MTR resets T while EN is low, and MTI (1/8 from PB, ~30 nA into CT = 0.55 pF,
+~0.05 V/us) lets MH go once T nears G2 - |Vth|, 13-40 us after EN, when VRES is up.
+
 **Nulling resistor Rz.** Rz = 1/gm(MP) at 52.5 uA, typical: gm = 0.995 mS (op point of MP
 alone at tt, I_D = 52.5 uA, V_SD = 0.5 V), so 1/gm = 1005 ohm. res_high_po_1p41:
 R = R_head + 326 ohm/sq (l + 0.247)/1.41 with R_head ~ 220 ohm; l = 3.13 um gives ~1.0 kohm at
