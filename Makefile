@@ -49,7 +49,7 @@ N          ?= 40
 # Benches of `make sim`: one signoff sim call runs each at the corner, every row at its own
 # loads (rail at 0 and 100 uA, loop at 0, 10 and 100 uA, pump at 175 uA), JOBS runs at a
 # time, each run in its own folder under build/sim/CORNER/runs/spec/BENCH/; a second call
-# runs the drawn regulator's own bench reg (signoff/regulator.toml) into build/sim/CORNER/reg/,
+# runs the drawn regulator's own benches reg and psr (signoff/regulator.toml) into build/sim/CORNER/reg/,
 # and a third the model bench loop_model on the schematic (it probes the pass device's
 # small-signal parameters by name, which an extraction renumbers) into build/sim/CORNER/model/.
 SIM_BENCHES := pump rail step startup loop
@@ -93,7 +93,7 @@ sim: venv rtl layout
 	status=0; \
 	signoff sim signoff/arupump.toml $(SIM_BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
 	  --out build/sim/$(CORNER)/runs 2>&1 | tee build/sim/$(CORNER)/sim.log || status=$$?; \
-	signoff sim signoff/regulator.toml reg --corner $(CORNER) --samples 0 -j $(JOBS) \
+	signoff sim signoff/regulator.toml reg psr --corner $(CORNER) --samples 0 -j $(JOBS) \
 	  --out build/sim/$(CORNER)/reg 2>&1 | tee -a build/sim/$(CORNER)/sim.log || status=$$?; \
 	signoff sim signoff/arupump.toml loop_model --schematic --corner $(CORNER) --samples 0 \
 	  --out build/sim/$(CORNER)/model 2>&1 | tee -a build/sim/$(CORNER)/sim.log || status=$$?; \
