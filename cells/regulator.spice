@@ -52,13 +52,21 @@ XCB3 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCB4 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCB5 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCB6 VB VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
-* hold: while T is low (EN low, and ~10-20 us after EN) VB is tied to G2, so VB follows the start-up
-* ramp of VRES instead of lagging it by 30 us. MH 1/0.5: carries only CB's charge; body on G2
-XMH VB T G2 G2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold: while H is low (EN low, and 20-35 us after EN) VB is tied to G2, so VB follows the start-up
+* ramp of VRES instead of lagging it by 30 us (a lag of VB below G2 would turn MLA hard on and load
+* VRES). MH 1/0.5: carries only CB's charge; body on G2. H is T through two inverters on VRES, so MH
+* is fully on (gate at VSS) until T crosses about VRES/2 and then fully off, whatever G2 is
+XMH VB H G2 G2 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * T's ramp: MTI 1/8 from PB (an eighth of MPPB's 2/2: ~30 nA) into CT (one 16 um MIM unit, 0.55 pF):
-* ~0.05 V/us, MH off once T nears G2 - |Vth| (13-40 us after EN over the corners), when VRES is up
+* ~0.05 V/us, so the hold ends 20-35 us after EN (or after power-up with EN high), VRES and VOUT settled
 XMTI T PB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* the two inverters T -> HB -> H on VRES: 1/4 devices, so the first passes at most ~1 uA while T
+* ramps through its threshold
+XMHP1 HB T VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN1 HB T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHP2 H HB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN2 H HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MTR 1/0.5: ENI high (EN low) resets T to VSS
 XMTR T ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

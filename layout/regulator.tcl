@@ -258,12 +258,21 @@ mos xmla $P 25 0.5 2 {VRES G2 VRES} {VB VB} VRES
 gap 3.0
 mos xmlf $P 25 0.5 2 {G2 VSS G2} {G G} G2
 gap 3.0
-# hold MH (well on G2), T's ramp MTI from PB and its reset MTR
-mos xmh $P 1 0.5 1 {VB G2} {T} G2
+# hold MH (well on G2), T's ramp MTI from PB, its reset MTR, and the two inverters T -> HB -> H
+# on VRES that drive MH's gate
+mos xmh $P 1 0.5 1 {VB G2} {H} G2
 gap 3.0
 mos xmti $P 1 8 1 {T VRES} {PB} VRES
 gap 3.0
 mos xmtr $N 1 0.5 1 {T VSS} {ENI} VSS
+gap 3.0
+mos xmhp1 $P 1 4 1 {HB VRES} {T} VRES
+gap 3.0
+mos xmhn1 $N 1 4 1 {HB VSS} {T} VSS
+gap 3.0
+mos xmhp2 $P 1 4 1 {H VRES} {HB} VRES
+gap 3.0
+mos xmhn2 $N 1 4 1 {H VSS} {HB} VSS
 gap 3.0
 mos xmen $P 4 0.5 1 {G VRES} {ENH} VRES
 gap 3.0
@@ -333,7 +342,7 @@ set rowend $rowx
 
 # ---- the channel -------------------------------------------------------------------------
 # One metal3 track a net, 0.4 um wide (1.0 um for the supplies and the rail), above the row.
-set tracks {VSS VDD VRES VOUT G G2 D1 S FB FBD VREF NBIAS EN ENI ENH X1 SA DA Y NL SC DC Z NU NL2 RP RS PB VB T}
+set tracks {VSS VDD VRES VOUT G G2 D1 S FB FBD VREF NBIAS EN ENI ENH X1 SA DA Y NL SC DC Z NU NL2 RP RS PB VB T H HB}
 set wide {VSS VDD VRES VOUT}
 set ychan [expr {$rowtop + 2.0}]
 set y $ychan
