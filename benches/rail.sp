@@ -41,10 +41,12 @@ XDUT vdd 0 clk en ibias vref vout vres fb fb arupump
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* maximum step 1 ns: at tt, 100 uA it gives error 4.193 mV and ripple 1.656 mV against
-* 4.175 and 1.655 mV at 0.5 ns (signoff sim of 2026-12-25)
+* maximum step 2 ns: with the level-shifted regulator (extracted) it gives error 3.3388 /
+* 6.6167 mV, ripple 0.4795 / 0.5804 mV and supply 0.4053 / 0.4002 mA at tt / ss, 100 uA, against
+* 3.3375 / 6.6158 mV, 0.4741 / 0.5705 mV and 0.4103 / 0.4049 mA at 1 ns (run REF2, signoff sim of
+* 2026-12-26), in 15-35 % less time; 1 ns had agreed with 0.5 ns within 0.02 mV (run REF)
 let rail_t1 = rail_t0 + 2u
-tran 0.5n $&rail_t1 0 1n
+tran 0.5n $&rail_t1 0 2n
 * the run's analysis time (CPU seconds) in its log, for CI's time budget
 rusage time
 let vout = v(vout)
