@@ -140,4 +140,46 @@ XMP1 X1 ENH VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.
 XMP2 ENH X1 VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * G clamp 4/0.5: on while EN is low (ENH = 0), holds G at VRES so MP is off
 XMEN G ENH VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- start-up: output slew limit and start pull-down (a clean start, design review P2) -----
+* After EN rises the rail may rise at most s* = I_b/(a b C_s) = 2 uA/(2 x 2 x 2 pF) ~ 0.25 V/us:
+* slower than the pump lifts VRES under 100 uA at ss (the pass device stays out of dropout, so G
+* is not wound down behind the ramping pump), and slow enough that CFF's lead on FB stays under
+* the up boost's trip. C_s carries C_s dVOUT/dt into SR; the diode MSD and MX (x a) copy it into
+* the PMOS mirror MPD/MPO2 (x b), which faces the threshold sink MNS at KN; only the excess goes
+* into the diode MKN and, 40 times, through MKM into the up boost's PMOS mirror (MPW/MPUP), which
+* lifts G. While the limit acts, MYS holds the down boost's comparator output Y low.
+* Holding the rail at s* takes Cc s* ~ 4 uA out of G (VRES steady): the start pull-down MNG
+* gives up to 8.8 uA while FB is far under VREF and fades near it (the down boost fades above
+* ~200 uA of pass current through its replica, at the 100 uA load already while ramping).
+* In regulation, load steps and ripple SR sits below MSD's conduction, KN and DN at VSS, and
+* nothing here draws current.
+* C_s: PMOS 50/13.6 (two 25 um fingers, the pass device's height) in accumulation: gate on VOUT,
+* well and both stripes on SR (0.3-0.6 V); ~2 pF (680 um^2 at ~2.9 fF/um^2) for every VOUT above
+* SR - 0.2 V. An NMOS gate cap is in depletion up to VOUT ~ SR + Vt, where the rail rose unlimited
+XMCS SR VOUT SR SR sky130_fd_pr__pfet_g5v0d10v5 W=50 L=13.6 nf=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* reset 1/0.5 on ENI: SR at VSS while EN is low (VOUT falling would pull SR below VSS)
+XMSR SR ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode 2/1, low Vt: SR rises only 0.3-0.6 V before it conducts (a g5v0d10v5 diode let the rail
+* rise ~1 V unlimited); SR stays under 1 V, so a 1.8 V device; MX 4/1 copies it twice (a = 2)
+XMSD SR SR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMX PD SR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS mirror on VDD 4/2 -> 8/2 (b = 2) into KN
+XMPD PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO2 KN PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* threshold 16/2 from NBIAS = 2 uA (as the bias diode): s* ~ 0.25 V/us; 20/2 (0.31 V/us) still
+* starts clean at ss, 24/2 (0.38 V/us) let the pump fall behind there (notes/failures.md)
+XMNS KN NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* excess diode 1/1; MKM 40/1 = 40 x the excess into NU (lifts G by 320 uA per V/us above s*)
+XMKN KN KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKM NU KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 20/1 on Y: 20 x the excess beats the 0.25 uA that MPO can set against MNY at most
+XMYS Y KN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* start pull-down: MPO3 8/2 copies MA's current (DA: 0.03 uA at balance, 0.5 uA while VREF - FB
+* is well over 2.8 n U_T) into DN against MNT, 1/4 from NBIAS = 0.0625 uA (twice MA's current at
+* balance, so DN is at VSS in regulation)
+XMPO3 DN DA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNT DN NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode 1/1; MNG 20/1 pulls 20 x (I_MA - 0.0625 uA), up to 8.8 uA, out of G (MNG 40/1 overshot at ss)
+XMND DN DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNG G DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends regulator

@@ -13,9 +13,10 @@
 #     the input pair (ABBA with a dummy at each end, one nf = 6 device sharing diffusion)
 #     and the PMOS mirror (M3 M4 between two dummies, nf = 4) sit at the left, next to the
 #     tail, then the pass device MP (40 fingers), the level shift's matched pair MLA and MLF
-#     (two of MP's fingers each, MLF in its own n-well on G2) with the hold MH and T's ramp
-#     (MTI, MTR), the enable clamp, the replica, the two slew boosts and the enable level
-#     shifter;
+#     (two of MP's fingers each, MLF in its own n-well on G2) with the hold MH, T's ramp
+#     (MTI, MTR) and the hold's two inverters, the enable clamp, the replica, the two slew
+#     boosts, the enable level shifter, and at the right end the start-up slew limit (its
+#     sense capacitor, a PMOS in accumulation, first) and start pull-down;
 #   - above the row, a channel of horizontal metal3 tracks, one a net; every source/drain
 #     stripe, gate group and guard ring rises to its net's track in metal2 (via2 at the
 #     track);
@@ -338,11 +339,41 @@ gap 4.0
 mos xmip sky130_fd_pr__pfet_01v8 1 0.15 1 {ENI VDD} {EN} VDD 1
 gap 3.0
 mos xmin sky130_fd_pr__nfet_01v8 0.5 0.15 1 {ENI VSS} {EN} VSS 1
+# start-up: output slew limit and start pull-down (cells/regulator.spice, its own section)
+gap 3.0
+# sense capacitor: a PMOS in accumulation, gate on VOUT, both stripes and the well on SR
+mos xmcs $P 25 13.6 2 {SR SR SR} [rep 2 VOUT] SR
+gap 3.0
+mos xmsr $N 1 0.5 1 {SR VSS} {ENI} VSS
+gap 2.0
+mos xmsd sky130_fd_pr__nfet_01v8_lvt 2 1 1 {SR VSS} {SR} VSS
+gap 2.0
+mos xmx sky130_fd_pr__nfet_01v8_lvt 4 1 1 {PD VSS} {SR} VSS
+gap 3.0
+mos xmpd $P 4 2 1 {PD VDD} {PD} VDD
+gap 3.0
+mos xmpo2 $P 8 2 1 {KN VDD} {PD} VDD
+gap 3.0
+mos xmns $N 16 2 1 {KN VSS} {NBIAS} VSS
+gap 2.0
+mos xmkn $N 1 1 1 {KN VSS} {KN} VSS
+gap 2.0
+mos xmkm $N 10 1 4 [alt 4 NU VSS] [rep 4 KN] VSS
+gap 2.0
+mos xmys $N 10 1 2 {Y VSS Y} {KN KN} VSS
+gap 3.0
+mos xmpo3 $P 8 2 1 {DN VDD} {DA} VDD
+gap 3.0
+mos xmnt $N 1 4 1 {DN VSS} {NBIAS} VSS
+gap 2.0
+mos xmnd $N 1 1 1 {DN VSS} {DN} VSS
+gap 2.0
+mos xmng $N 10 1 2 {G VSS G} {DN DN} VSS
 set rowend $rowx
 
 # ---- the channel -------------------------------------------------------------------------
 # One metal3 track a net, 0.4 um wide (1.0 um for the supplies and the rail), above the row.
-set tracks {VSS VDD VRES VOUT G G2 D1 S FB FBD VREF NBIAS EN ENI ENH X1 SA DA Y NL SC DC Z NU NL2 RP RS PB VB T H HB}
+set tracks {VSS VDD VRES VOUT G G2 D1 S FB FBD VREF NBIAS EN ENI ENH X1 SA DA Y NL SC DC Z NU NL2 RP RS PB VB T H HB SR PD KN DN}
 set wide {VSS VDD VRES VOUT}
 set ychan [expr {$rowtop + 2.0}]
 set y $ychan
