@@ -20,11 +20,16 @@ XMA2 W2 VRES T2 W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 * the well's charge
 XMB1 W1 T1 VRES W1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 XMB2 W2 T2 VRES W2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
-* estimate: n-well to substrate of each well (~60 x 14 um for the 46 fingers, ~0.1 fF/um^2
-* and ~0.3 fF/um of edge, rounded up; the kit has no n-well/substrate diode model)
-CW1 W1 VSS 150f
-* estimate: as CW1
-CW2 W2 VSS 150f
+* n-well to substrate of each well: the kit's junction sky130_fd_pr__model__parasitic__diode_ps2nw,
+* a diode .model of the kit's ngspice library, called through the subcircuit of models/ps2nw.spice,
+* which also sets its corner multipliers (signoff/arupump.toml includes both). Area and perimeter
+* from the kit's Magic generator: MP (24), MA (20) and MB (2 fingers of 10/0.5), each drawn in its
+* guard ring, are 21.25, 18.09 and 3.87 um wide and 12.97 um tall, n-well to the ring's edge; side
+* by side in one well 43.2 x 13.0 um: 560 um^2, 112 um (115 fF at 0 V and 62 fF at 3 V reverse
+* at tt in the model, against the 150 fF estimate it replaces)
+XDW1 VSS W1 sky130_fd_pr__model__parasitic__diode_ps2nw area=560 perim=112
+* as XDW1
+XDW2 VSS W2 sky130_fd_pr__model__parasitic__diode_ps2nw area=560 perim=112
 
 * flying caps: 40 pF each, 20 units of 31.5 um (2.0 pF): Rp = 1/(2 f C) = 1.25 kohm at 10 MHz
 * (1.40 kohm at cap low); top plate (c0) on T1/T2, bottom plate (met3) on the driven PA/PB
@@ -33,7 +38,11 @@ XC2 T2 PB sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=20
 * reservoir: 100 pF, 50 units: ripple ~ I/(2 f (C + CRES)) ~ 70 mV p-p at 175 uA, cap low; bottom on VSS
 XCRES VRES VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=50
 
-* deep n-well of the NMOS pair (about 30 x 25 um) to substrate, reverse biased by VDD
+* deep n-well of the NMOS pair to substrate, reverse biased by VDD: about 30 x 25 um (the 16
+* fingers of 10/1 in the generator's guard ring are 22.6 x 12.6 um, with the n-well ring and
+* the kit's spacings around the isolated p-well, rounded up). The isolated p-well to deep n-well
+* junction (the kit's pw2dn) sits at zero bias, both on VDD, and is not instanced; the n+ to
+* p-well junctions are the NMOS's own (ad, as)
 XDDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=750 perim=110
 
 * estimate: met3 bottom plate to substrate, 20000 um^2 at ~0.013 fF/um^2 plus fringe
