@@ -206,13 +206,82 @@ def step(t, vout, vdiff, *, t_up, t_down, t_end, period, t_base, settle_mv):
     }
 
 
-def startup(t, vout, pa, pb, *, t_en, vnom, band_pct, hold, dis_t0, dis_t1, t_end):
-    """Start-up from EN rise, and the plates while EN is low.
+def first_band_entry(t, v, lo, hi, t_from, t_stop):
+    """Time of the first entry of v into [lo, hi] in [t_from, t_stop] (t_from itself
+    when v is already inside there), interpolated on the crossed edge."""
+    k0 = np.searchsorted(t, t_from, "left")
+    k1 = np.searchsorted(t, t_stop, "right")
+    v0 = np.interp(t_from, t, v)
+    if lo <= v0 <= hi:
+        return t_from
+    inside = np.flatnonzero((v[k0:k1] >= lo) & (v[k0:k1] <= hi)) + k0
+    if inside.size == 0:
+        raise NotSettled(f"not settled: vout never enters [{lo:.6g}, {hi:.6g}] V "
+                         f"between {t_from:g} and {t_stop:g} s")
+    k = inside[0]
+    tp, vp = (t_from, v0) if k == k0 else (t[k - 1], v[k - 1])
+    edge = lo if vp < lo else hi
+    return tp + (edge - vp) / (v[k] - vp) * (t[k] - tp)
+
+
+def time_outside(t, v, lo, hi, a, b, what="window"):
+    """Time the linear record of v spends outside [lo, hi] within [a, b]."""
+    ts, vs = clip(t, v, a, b, what)
+    return time_above(ts, vs, hi) + time_above(ts, -vs, -lo)
+
+
+def period_mean(t, v, a, b, period, what="window"):
+    """Mean of the linear record of v over the clock period ending at each point of a
+    grid of period/20 steps on [a + period, b] (the pump's ripple repeats each clock
+    period, so this mean follows VOUT's level without it). Exact for the linear record
+    at the grid points. Returns (grid, means)."""
+    if not period > 0:
+        raise MeasureError(f"{what}: period {period!r} is not positive")
+    if b - a < 2 * period:
+        raise MeasureError(f"{what}: [{a:g}, {b:g}] s holds fewer than two periods of {period:g} s")
+    check_cover(t, a, b, SLACK * period, what)
+    n = int(math.floor((b - a - period) / (period / 20) + SLACK))
+    grid = a + period + (period / 20) * np.arange(n + 1)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+
+    def integral(x):
+        k = np.clip(np.searchsorted(t, x, "right") - 1, 0, len(t) - 2)
+        vx = np.interp(x, t, v)
+        return area[k] + 0.5 * (v[k] + vx) * (x - t[k])
+
+    return grid, (integral(grid) - integral(grid - period)) / period
+
+
+def band_exit(t, vout, *, t_from, t_stop, vnom, band_mv, hold, period, what):
+    """First entry of vout's clock-period mean into vnom +- band_mv after t_from, and
+    the time that mean then spends outside the band up to t_stop (0 for a start that
+    enters once and stays). The ripple is left out (it crosses an edge many times
+    while the level approaches it); a sag or an overshoot of more than a period is
+    counted in full. The peaks, ripple included, are the overshoot figures.
+
+    The window must run at least `hold` past the first entry, or a later exit could
+    fall outside it. Returns (t_entry, exit_s)."""
+    lo, hi = vnom - band_mv / 1e3, vnom + band_mv / 1e3
+    tg, mg = period_mean(t, vout, t_from, t_stop, period, what)
+    entry = first_band_entry(tg, mg, lo, hi, tg[0], tg[-1])
+    if tg[-1] - entry < hold:
+        raise NotSettled(f"{what}: too short: {tg[-1] - entry:.4g} s from the first band entry to the "
+                         f"end of the window, hold is {hold:g} s")
+    if entry >= tg[-2]:
+        return entry, 0.0
+    return entry, time_outside(tg, mg, lo, hi, entry, tg[-1], what)
+
+
+def startup(t, vout, pa, pb, *, t_en, vnom, band_pct, band_mv, hold, period, dis_t0, dis_t1, t_end):
+    """Start-up from EN rise (run 1: EN low after VDD is up, then high), and the plates
+    while EN is low.
 
     settle_us: t_en to the last entry of vout into vnom*(1 +- band_pct/100);
     the record must stay in band for at least `hold` after it.
-    overshoot_mv: highest vout over [t_en, t_end] less vnom (negative when
-    vout never passes vnom); no row limits it, it is printed for the datasheet.
+    overshoot1_mv: highest vout over [t_en, t_end] less vnom (negative when
+    vout never passes vnom).
+    exit1_us: time vout's clock-period mean spends outside vnom +- band_mv after
+    its first entry into that band, up to t_end (0 for a clean start; band_exit).
     plates_off_v: worst of pa and pb over [dis_t0, dis_t1].
     """
     check_cover(t, min(t_en, dis_t0), max(t_end, dis_t1), SLACK * (t_end - t_en), "startup record")
@@ -220,18 +289,48 @@ def startup(t, vout, pa, pb, *, t_en, vnom, band_pct, hold, dis_t0, dis_t1, t_en
     entry = last_band_entry(t, vout, lo, hi, t_en)
     if t[-1] - entry < hold:
         raise NotSettled(f"too short: record ends {t[-1] - entry:.4g} s after the last band entry, hold is {hold:g} s")
+    _, exit_s = band_exit(t, vout, t_from=t_en, t_stop=t_end, vnom=vnom, band_mv=band_mv, hold=hold,
+                          period=period, what="startup band")
     return {
         "settle_us": (entry - t_en) * 1e6,
-        "overshoot_mv": (window_max(t, vout, t_en, t_end, "startup overshoot") - vnom) * 1e3,
+        "overshoot1_mv": (window_max(t, vout, t_en, t_end, "startup overshoot") - vnom) * 1e3,
+        "exit1_us": exit_s * 1e6,
         "plates_off_v": plates_max(t, pa, pb, dis_t0, dis_t1),
     }
 
 
-def startup2(t, vout, pa, pb, *, hi_level, dis_t0, dis_t1):
-    """Power-up with EN tied high: time vout spends above hi_level, and the plates."""
+def startup2(t, vout, pa, pb, *, t_off, vnom, band_mv, hold, period, hi_level, dis_t0, dis_t1):
+    """Power-up with EN tied high (run 2), up to t_off where EN falls; then the
+    plates while EN is low.
+
+    above_us: time vout spends above hi_level over [0, t_off].
+    overshoot2_mv: highest vout over [0, t_off] less vnom.
+    exit2_us: as exit1_us of startup, from power-up to t_off.
+    plates_off2_v: worst of pa and pb over [dis_t0, dis_t1].
+    """
+    if not t_off <= dis_t0 < dis_t1:
+        raise MeasureError(f"startup2: need t_off <= dis_t0 < dis_t1, got {t_off:g}, {dis_t0:g}, {dis_t1:g}")
+    check_cover(t, 0.0, dis_t1, SLACK * dis_t1, "startup2 record")
+    ts, vs = clip(t, vout, 0.0, t_off, "startup2 power-up")
+    _, exit_s = band_exit(t, vout, t_from=0.0, t_stop=t_off, vnom=vnom, band_mv=band_mv, hold=hold,
+                          period=period, what="startup2 band")
     return {
-        "above_us": time_above(t, vout, hi_level) * 1e6,
+        "above_us": time_above(ts, vs, hi_level) * 1e6,
+        "overshoot2_mv": (vs.max() - vnom) * 1e3,
+        "exit2_us": exit_s * 1e6,
         "plates_off2_v": plates_max(t, pa, pb, dis_t0, dis_t1),
+    }
+
+
+def startup_worst(figs):
+    """The worse of the two runs: overshoot_mv (the higher peak) and exit_us (the
+    longer time outside the band after the first entry)."""
+    for key in ("overshoot1_mv", "overshoot2_mv", "exit1_us", "exit2_us"):
+        if key not in figs:
+            raise MeasureError(f"startup: figure {key} missing, the worst of the two runs needs it")
+    return {
+        "overshoot_mv": max(figs["overshoot1_mv"], figs["overshoot2_mv"]),
+        "exit_us": max(figs["exit1_us"], figs["exit2_us"]),
     }
 
 
@@ -493,7 +592,7 @@ def psr(t, vdd, vout, vres, *, t0, t1, f0, tones, settle_mv, others=()):
     return out
 
 
-def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settle_mv):
+def pump(t, vres, irev, vfwd, ijw, vbs, jn, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settle_mv):
     """Open-loop pump from rest: load i_a in window A, i_b in window B.
 
     vout_min_v and vres_mean_v: VRES minimum and mean over window A;
@@ -504,6 +603,11 @@ def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settl
     vfwd_start_v: highest forward voltage of vfwd (p+ to n-well) from the
     record's start (rest, then start-up) to the start of window A;
     vfwd_run_v: the same in operation, from the start of A to the end of B.
+    ijfwd_start_ua, ijfwd_run_ua: peak of ijw (the n-wells' junction current, the sum
+    of every p+ to n-well and n-well to substrate junction) over the same two spans.
+    vpwfwd_start_v, ipwfwd_start_ua: the isolated p-well's n+ junctions (the NMOS
+    sources on the top plates, body on VDD) at start-up: the highest forward voltage
+    vbs and the peak of their current jn.
     """
     if i_a == i_b:
         raise MeasureError("pump: i_a equals i_b, no output resistance to measure")
@@ -524,6 +628,10 @@ def pump(t, vres, irev, vfwd, *, t_a0, t_a1, i_a, t_b0, t_b1, i_b, period, settl
         "irev_peak_ma": window_max(t, irev, a0, b1, "pump operation") * 1e3,
         "vfwd_start_v": window_max(t, vfwd, 0.0, a0, "pump start-up"),
         "vfwd_run_v": window_max(t, vfwd, a0, b1, "pump operation"),
+        "ijfwd_start_ua": window_max(t, ijw, 0.0, a0, "pump start-up") * 1e6,
+        "ijfwd_run_ua": window_max(t, ijw, a0, b1, "pump operation") * 1e6,
+        "vpwfwd_start_v": window_max(t, vbs, 0.0, a0, "pump start-up"),
+        "ipwfwd_start_ua": window_max(t, jn, 0.0, a0, "pump start-up") * 1e6,
     }
 
 

@@ -31,15 +31,17 @@ BENCHES = {
     "step": [("step", ["vout", "vdiff"], ["vout", "vdiff"],
               ["t_up", "t_down", "t_end", "period", "t_base", "settle_mv"], [], measure.step)],
     "startup": [("startup", ["vout", "en", "pa", "pb"], ["vout", "pa", "pb"],
-                 ["t_en", "vnom", "band_pct", "hold", "dis_t0", "dis_t1", "t_end"], [], measure.startup),
+                 ["t_en", "vnom", "band_pct", "band_mv", "hold", "period", "dis_t0", "dis_t1", "t_end"], [],
+                 measure.startup),
                 ("startup2", ["vout", "pa", "pb"], ["vout", "pa", "pb"],
-                 ["hi_level", "dis_t0", "dis_t1"], [], measure.startup2)],
+                 ["t_off", "vnom", "band_mv", "hold", "period", "hi_level", "dis_t0", "dis_t1"], [],
+                 measure.startup2)],
     # the whole circuit's loop (tones at FB) and its supply rejection (tones on VDD), one run
     "loop": [("loop", ["vx", "vy"], ["vx", "vy"], ["t0", "t1", "f0", "settle_mv"], ["tones", "others?"],
               measure.loop), PSR],
     # the regulator alone (signoff/regulator.toml): supply rejection on a stand-in for the pump
     "psr": [PSR],
-    "pump": [("pump", ["vres", "irev", "vfwd"], ["vres", "irev", "vfwd"],
+    "pump": [("pump", ["vres", "irev", "vfwd", "ijw", "vbs", "jn"], ["vres", "irev", "vfwd", "ijw", "vbs", "jn"],
               ["t_a0", "t_a1", "i_a", "t_b0", "t_b1", "i_b", "period", "settle_mv"], [], measure.pump)],
     "settle": [("settle", list(measure.SETTLE_NODES), list(measure.SETTLE_NODES),
                 ["t_end", "span", "period", "settle_mv", "agree_mv"], [], measure.settle)],
@@ -48,6 +50,9 @@ BENCHES = {
 
 # benches that start from benches/start.spice and write start.par (their start check)
 STARTS = ("rail", "step", "loop")
+
+# figures made from those of several runs of one bench, after all of them
+COMBINED = {"startup": measure.startup_worst}
 
 
 def run_dir(arg):
@@ -89,6 +94,8 @@ def figures(bench, folder):
             if not np.isfinite(value):
                 raise measure.MeasureError(f"{name} is not finite")
             out[name] = value
+    if bench in COMBINED:
+        out.update(COMBINED[bench](out))
     return out, notes
 
 

@@ -12,7 +12,8 @@ arupump pump: ctrl, nolclk and pump from rest, {iload} then {iload}/2 on VRES
 * are on VRES), and VRES near 0 V under the sink (below 1 uV in the runs: nothing feeds it), so the
 * run also covers the pump's start from zero under full load.
 * The figures (vout_min_v, vres_mean_v, rp_kohm, qrev_pc, irev_peak_ma, vfwd_start_v,
-* vfwd_run_v; arupump.measure.pump) come from the post script on pump.dat, and are the
+* vfwd_run_v, ijfwd_start_ua, ijfwd_run_ua, vpwfwd_start_v, ipwfwd_start_ua;
+* arupump.measure.pump) come from the post script on pump.dat, and are the
 * only figures the bench prints; the deck's own
 * diagnostics go to pump_diag.log in the run folder, echoed from measured vectors: a
 * measure that fails leaves its vector undefined and the echo or let that reads it stops
@@ -52,6 +53,9 @@ VAM vres vres_s 0
 .save @m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.x1.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vth]
 .save @m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[ibs] @m.x1.xmn2.msky130_fd_pr__nfet_g5v0d10v5[ibs]
+.save @m.x1.xma1.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.x1.xma2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.x1.xmb1.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.x1.xmb2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @d.x1.xdw1.d0[id] @d.x1.xdw2.d0[id] @d.x1.xdw1.d0[capcur] @d.x1.xdw2.d0[capcur]
 
 .control
 set num_threads=1
@@ -64,7 +68,8 @@ tran 0.05n 9u 0 0.05n
 * The design diagnostics (measures and the figures derived from them) go to pump_diag.log
 * in the run folder, not to the printed line: the bench prints only the figures of its
 * post script (VRES minimum and mean, Rp, reverse charge and peak reverse current,
-* forward bias at start-up and in operation).
+* forward bias and the wells' forward junction current at start-up and in operation: the
+* n-wells W1, W2, and the isolated p-well of the NMOS pair).
 echo "* pump bench diagnostics, name = value (SI units unless the name says)" > pump_diag.log
 
 * windows: whole clock periods; A at 175 uA after 2.8 us of pumping, B at 90 uA 2 us
@@ -110,6 +115,18 @@ let vbs = (b1 + b2 + abs(b1 - b2))/2
 * junction currents: delivery PMOS drain (T) and source (VRES) to their n-well (W),
 * NMOS source (T) to p-well (VDD)
 let jp = abs(@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd]) + abs(@m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]) + abs(@m.x1.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]) + abs(@m.x1.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibs])
+* every junction of the two n-wells: the delivery PMOS's above, the well switches' p+ on the
+* top plate (MAk's source) and on VRES (MBk's source; both drains are the well itself), and
+* each well to the substrate (the kit's ps2nw diode, forward when the well is below VSS).
+* These are conduction currents: the MOS model's [ibd]/[ibs] leave the junction charge out,
+* while a diode's [id] in a transient holds its capacitance current too ([capcur], up to
+* ~0.8 mA as the wells follow the plate edges, at 1.2-3.3 V of reverse bias at ss), so the
+* ps2nw term is [id] - [capcur]. Magnitudes: a reverse-biased junction carries pA against the
+* uA-mA of a forward one, so the sum is the wells' forward junction current.
+let jwa = abs(@m.x1.xma1.msky130_fd_pr__pfet_g5v0d10v5[ibs]) + abs(@m.x1.xma2.msky130_fd_pr__pfet_g5v0d10v5[ibs])
+let jwb = abs(@m.x1.xmb1.msky130_fd_pr__pfet_g5v0d10v5[ibs]) + abs(@m.x1.xmb2.msky130_fd_pr__pfet_g5v0d10v5[ibs])
+let jws = abs(@d.x1.xdw1.d0[id] - @d.x1.xdw1.d0[capcur]) + abs(@d.x1.xdw2.d0[id] - @d.x1.xdw2.d0[capcur])
+let ijw = jp + jwa + jwb + jws
 let jn = abs(@m.x1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[ibs]) + abs(@m.x1.xmn2.msky130_fd_pr__nfet_g5v0d10v5[ibs])
 * both plates low / both high: max(PA, PB) and min(PA, PB)
 let pmax = (v(pa) + v(pb) + abs(v(pa) - v(pb)))/2
@@ -149,6 +166,8 @@ meas tran jp_pk max jp from=3u to=9u >> pump_diag.log
 meas tran jp_start_pk max jp from=200n to=3u >> pump_diag.log
 meas tran jp_rest max jp from=100n to=200n >> pump_diag.log
 meas tran jn_pk max jn from=3u to=9u >> pump_diag.log
+meas tran jn_start_pk max jn from=200n to=3u >> pump_diag.log
+meas tran jws_start_pk max jws from=200n to=3u >> pump_diag.log
 meas tran pmin_max max pmin from=3u to=9u >> pump_diag.log
 
 * switch overdrive at the end of a phase (R5, R7): 1 ns before PA rises at 3.025 us,
@@ -216,6 +235,8 @@ let jp_rest_ua = jp_rest*1e6
 let fwd_st_ns = ofw_st*1e9
 let idd_rest_ua = idd_rest*1e6
 let jn_pk_ua = jn_pk*1e6
+let jn_st_ua = jn_start_pk*1e6
+let jws_st_ua = jws_start_pk*1e6
 let irev_pk_ma = irev_pk*1e3
 let i_b_ua = i_b*1e6
 let settle_a_mv = abs(vm_a2 - vm_a1)*1e3
@@ -250,6 +271,8 @@ echo "vbs_max_v = $&vbs_max_v" >> pump_diag.log
 echo "jdrain_p_peak_ua = $&jp_pk_ua" >> pump_diag.log
 echo "jdrain_p_start_peak_ua = $&jp_st_ua" >> pump_diag.log
 echo "jsource_n_peak_ua = $&jn_pk_ua" >> pump_diag.log
+echo "jsource_n_start_peak_ua = $&jn_st_ua" >> pump_diag.log
+echo "jwell_sub_start_peak_ua = $&jws_st_ua" >> pump_diag.log
 echo "qrev_nmos_pc = $&qrevn_pc" >> pump_diag.log
 echo "both_high_ps = $&both_high_ps" >> pump_diag.log
 echo "both_low_ps = $&both_low_ps" >> pump_diag.log
@@ -280,7 +303,7 @@ echo "plate_min_max_v = $&pmin_max" >> pump_diag.log
 set wr_singlescale
 set wr_vecnames
 let vres = v(vres)
-wrdata pump.dat vres irev vfwd
+wrdata pump.dat vres irev vfwd ijw vbs jn
 echo "t_a0 = $&ta0" > pump.par
 echo "t_a1 = $&ta1" >> pump.par
 echo "i_a = $&i_a" >> pump.par

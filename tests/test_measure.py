@@ -148,18 +148,42 @@ def test_step_ring_peaks_are_known():
 
 # --- startup ---------------------------------------------------------------------
 
-STARTUP_TOL = dict(settle_us=1e-3, overshoot_mv=1e-3, plates_off_v=1e-6, above_us=1e-4, plates_off2_v=1e-6)
+STARTUP_TOL = dict(settle_us=1e-3, overshoot1_mv=1e-3, overshoot2_mv=1e-3, overshoot_mv=1e-3,
+                   exit1_us=1e-4, exit2_us=1e-4, exit_us=1e-4, plates_off_v=1e-6, above_us=1e-4,
+                   plates_off2_v=1e-6)
+# run 1 ringing entry (synth.RING): over 2.55 V from 2 + 2 x 2.55/2.6 us to 4.5 us, under
+# 2.45 V from 6 + 0.5 x 5/6 to 6.5 + 0.5 x 1/6 us
+RING_EXIT = (4.5 - (2 + 2 * 2.55 / 2.6)) + ((6.5 + 0.5 / 6) - (6 + 0.5 * 5 / 6))
+# run 2 "low": over 2.55 V from 3 x 2.55/2.58 us to 10 + 2 x 3/8 us
+LOW_EXIT = (10 + 2 * 3 / 8) - 3 * 2.55 / 2.58
 STARTUP = {
-    # exponential, tau 2 us, band 2 %: last entry tau ln 50 after EN; never above 2.5 V, its
-    # highest point is at the record's end, 2.5 exp(-(t_end - t_en)/tau) V below 2.5 V
+    # run 1 exponential, tau 2 us, band 2 %: last entry tau ln 50 after EN; never above 2.5 V,
+    # its highest point is at the record's end, 2.5 exp(-(t_end - t_en)/tau) V below 2.5 V;
+    # never leaves the band. Run 2 "high" + blip: 3.0 V peak, above 2.55 V over 2.55..11.8 us
+    # and 0.5 us of the blip, all of it outside the band. Worse run: run 2 for both.
     "startup_a": dict(settle_us=2 * math.log(50),
-                      overshoot_mv=-2.5e3 * math.exp(-(30 - synth.T_EN / synth.US) / 2),
-                      plates_off_v=0.12, above_us=9.75, plates_off2_v=0.09),
-    # ringing: first entry 1.885 us after EN, last entry (under the low edge) 4.5833 us after
-    # EN; peak 2.6 V at 4 us: overshoot 100 mV
-    "startup_b": dict(settle_us=4.5 + 1 / 12, overshoot_mv=100.0, plates_off_v=0.12, above_us=9.25,
-                      plates_off2_v=0.09),
+                      overshoot1_mv=-2.5e3 * math.exp(-(30 - synth.T_EN / synth.US) / 2),
+                      exit1_us=0.0, plates_off_v=0.12,
+                      above_us=9.75, overshoot2_mv=500.0, exit2_us=9.75, plates_off2_v=0.09,
+                      overshoot_mv=500.0, exit_us=9.75),
+    # run 1 ringing: last entry 4.5833 us after EN, peak 2.6 V (100 mV), 0.705128 us outside;
+    # run 2 "low": peak 80 mV, 7.784884 us outside. Worse: run 1's overshoot, run 2's exit.
+    "startup_b": dict(settle_us=4.5 + 1 / 12, overshoot1_mv=100.0, exit1_us=RING_EXIT, plates_off_v=0.12,
+                      above_us=LOW_EXIT, overshoot2_mv=80.0, exit2_us=LOW_EXIT, plates_off2_v=0.09,
+                      overshoot_mv=100.0, exit_us=LOW_EXIT),
+    # run 1 as startup_b, run 2 clean (peak exactly 2.5 V, never leaves): run 1 for both.
+    "startup_c": dict(settle_us=4.5 + 1 / 12, overshoot1_mv=100.0, exit1_us=RING_EXIT, plates_off_v=0.12,
+                      above_us=0.0, overshoot2_mv=0.0, exit2_us=0.0, plates_off2_v=0.09,
+                      overshoot_mv=100.0, exit_us=RING_EXIT),
 }
+STARTUP_KEYS = ["t_en", "vnom", "band_pct", "band_mv", "hold", "period", "dis_t0", "dis_t1", "t_end"]
+STARTUP2_KEYS = ["t_off", "vnom", "band_mv", "hold", "period", "hi_level", "dis_t0", "dis_t1"]
+
+
+def test_startup_known_exits():
+    # the hand-worked exits above, against their vertex times
+    assert RING_EXIT == pytest.approx(0.538462 + 0.166667, abs=1e-6)
+    assert LOW_EXIT == pytest.approx(10.75 - 2.965116, abs=1e-6)
 
 
 @pytest.mark.parametrize("case", STARTUP)
@@ -172,12 +196,16 @@ def test_startup_cli(case):
 @pytest.mark.parametrize("case", STARTUP)
 def test_startup_function(case):
     d, p = load(case, "startup", ["vout", "en", "pa", "pb"])
-    got = measure.startup(d["time"], d["vout"], d["pa"], d["pb"],
-                          **floats(p, ["t_en", "vnom", "band_pct", "hold", "dis_t0", "dis_t1", "t_end"]))
+    got = measure.startup(d["time"], d["vout"], d["pa"], d["pb"], **floats(p, STARTUP_KEYS))
     d2, p2 = load(case, "startup2", ["vout", "pa", "pb"])
-    got.update(measure.startup2(d2["time"], d2["vout"], d2["pa"], d2["pb"],
-                                **floats(p2, ["hi_level", "dis_t0", "dis_t1"])))
+    got.update(measure.startup2(d2["time"], d2["vout"], d2["pa"], d2["pb"], **floats(p2, STARTUP2_KEYS)))
+    got.update(measure.startup_worst(got))
     check(got, STARTUP[case], STARTUP_TOL)
+
+
+def test_startup_worst_needs_both_runs():
+    with pytest.raises(measure.MeasureError, match="overshoot2_mv"):
+        measure.startup_worst({"overshoot1_mv": 1.0, "exit1_us": 0.0, "exit2_us": 0.0})
 
 
 def test_startup_fails_without_startup2(tmp_path):
@@ -185,6 +213,57 @@ def test_startup_fails_without_startup2(tmp_path):
     shutil.copy(CASES / "startup_a" / "startup.par", tmp_path)
     rc, figs, err = cli("startup", tmp_path)
     assert rc != 0 and figs == {} and "startup2.dat" in err
+
+
+def test_band_exit_counts_both_edges():
+    # 2.4 -> 2.5 V over 0..1 (enters at 0.5), -> 2.6 V at 2 (over 2.55 V from 1.5), -> 2.3 V
+    # at 3 (back under 2.55 V at 2 + 0.05/0.3, under 2.45 V from 2 + 0.15/0.3), -> 2.5 V at 4
+    # (back inside at 3 + 0.15/0.2): 2/3 above and 1.25 below; a 1e-6 period mean delays
+    # every edge by half a period and leaves these times as they are
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    v = np.array([2.4, 2.5, 2.6, 2.3, 2.5, 2.5, 2.5])
+    entry, out = measure.band_exit(t, v, t_from=0.0, t_stop=6.0, vnom=2.5, band_mv=50, hold=1.0,
+                                   period=1e-6, what="t")
+    assert entry == pytest.approx(0.5 + 0.5e-6, abs=1e-9)
+    assert out == pytest.approx((2 + 0.05 / 0.3 - 1.5) + (3.75 - 2.5), abs=1e-6)
+    # already inside at the window's start: entry one period after it, nothing outside
+    entry, out = measure.band_exit(t, v, t_from=4.0, t_stop=6.0, vnom=2.5, band_mv=50, hold=1.0,
+                                   period=1e-6, what="t")
+    assert entry == pytest.approx(4.0 + 1e-6) and out == 0.0
+    with pytest.raises(measure.NotSettled, match="too short"):
+        measure.band_exit(t, v, t_from=0.0, t_stop=1.2, vnom=2.5, band_mv=50, hold=1.0, period=1e-6,
+                          what="t")
+
+
+def test_band_exit_leaves_out_the_ripple():
+    # a level rising 2.40 -> 2.50 V over 0..10 us with a 4 mV p-p, 20 MHz triangle on it (two
+    # ripple cycles in each 100 ns clock period): the raw record crosses 2.45 V many times
+    # near 5 us, the period mean once, at 5 us + 50 ns; then a 1 us sag to 2.40 V (under
+    # 2.45 V for 0.5 us of the mean) is counted in full
+    P = 100e-9
+    t = np.arange(0, 20e-6 + 1e-12, 2.5e-9)
+    level = np.interp(t, [0, 10e-6, 14e-6, 14.5e-6, 15e-6, 20e-6], [2.40, 2.50, 2.50, 2.40, 2.50, 2.50])
+    ripple = 2e-3 * (2 * np.abs(((t / (P / 2)) % 1.0) - 0.5) * 2 - 1)
+    v = level + ripple
+    raw = measure.time_outside(t, v, 2.45, 2.55, 5e-6 - 20e-9, 6e-6)
+    assert raw > 1e-9                       # the raw record leaves the band after entering it
+    entry, out = measure.band_exit(t, v, t_from=0.0, t_stop=20e-6, vnom=2.5, band_mv=50, hold=3e-6,
+                                   period=P, what="t")
+    assert entry == pytest.approx(5e-6 + P / 2, abs=3e-9)
+    assert out == pytest.approx(0.5e-6, abs=5e-9)
+
+
+def test_period_mean_is_exact():
+    # mean over the period ending at x of a linear record: its value at x - P/2
+    t = np.array([0.0, 1.0, 3.0])
+    v = np.array([0.0, 2.0, 0.0])
+    g, m = measure.period_mean(t, v, 0.0, 3.0, 0.5)
+    assert g[0] == 0.5 and g[-1] == pytest.approx(3.0)
+    # over [0.75, 1.25]: the triangle's top, (1.5 + 2 + 1.75) / 2 x 0.25 ... = 1.875
+    k = np.argmin(np.abs(g - 1.25))
+    assert m[k] == pytest.approx(0.5 * (1.5 + 2.0) * 0.25 / 0.5 + 0.5 * (2.0 + 1.75) * 0.25 / 0.5)
+    with pytest.raises(measure.MeasureError, match="fewer than two periods"):
+        measure.period_mean(t, v, 0.0, 0.8, 0.5)
 
 
 def test_time_above():
@@ -358,16 +437,19 @@ def test_phase_margin_two_down_crossings_fail():
 # --- pump ------------------------------------------------------------------------
 
 PUMP_TOL = dict(vout_min_v=1e-6, vres_mean_v=1e-6, rp_kohm=1e-4, qrev_pc=1e-4, irev_peak_ma=1e-6,
-                vfwd_start_v=1e-6, vfwd_run_v=1e-6)
+                vfwd_start_v=1e-6, vfwd_run_v=1e-6, ijfwd_start_ua=1e-3, ijfwd_run_ua=1e-3,
+                vpwfwd_start_v=1e-6, ipwfwd_start_ua=1e-3)
 PUMP = {
     # vres 2.9 V +-20 mV at 175 uA, 3.2 V at 25 uA; irev 80 uA lobes in A (0.4 pC a
     # period), 300 uA in B; a 5 mA start-up spike outside both; vfwd worst at start-up
     "pump_a": dict(vout_min_v=2.88, vres_mean_v=2.9, rp_kohm=2.0, qrev_pc=0.4, irev_peak_ma=0.3,
-                   vfwd_start_v=0.40, vfwd_run_v=0.25),
+                   vfwd_start_v=0.40, vfwd_run_v=0.25, ijfwd_start_ua=250.0, ijfwd_run_ua=2.0,
+                   vpwfwd_start_v=0.65, ipwfwd_start_ua=4000.0),
     # the same with the lobes swapped (300 uA in A: 300^2/320 uA x 6.25 ns) and vfwd
     # worst in operation
     "pump_b": dict(vout_min_v=2.88, vres_mean_v=2.9, rp_kohm=2.0, qrev_pc=1.7578125, irev_peak_ma=0.3,
-                   vfwd_start_v=0.25, vfwd_run_v=0.40),
+                   vfwd_start_v=0.25, vfwd_run_v=0.40, ijfwd_start_ua=2.0, ijfwd_run_ua=250.0,
+                   vpwfwd_start_v=0.65, ipwfwd_start_ua=4000.0),
 }
 PUMP_KEYS = ["t_a0", "t_a1", "i_a", "t_b0", "t_b1", "i_b", "period", "settle_mv"]
 
@@ -381,8 +463,9 @@ def test_pump_cli(case):
 
 @pytest.mark.parametrize("case", PUMP)
 def test_pump_function(case):
-    d, p = load(case, "pump", ["vres", "irev", "vfwd"])
-    got = measure.pump(d["time"], d["vres"], d["irev"], d["vfwd"], **floats(p, PUMP_KEYS))
+    d, p = load(case, "pump", ["vres", "irev", "vfwd", "ijw", "vbs", "jn"])
+    got = measure.pump(d["time"], d["vres"], d["irev"], d["vfwd"], d["ijw"], d["vbs"], d["jn"],
+                       **floats(p, PUMP_KEYS))
     check(got, PUMP[case], PUMP_TOL)
 
 
@@ -401,8 +484,13 @@ FAILS = [
     ("pump", "pump_unsettled", "not settled"),
     ("pump", "pump_garbled", "not a number"),
     ("pump", "pump_truncated", "truncated"),
+    ("pump", "pump_noijw", "no column 'ijw'"),
     ("startup", "startup_never", "not settled"),
     ("startup", "startup_short", "too short"),
+    ("startup", "startup2_never", "never enters"),
+    ("startup", "startup2_short", "too short"),
+    ("startup", "startup2_nokey", "no key 't_off'"),
+    ("startup", "startup2_garbled", "not a number"),
     ("loop", "loop_flip", "wrong loop sign"),
     ("loop", "loop_low", "does not cross 1"),
     ("loop", "loop_drift", "loop window not settled"),

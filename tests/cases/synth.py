@@ -193,9 +193,13 @@ def step_ramp():
 # --- startup -------------------------------------------------------------------
 
 T_EN = 2 * US
-STARTUP_PAR = dict(t_en=T_EN, vnom=2.5, band_pct=2, hold=5 * US, dis_t0=0.5 * US, dis_t1=1.5 * US,
-                   t_end=30 * US)
-STARTUP2_PAR = dict(hi_level=2.55, dis_t0=0.2 * US, dis_t1=1.0 * US)
+# period: the clock period over which the band-exit measure averages VOUT; 5 ns here, far
+# under every feature of these waveforms, so that their exits are the raw record's
+STARTUP_PAR = dict(t_en=T_EN, vnom=2.5, band_pct=2, band_mv=50, hold=5 * US, period=5e-9,
+                   dis_t0=0.5 * US, dis_t1=1.5 * US, t_end=30 * US)
+# run 2: EN high from power-up until t_off, then low (plates checked over [dis_t0, dis_t1])
+STARTUP2_PAR = dict(t_off=24 * US, vnom=2.5, band_mv=50, hold=5 * US, period=5e-9, hi_level=2.55,
+                    dis_t0=24.5 * US, dis_t1=27 * US)
 TAU = 2 * US
 
 
@@ -210,16 +214,34 @@ def plates(t, pa_peak, pb_peak, t0, t1):
     return pa, pb
 
 
-def startup2_files(pa_peak, pb_peak, blip):
-    """EN high at power-up: vout above 2.55 V for 2.55..11.8 us (9.25 us),
-    plus a 0.5 us blip over 20..21 us when `blip`."""
-    t = grid((0, 30 * US, 0.1 * US), (0.1 * US, 1.1 * US, 0.01 * US), [2.55 * US, 11.8 * US])
-    vout = pwl(t, (0, 0), (3 * US, 3.0), (10 * US, 3.0), (12 * US, 2.5))
+# Run 2's power-up shapes, each up to t_off = 24 us; after it every shape falls to 1.0 V
+# by 27 us (EN low) and rises to 3.2 V at 30 us (EN high again): a measure that reads past
+# t_off finds 700 mV of overshoot and ~5.9 us more outside the band.
+STARTUP2_SHAPES = {
+    # 0 -> 3.0 V by 3 us, back to 2.5 V over 10..12 us: first entry 2.45 us, above 2.55 V
+    # over 2.55..11.8 us; `blip`: +0.1 V triangle over 20..21 us, above 2.55 V for 0.5 us
+    "high": [(0, 0), (3 * US, 3.0), (10 * US, 3.0), (12 * US, 2.5)],
+    # 0 -> 2.58 V by 3 us, back over 10..12 us: first entry 2.848837 us, above 2.55 V over
+    # 2.965116..10.75 us (7.784884 us), peak 80 mV
+    "low": [(0, 0), (3 * US, 2.58), (10 * US, 2.58), (12 * US, 2.5)],
+    # 0 -> 2.5 V by 3 us and flat: enters once and stays, peak 0 mV
+    "clean": [(0, 0), (3 * US, 2.5)],
+    # settles at 2.3 V: never enters the band
+    "never": [(0, 0), (3 * US, 2.3)],
+}
+
+
+def startup2_files(pa_peak, pb_peak, shape="high", blip=False, **kw):
+    t = grid((0, 30 * US, 0.1 * US), (24.4 * US, 27.1 * US, 0.01 * US),
+             [2.55 * US, 11.8 * US, 2.848837209302 * US, 2.965116279070 * US, 10.75 * US])
+    vertices = STARTUP2_SHAPES[shape]
+    end_v = vertices[-1][1]
+    vout = pwl(t, *vertices, (24 * US, end_v), (27 * US, 1.0), (29 * US, 1.0), (30 * US, 3.2))
     if blip:
         vout += pwl(t, (20 * US, 0), (20.5 * US, 0.1), (21 * US, 0))
     pa, pb = plates(t, pa_peak, pb_peak, STARTUP2_PAR["dis_t0"], STARTUP2_PAR["dis_t1"])
     return {"startup2.dat": dat(["time", "vout", "pa", "pb"], t, vout, pa, pb),
-            "startup2.par": par(**STARTUP2_PAR)}
+            "startup2.par": par(**{**STARTUP2_PAR, **kw})}
 
 
 def startup_case(vout_fn, pa_peak, pb_peak, t_stop=30 * US, dense=(T_EN, 14 * US, 20e-9), **kw):
@@ -236,32 +258,77 @@ def exp_rise(vfinal=2.5):
     return lambda t: np.where(t > T_EN, vfinal * (1 - np.exp(-(t - T_EN) / TAU)), 0.0)
 
 
+# run 1 ringing entry: enters at 3.884615 us, over 2.55 V until 4.5 us (0.538462 us), under
+# 2.45 V over 6.416667..6.583333 us (0.166667 us), last entry 6.5833 us; peak 2.6 V at 4 us
+RING = [(T_EN, 0), (4 * US, 2.6), (5 * US, 2.5), (6 * US, 2.5), (6.5 * US, 2.44), (7 * US, 2.5)]
+
+
+def ring_rise(t):
+    return pwl(t, (0, 0), *RING)
+
+
 def startup_a():
-    """Exponential, tau 2 us, band 2 %: settle = tau ln 50 = 7.824 us.
-    Plates: pa 0.12 > pb 0.07 V while EN low; at power-up pb 0.09 > pa 0.05 V;
-    above 2.55 V for 9.75 us."""
-    return {**startup_case(exp_rise(), 0.12, 0.07), **startup2_files(0.05, 0.09, blip=True)}
+    """Run 1: exponential, tau 2 us, band 2 %: settle = tau ln 50 = 7.824 us, never
+    leaves the band. Run 2 ("high" with the blip): peak 500 mV, 9.75 us outside the band,
+    all of it above 2.55 V: the worse run for both figures is run 2.
+    Plates: pa 0.12 > pb 0.07 V while EN low; after power-up pb 0.09 > pa 0.05 V."""
+    return {**startup_case(exp_rise(), 0.12, 0.07), **startup2_files(0.05, 0.09, "high", blip=True)}
 
 
 def startup_b():
-    """Ringing entry: first enters at 3.885 us, leaves over 2.55 V, re-enters at 4.5 us,
-    dips under 2.45 V, last entry at 6.5833 us: settle 4.5833 us.
-    Plates: pb 0.12 > pa 0.07 V; at power-up pa 0.09 > pb 0.05 V; above 9.25 us."""
-    vertices = [(T_EN, 0), (4 * US, 2.6), (5 * US, 2.5), (6 * US, 2.5), (6.5 * US, 2.44), (7 * US, 2.5)]
-    return {**startup_case(lambda t: pwl(t, (0, 0), *vertices), 0.07, 0.12,
-                           dense=(T_EN, 8 * US, 0.05 * US)),
-            **startup2_files(0.09, 0.05, blip=False)}
+    """Run 1 ringing (RING): settle 4.5833 us, peak 100 mV, 0.705128 us outside the band
+    (above, then below). Run 2 ("low"): peak 80 mV, 7.784884 us outside: the worse
+    overshoot is run 1's, the worse exit run 2's.
+    Plates: pb 0.12 > pa 0.07 V; after power-up pa 0.09 > pb 0.05 V."""
+    return {**startup_case(ring_rise, 0.07, 0.12, dense=(T_EN, 8 * US, 0.05 * US)),
+            **startup2_files(0.09, 0.05, "low")}
+
+
+def startup_c():
+    """Run 1 ringing (RING) as startup_b; run 2 clean: peak 0 mV, never leaves: the
+    worse run for both figures is run 1."""
+    return {**startup_case(ring_rise, 0.07, 0.12, dense=(T_EN, 8 * US, 0.05 * US)),
+            **startup2_files(0.09, 0.05, "clean")}
 
 
 def startup_short():
     """Enters the band at 9.82 us, record ends at 10 us: shorter than the 5 us hold."""
     return {**startup_case(exp_rise(), 0.12, 0.07, t_stop=10 * US, dense=(T_EN, 10 * US, 20e-9)),
-            **startup2_files(0.05, 0.09, blip=True)}
+            **startup2_files(0.05, 0.09, "high", blip=True)}
 
 
 def startup_never():
     """Settles at 2.3 V, outside the 2 % band: not settled."""
-    return {**startup_case(exp_rise(2.3), 0.12, 0.07), **startup2_files(0.05, 0.09, blip=True)}
+    return {**startup_case(exp_rise(2.3), 0.12, 0.07), **startup2_files(0.05, 0.09, "high", blip=True)}
+
+
+def startup2_never():
+    """Run 1 as startup_a; run 2 settles at 2.3 V and never enters the band: refused."""
+    return {**startup_case(exp_rise(), 0.12, 0.07), **startup2_files(0.05, 0.09, "never")}
+
+
+def startup2_short():
+    """Run 2 with EN falling at 6 us, 3.55 us after its first entry: shorter than the hold."""
+    return {**startup_case(exp_rise(), 0.12, 0.07),
+            **startup2_files(0.05, 0.09, "high", t_off=6 * US, dis_t0=24.5 * US)}
+
+
+def startup2_nokey():
+    """startup_a with t_off missing from startup2.par: refused."""
+    files = startup_a()
+    files["startup2.par"] = "\n".join(ln for ln in files["startup2.par"].split("\n")
+                                      if not ln.startswith("t_off")) + ""
+    return files
+
+
+def startup2_garbled():
+    """startup_a with one vout field of startup2.dat that is not a number: refused."""
+    files = startup_a()
+    lines = files["startup2.dat"].splitlines(keepends=True)
+    f = lines[40].split()
+    lines[40] = f" {f[0]}  2.5x1  {f[2]}  {f[3]} \n"
+    files["startup2.dat"] = "".join(lines)
+    return files
 
 
 # --- loop ----------------------------------------------------------------------
@@ -521,14 +588,20 @@ PUMP_PAR = dict(t_a0=1 * US, t_a1=2.01 * US, i_a=175e-6, t_b0=3 * US, t_b1=4 * U
 EIGHTHS = np.arange(8) / 8
 
 
-def pump_case(vfwd_early, vfwd_late, lobe_a, lobe_b, unsettled=False):
+def pump_case(vfwd_early, vfwd_late, lobe_a, lobe_b, unsettled=False, ij_early=250e-6, ij_late=2e-6,
+              vbs_early=0.65, jn_early=4e-3):
     """vres 2.9 V +-20 mV in window A, 3.2 V +-10 mV in window B: rp = 2.0 kohm.
     irev in A: -20, lobe_a, -20, -110, -200, -110, -20, -20 uA at eighths of a
     period; in B the same with lobe_b: the positive charge a period in A is
     lobe_a^2 / (lobe_a + 20 uA) * P/8. Start-up (before A): a 5 mA irev spike
     at 0.3 us, outside the operation windows.
     vfwd: 0.05 V with a bump of vfwd_early at 0.3 us (start-up) and vfwd_late
-    at 3.5 us (operation)."""
+    at 3.5 us (operation).
+    ijw: 1 nA with a bump of ij_early at 0.35 us (start-up) and ij_late at 3.55 us
+    (operation).
+    vbs: 0.2 V peaks in operation (from 0.9 us), vbs_early at 0.3125 us; jn: 2 nA
+    with jn_early at 0.34375 us and 5 mA at 3.2 us (in operation: outside the start-up
+    span, which a measure that reads past it would take)."""
     t = grid((0, 4.2 * US, P / 8))
     in_a = (t >= 0.9 * US) & (t <= 2.1 * US)
     tri = cyclic(t, [0, 0.25, 0.5, 0.75], [0, 1, 0, -1])
@@ -541,20 +614,29 @@ def pump_case(vfwd_early, vfwd_late, lobe_a, lobe_b, unsettled=False):
     irev = np.where(in_a, irev_a, irev_b) + pwl(t, (0.29 * US, 0), (0.3 * US, 5e-3), (0.31 * US, 0))
     vfwd = 0.05 + pwl(t, (0.2 * US, 0), (0.3 * US, vfwd_early - 0.05), (0.4 * US, 0)) \
         + pwl(t, (3.4 * US, 0), (3.5 * US, vfwd_late - 0.05), (3.6 * US, 0))
-    return {"pump.dat": dat(["time", "vres", "irev", "vfwd"], t, vres, irev, vfwd),
+    ijw = 1e-9 + pwl(t, (0.25 * US, 0), (0.35 * US, ij_early - 1e-9), (0.45 * US, 0)) \
+        + pwl(t, (3.45 * US, 0), (3.55 * US, ij_late - 1e-9), (3.65 * US, 0))
+    vbs = 0.2 * cyclic(t, [0, 0.25, 0.5, 0.75], [0, 1, 0, 0]) * (t >= 0.9 * US) \
+        + pwl(t, (0.25 * US, 0), (0.3125 * US, vbs_early), (0.375 * US, 0))
+    jn = 2e-9 + pwl(t, (0.275 * US, 0), (0.34375 * US, jn_early - 2e-9), (0.40625 * US, 0)) \
+        + pwl(t, (3.15 * US, 0), (3.2 * US, 5e-3), (3.25 * US, 0))
+    return {"pump.dat": dat(["time", "vres", "irev", "vfwd", "ijw", "vbs", "jn"], t, vres, irev, vfwd, ijw,
+                            vbs, jn),
             "pump.par": par(**PUMP_PAR)}
 
 
 def pump_a():
     """vfwd worst at start-up: 0.40 V (0.25 V in operation); irev peak 300 uA in B
-    (80 uA lobes in A: 0.4 pC a period)."""
+    (80 uA lobes in A: 0.4 pC a period); junction current 250 uA at start-up, 2 uA
+    in operation."""
     return pump_case(0.40, 0.25, 80, 300)
 
 
 def pump_b():
     """vfwd worst in operation: 0.40 V (0.25 V at start-up); irev peak 300 uA in A
-    (1.7578125 pC a period; 80 uA lobes in B)."""
-    return pump_case(0.25, 0.40, 300, 80)
+    (1.7578125 pC a period; 80 uA lobes in B); junction current 2 uA at start-up,
+    250 uA in operation."""
+    return pump_case(0.25, 0.40, 300, 80, ij_early=2e-6, ij_late=250e-6)
 
 
 def pump_unsettled():
@@ -566,8 +648,17 @@ def pump_garbled():
     """pump_a with one vfwd field that is not a number."""
     lines = pump_a()["pump.dat"].splitlines(keepends=True)
     f = lines[300].split()
-    lines[300] = f" {f[0]}  {f[1]}  {f[2]}  0.2x5 \n"
+    lines[300] = f" {f[0]}  {f[1]}  {f[2]}  0.2x5  {f[4]}  {f[5]}  {f[6]} \n"
     return {"pump.dat": "".join(lines), "pump.par": pump_a()["pump.par"]}
+
+
+def pump_noijw():
+    """pump_a written without the ijw, vbs and jn columns (a bench from before the junction
+    currents)."""
+    lines = pump_a()["pump.dat"].splitlines()
+    cut = [" ".join(lines[0].split()[:4])] + ["".join(f"{x: .8e} " for x in map(float, ln.split()[:4]))
+                                              for ln in lines[1:]]
+    return {"pump.dat": "\n".join(cut) + "\n", "pump.par": pump_a()["pump.par"]}
 
 
 def pump_truncated():
@@ -662,11 +753,12 @@ def bad_startline():
 CASES = {f.__name__: f for f in [
     rail_tri, rail_offset, rail_pos, rail_neg, rail_flat1v, rail_ramp, rail_drift_low, rail_drift_high,
     step_a, step_b, step_ramp,
-    startup_a, startup_b, startup_short, startup_never,
+    startup_a, startup_b, startup_c, startup_short, startup_never, startup2_never, startup2_short,
+    startup2_nokey, startup2_garbled,
     loop_pm55, loop_flip, loop_low, loop_drift, loop_creep,
     psr_first, psr_last, psr_20db, psr_gain, psr_ripple, psr_creep, psr_drift, psr_absent,
     psr_truncated, psr_sparse, psr_nonwhole, psr_garbled, psr_nocolumn, loop_psr,
-    pump_a, pump_b, pump_unsettled, pump_garbled, pump_truncated,
+    pump_a, pump_b, pump_unsettled, pump_garbled, pump_truncated, pump_noijw,
     bad_nofile, bad_column, bad_garbled, bad_short_row, bad_truncated, bad_decreasing, bad_nan,
     bad_parkey, bad_parline, bad_start, bad_nostart, bad_startline,
 ]}

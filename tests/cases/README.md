@@ -9,8 +9,10 @@ figure of each case.
 
 - `rail_*`, `step_*`, `startup_*`, `loop_*`, `pump_*`: waveforms with known
   figures (`*_ramp`, `*_unsettled`, `*_never`, `*_short`, `loop_flip`,
-  `loop_low`, `loop_drift`, `pump_garbled` (a field that is not a number)
-  and `pump_truncated` (record cut inside window B) must be refused;
+  `loop_low`, `loop_drift`, `pump_garbled` (a field that is not a number),
+  `pump_truncated` (record cut inside window B), `pump_noijw` (no junction-current
+  column), `startup2_never`, `startup2_short`, `startup2_nokey` and
+  `startup2_garbled` must be refused;
   `loop_creep` drifts less than its `settle_mv` and is measured).
 - `psr_*`: supply-tone records (vdd, vout, vres) of known rejection and VRES
   gain per tone (`psr_first` and `psr_last` hold the worst at either end,
