@@ -151,8 +151,8 @@ XMEN G ENH VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8
 * Holding the rail at s* takes Cc s* ~ 4 uA out of G (VRES steady): the start pull-down MNG
 * gives up to 8.8 uA while FB is far under VREF and fades near it (the down boost fades above
 * ~200 uA of pass current through its replica, at the 100 uA load already while ramping).
-* In regulation, load steps and ripple SR sits below MSD's conduction, KN and DN at VSS, and
-* nothing here draws current.
+* In regulation, load steps and ripple SR sits below MSD's conduction and KN and DN at VSS; the
+* only current is MPO3's copy of MA's ~0.03 uA into MNT.
 * C_s: PMOS 50/13.6 (two 25 um fingers, the pass device's height) in accumulation: gate on VOUT,
 * well and both stripes on SR (0.3-0.6 V); ~2 pF (680 um^2 at ~2.9 fF/um^2) for every VOUT above
 * SR - 0.2 V. An NMOS gate cap is in depletion up to VOUT ~ SR + Vt, where the rail rose unlimited

@@ -201,6 +201,42 @@ whether it comes from the schematic, the extracted core or the model.
        pytest: window.py on synthetic runs, the budget's refusal of a doubled or
        swapped sigma.
 
+   * - P2
+     - Start-up overshoot: 184.7 mV at ss (VOUT 2.685 V) with VOUT in dropout behind the
+       ramping pump while G winds down; at tt a sag from 2.46 to 2.33 V after CFF's lead
+       trips the up boost; with EN high at power-up 1.62 us above 2.55 V at ss; never run
+       at 0 uA.
+     - high
+     - An output slew limit (~0.25 V/us: a sense capacitor on VOUT, a low-Vt mirror and a
+       threshold from NBIAS lift G through the up boost's mirror and hold the down boost
+       off) and a start pull-down from the down comparator's current, in the regulator's
+       start-up section (cells/regulator.spice, layout/regulator.tcl).
+     - Met on the extracted core (runs SS): VOUT's peak after EN less 2.5 V, the worse of
+       EN after VDD and EN high at power-up, +3.63 / +3.03 mV at ss (100 / 0 uA), +2.22 /
+       +2.78 mV at tt, -4.33 / -1.99 mV at ff against the project row startup_overshoot's
+       50 mV; time outside 2.5 V +-50 mV after the first entry 0 us in every run
+       (startup_band_exit, at most 0); above 2.55 V 0 us. EN to +-2 %: 7.31 / 11.46 /
+       14.30 us at ss / tt / ff, 100 uA (8.22 / 10.95 / 13.76 us at 0 uA) against 20 us,
+       slower than C4's 7.6 / 9.6 / 13.9 us at tt and ff. Rail, step and loop at ss after
+       the change (runs SR, SST, SL): error 3.68 / 3.15 mV, ripple 2.37 mV, undershoot
+       94.7 mV, overshoot 91.8 mV, phase margin 79.2 / 80.4 / 84.0 deg at 0 / 10 / 100 uA.
+       The band-exit and worst-of-two measures are held to synthetic cases (pytest).
+   * - P3
+     - The pump's n-wells modelled as estimated linear capacitors (150 fF each).
+     - medium
+     - The kit's substrate to n-well junction (ps2nw, the ngspice library's .model with its
+       corner multipliers, models/ps2nw.spice), area and perimeter from the kit's
+       generator (560 um^2, 112 um a well); the pump bench prints the wells' forward
+       junction currents.
+     - Done (run PJ2, pump bench, 175 uA, schematic): VRES minimum 2.938 / 3.331 / 3.711 V
+       at ss / tt / ff (pump_headroom at least 2.65 V at ss); p+ to n-well forward voltage
+       at start-up 0.527 / 0.607 / 0.705 V (0.540 / 0.640 / 0.738 V with the linear
+       capacitors, P3), still above the 0.5 V aim (signoff/pending pump_start_junctions);
+       the n-wells' peak forward junction current at start-up 0.00014 / 0.083 / 46.6 uA,
+       in operation at most 0.00014 uA. The isolated p-well's n+ junctions (top plates
+       under VDD) at start-up: 0.474 / 0.777 / 0.760 V and 0.0001 uA / 4.5 mA / 12.9 mA
+       (printed now; not changed by P3).
+
 Runs
 ----
 
@@ -271,3 +307,32 @@ schematics; "schematic" means every block from its schematic.
   48.3 CPU-s. Loop at 2 ns PM 88.880 deg, 321 CPU-s; at 4 ns 88.896 deg, 304 CPU-s. Both
   larger steps agree within 0.1 mV and 1 deg and are the benches' steps now (these runs
   came before the pump's R6 repair, which left the regulator unchanged).
+- **SB**: ``signoff sim signoff/arupump.toml startup`` at ss_1v62_m40 (100 uA) and at
+  tt_1v80_27 with ``--at iload=0`` before the P2 change (extracted): 184.7 mV, 7.58 us and
+  1.62 us above 2.55 V at ss; 3.9 mV, 8.91 us and 0.40 us at tt, 0 uA.
+- **SD**: a diagnostic copy of the startup deck that writes VRES, G, FB, Y, Z and the replica's
+  node (a scratch configuration, not committed), before the change, at ss (both runs) and tt.
+- **SX**: that copy with an ideal ramp on the pair's reference (a scratch copy of the cell,
+  schematic core): the reference soft start of attempt 1 (notes/failures.md).
+- **SA1-SA11**: the same diagnostic deck, schematic core, at the three corners, 100 uA: the
+  attempts and variants of notes/failures.md (P2).
+- **SF1, SF2**: the diagnostic deck at the three corners, 0 and 100 uA, both runs, schematic
+  core: SF1 with the kill of the start pull-down, SF2 the circuit now.
+- **SS**: ``signoff sim signoff/arupump.toml startup`` at ss_1v62_m40, tt_1v80_27 (each load
+  its own call) and ff_1v98_85 after the change (extracted): 6.1 / 5.6 / 5.4 CPU-minutes a
+  load at ss / tt / ff, both runs (8.1 and 7.2 minutes for the one load at ss and tt
+  before, SB).
+- **S2N**: the startup deck with a 2 ns maximum step at ss_1v62_m40, 100 uA (scratch copy):
+  7.357 us and 3.63 mV against 7.308 us and 3.63 mV at 1 ns, no faster: not taken.
+- **SR, SST, SL**: ``signoff sim signoff/arupump.toml rail`` (``--samples 0``), ``step`` and
+  ``loop`` (one call a load) at ss_1v62_m40 after the change (extracted).
+- **EX**: ``signoff extract signoff/regulator.toml regulator`` after the change (LVS: circuits
+  match uniquely) and Magic's DRC (style drc(full)) of build/layout/regulator.gds by a
+  script: 0 errors. The core is 495 x 171 um (368 x 167 um before).
+- **DT**: a deck through ``signoff sim`` with the ps2nw junction at 560 um^2 and 112 um at
+  the three corners: the multipliers it picked, 115 / 115 / 112 fF at 0 V and 62 / 66 /
+  57 fF at 3 V of reverse bias at tt / ss / ff, the same junction through the combined
+  library's pd2nw within 6 %.
+- **PJ1, PJD, PJ2**: the pump bench at the three corners, 175 uA (schematic) with the first
+  junction-current figure (it counted the diode's capacitance current), a diagnostic copy
+  of it at ss, and the bench now.

@@ -169,6 +169,47 @@ against 1), driven from VDD, with no static current. The G clamp MEN is on while
 (0-2 us), and V_SG of MP stayed <= 16 mV at every corner in an EN high/low/high run with the
 same averaged pump (not one of the project's benches).
 
+**Start-up slew limit and start pull-down** (design review P2; the section "start-up" of
+cells/regulator.spice, drawn at the right end of the row). With EN low the pump is stopped
+and VRES sits at 0 V, so at EN the pass device is fully on behind the ramping reservoir. Before
+this section, at ss_1v62_m40 the pump lifted VRES at only ~0.35-0.4 V/us under 100 uA, VOUT
+followed it in dropout while the down boost and the pair wound G to 0.05 V, and VOUT overshot
+to 2.685 V once VRES overtook it; at tt the faster ramp (0.9 V/us) made FB read ~0.28 V high
+through CFF's lead, the up boost lifted G early and VOUT sagged from 2.46 to 2.33 V (startup
+bench and a diagnostic copy of it, extracted core; notes/failures.md).
+
+- The limit: after EN the rail rises at most s* = I_b/(a b C_s). C_s (PMOS 50/13.6 in
+  accumulation, gate on VOUT, well and stripes on SR: ~2 pF for every VOUT above SR - 0.2 V)
+  carries C_s dVOUT/dt into the low-Vt diode MSD; MX copies it twice (a = 2) into the PMOS
+  mirror MPD/MPO2 (b = 2), whose output meets the threshold sink MNS (2 uA, 16/2 from NBIAS)
+  at KN: s* = 2 uA/(4 x 2 pF) ~ 0.25 V/us. The excess goes into the diode MKN and, 40 times
+  through MKM, into the up boost's PMOS mirror MPW/MPUP, which lifts G: 320 uA of G current
+  per V/us above s*, far above what the pair (1.4 uA) pulls, so the rail's slope stays near
+  s*. MYS (20 times the excess) holds the down boost's output Y low meanwhile. 0.25 V/us is
+  under what the pump can lift VRES at ss with 100 uA (so the pass device stays out of dropout
+  and G is not wound down), and CFF's lead at that slope (~77 mV at FB) stays under the up
+  boost's 110-170 mV trip. Margin: 20/2 (0.31 V/us) still starts clean at ss, 24/2
+  (0.38 V/us) lets the pump fall behind and overshoots 171 mV (runs SA11, SA8).
+- Low-Vt MSD and MX: SR must rise to the diode's conduction before the limit acts, pulling
+  C_s's charge from the rail's rise; with g5v0d10v5 devices that took ~1 V of VOUT unlimited
+  (run SA3). SR stays under 1 V, so 1.8 V devices. MSR (ENI) holds SR at VSS while EN is low
+  (VOUT falls then, and would pull SR below VSS); presetting SR to VDD instead cost ~50 uA
+  while disabled (run SA4).
+- The pull-down: holding the rail at s* while VRES is steady takes Cc s* ~ 4 uA out of G, and
+  the down boost fades through its replica above ~200 uA of pass current, at 100 uA of load
+  already while ramping (before this section, the last ~0.4 V at ff closed at the pair's
+  0.09 V/us: 13.9 us in run C4). MPO3 copies the down comparator's MA current (DA: ~0.03 uA at
+  balance, 0.5 uA while VREF - FB is well over 2.8 n U_T) into DN against MNT (0.0625 uA, 1/4
+  from NBIAS, twice MA's current at balance, so DN is at VSS in regulation), and MNG pulls 20
+  times the excess out of G, up to 8.8 uA, fading as FB nears VREF. 40 times overshot 112 mV
+  at ss (run SA7).
+- In regulation, load steps and ripple nothing of it acts: SR sits below MSD's conduction (a
+  step's ~0.1 V edge moves it ~0.09 V), KN and DN at VSS; it draws only MPO3's ~0.03 uA.
+- Figures (startup bench, extracted core, runs SS): see the review table, P2. The start is
+  slower at tt and ff than before (11.5 and 14.3 us at 100 uA against 9.6 and 13.9 us in run
+  C4): the limit holds the ramp to ~0.25 V/us, and at ff the loop's own 3.3 us time constant
+  closes the last ~0.3 V once CFF's lead has ended the pull-down.
+
 ## Divider (cells/divider.spice)
 
 VOUT -> FB = 12/25 of VOUT (1.2 V at 2.5 V). 25 equal res_high_po_0p69 units, 13 on top and 12
@@ -260,7 +301,8 @@ into W1 and W2) at start-up and in operation.
 - MA1/MA2, plate side: 200 um (20 x 10 um), gate on VRES. In operation Tk never rises a
   threshold above VRES and MAk is off; at start-up, while VRES is low, it ties the well to the
   top plate, which jumps by VDD in ~0.1 ns at each plate edge with V_SG up to 2.8 V. The well
-  (estimated ~0.45 pF: the junctions on VRES and the n-well to substrate) must follow within
+  (~0.35-0.45 pF: the junctions on VRES, and the n-well to substrate, 57-66 fF at 3 V of
+  reverse bias in the kit's model) must follow within
   0.5 V, and MAk's source junctions on Tk (~0.2 pF, about 0.5 % of the flying cap's boost)
   couple it up with the plate. It still lags the plate by 0.55-0.74 V for 0.1-0.3 ns in all
   at start-up (signoff/pending pump_start_junctions). Sizes tried (R6, notes/failures.md):
@@ -270,9 +312,29 @@ into W1 and W2) at start-up and in operation.
 - MB1/MB2, VRES side: 20 um (2 x 10 um); they return the well to VRES within each charge
   phase (V_SG = VRES - VDD, 1.3-1.8 V) and carry only the well's charge.
 
-**Estimated parasitics.** CW1/CW2, each n-well to substrate: ~60 x 14 um for the 46 fingers,
-~0.1 fF/um^2 and ~0.3 fF/um of edge, rounded up to 150 fF (the kit has no n-well/substrate
-diode model). CPA/CPB: the met3 bottom plate to substrate, 20000 um^2 at ~0.013 fF/um^2 plus
+**Well junctions (design review P3).** Each n-well's junction to the substrate is the kit's
+sky130_fd_pr__model__parasitic__diode_ps2nw (XDW1/XDW2): a diode .model of the kit's ngspice
+library, whose multipliers only that library's corner files set (0.98286 / 0.98954 at tt,
+1.1178 / 1.0401 at ss, 0.84794 / 0.93896 at ff, typed in from
+libs.tech/ngspice/corners/*/nonfet.spice). models/ps2nw.spice picks them from the combined
+library's own corner value of the same junction (sw_nw_pw_cj), and calls the model through a
+subcircuit of its name (signoff writes every kit device of a cell as a subcircuit call);
+signoff/arupump.toml includes that file and the kit's model ([spice] include). Area and
+perimeter: MP (24 fingers of 10/0.5), MA (20) and MB (2), each drawn by the kit's Magic
+generator in its guard ring, are 21.25, 18.09 and 3.87 um wide and 12.97 um tall to the
+n-well's edge; side by side in one well 43.2 x 13.0 um, 560 um^2 and 112 um: 115 fF at 0 V
+and 62 fF at 3 V of reverse bias at tt (66 fF at ss, 57 fF at ff; a deck through signoff sim,
+run DT), against the 150 fF estimate that it replaces. The combined library's pd2nw (the
+"nwdiode" converted) holds the same junction parameters with its own corner multipliers
+and gives within 5 % of it (0.6 % at tt). In
+the pump bench the well-to-substrate junction stays 1.2-3.3 V reverse biased at ss (run PJD);
+the isolated p-well to deep n-well junction is at zero bias (both on VDD) and is not
+instanced. The pump bench prints the wells' peak forward junction current: ijfwd_start_ua
+and ijfwd_run_ua (the n-wells: every p+ to n-well junction of MP, MA and MB, and the
+well-to-substrate diode) beside vfwd_start_v and vfwd_run_v, and vpwfwd_start_v and
+ipwfwd_start_ua for the isolated p-well (the NMOS sources on the top plates).
+
+**Estimated parasitics.** CPA/CPB: the met3 bottom plate to substrate, 20000 um^2 at ~0.013 fF/um^2 plus
 fringe and the plate-driver wire, rounded up to 0.5 pF. CT1/CT2: the top-plate wiring to the
 four switches, 50 fF.
 

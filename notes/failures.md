@@ -482,3 +482,80 @@ E).
   recovered from the rail's charging current; VB then lagged VRES's recovery by 30 us and the
   settle bench's VRES crept by 3.5 mV over its last 5 us (refused). MTI was halved (1/8), so
   T releases VB 13-40 us after EN.
+
+## Start-up overshoot and sag (P2; startup bench and a diagnostic copy of it, 2026-12-26)
+- Symptom (runs SB and SD, the design before this change): at ss_1v62_m40, 100 uA (extracted
+  regulator) VOUT peaked at 2.685 V (184.7 mV) after EN, and with EN high at power-up stayed
+  above 2.55 V for 1.62 us; at tt_1v80_27 it reached 2.46 V 2.5 us after EN, sagged to 2.33 V
+  and crept into the band; at tt, 0 uA (never run before) the power-up run stayed above 2.55 V
+  for 0.40 us (settle 8.91 us).
+- Cause, from a diagnostic copy of the startup deck that also writes VRES, G, FB, Y, Z and the
+  replica node (runs SD): with EN low the pump is stopped and VRES sits at 0 V, so at EN
+  the pass device is fully on behind the ramping reservoir. At ss the pump lifts VRES at only
+  ~0.35-0.4 V/us under the load and VOUT follows it in dropout while the down boost and the
+  pair wind G to 0.05 V; when VRES overtakes, VOUT follows it past 2.5 V until the up boost
+  trips. At tt the ramp is faster (0.9 V/us) and CFF's lead on FB (about 0.31 us x the slope)
+  makes FB read 1.47 V at VOUT = 2.46 V: the up boost lifts G early and VOUT sags. At ff/100 uA
+  the down boost fades (its replica: above ~200 uA of pass current) while the rail still has
+  ~0.4 V to go, which the pair's 1.4 uA closes at 0.09 V/us: the 13.9 us of run C4.
+- Attempt 1 (runs SX; ideal ramp, not product): a reference node ramping from 0 to VREF at
+  0.12 and 0.2 V/us on M2, MA and MD (a behavioural source in a scratch copy of the cell). VOUT
+  ran ahead of the ramp to 1.75 V at ss and stalled there until the ramp passed ~1 V: the NMOS
+  pair has no gain while both inputs are under ~1 V (the tail leaves saturation), so a soft
+  start of the reference from 0 cannot steer the rail. Dropped.
+- Attempt 2 (run SA1, schematic core): an output slew limit, C_s = 1 pF NMOS gate capacitor from
+  VOUT into a node SR, a 0.25 uA threshold sink, a 1/2 diode mirrored 20 times into the up
+  boost's mirror: ss overshoot 134.7 mV, unchanged in kind. The NMOS capacitor is in depletion
+  until VOUT - SR exceeds its threshold (~1 V) and SR had to charge to the diode's ~1 V through
+  C_s before anything conducted; the limit never held the rail.
+- Attempt 3 (run SA2): C_s a PMOS in accumulation (gate VOUT, well on SR), 40 times: ss 31 mV
+  over 2.5 V, but ff never entered the band in 14 us: after the ramp SR kept its charge on
+  C_s and fell only through the 0.25 uA sink, over ~5 us, while the mirror kept lifting G
+  (the rail crawled at 0.05 V/us).
+- Attempt 4 (run SA3): the threshold moved to a small node after a mirror (SR -> 2x -> PMOS 2x ->
+  KN against the sink, excess 12 times into NU): 137.1 mV at ss. Too little gain (48 uA of G
+  current per V/us above the limit) to take the pass device out of dropout against the down
+  boost's 16 uA.
+- Attempt 5 (run SA4): 2 pF, excess 40 times (320 uA per V/us), SR preset to VDD while EN is
+  low: ss clean (peak 2.4987 V), but ff never entered the band in 14 us, and with SR on VDD
+  the mirrors drew ~50 uA while disabled. The ff crawl is the faded down boost (above).
+- Attempt 6 (run SA5): low-Vt diode and mirror (SR conducts at 0.3-0.6 V), SR reset to VSS by
+  ENI (no current while disabled), and a start pull-down on G from the down comparator's
+  current (MA's, through DA) above a 0.125 uA threshold, 10 times: ss peak 2.4997 V, band at
+  9.0 us; tt 12.6 us; ff 2.42 V at 14 us.
+- Attempt 7 (run SA6, kept): the pull-down's threshold 0.0625 uA and 20 times: ss peak 2.5051 V,
+  band 7.0 us after EN; tt 11.2 us; ff 13.9 us (peak 2.4513 V); at 0 uA ss 8.1 us, ff 13.4 us;
+  EN high at power-up, ss: 7.8 us, peak 2.5071 V; no band exit in any.
+- Variants tried on attempt 7 (runs SA7-SA11; SA9, SA10 and SF1 with a kill): pull-down 40 times: ss
+  112.5 mV over (a fast one-sided loop near the band). Limit threshold 24/2 (0.38 V/us): ss
+  170.8 mV over, the pump fell behind again; 20/2 (0.31 V/us): ss clean, peak 2.5031 V, so the
+  16/2 kept leaves ~25-50 % of slope margin at ss. A device that holds the pull-down off while
+  the limit acts (MDK 10/1, 40/1): at ff the limit and the pull-down took turns (a staircase,
+  no band entry in 14 us), and it did not rescue 24/2 at ss: removed.
+- Fix: attempt 7 (cells/regulator.spice, its own start-up section; layout/regulator.tcl, 14
+  devices at the end of the row, nets SR PD KN DN at the end of the tracks). Startup bench on
+  the extracted core (runs SS): see doc/design_review.rst, P2.
+- Not met: the start is slower at tt and ff than before (limited to ~0.25 V/us, and at ff the
+  loop's own 3.3 us time constant closes the last ~0.3 V): 14.3 us at ff, 100 uA against 13.9 us
+  in run C4, inside the 20 us row. A faster landing needs a start path that sees VOUT without
+  CFF's lead; not built.
+
+## Startup bench: the band exit read the ripple at the band's edge (runs SF1, SF2)
+- Symptom: a clean start that approaches 2.45 V from below at 100 uA gave 0.01-0.04 us
+  "outside the band after its first entry".
+- Cause: the pump's ~2 mV ripple crosses the band edge several times while the level passes it.
+- Fix: the exit is measured on VOUT's mean over each clock period (arupump.measure.band_exit;
+  tests/test_measure.py test_band_exit_leaves_out_the_ripple); a sag or overshoot longer than a
+  period is counted in full, and the peaks, ripple included, are the overshoot figures.
+
+## Pump bench: the wells' junction current read ~1 mA in operation (pump bench, schematic, run PJ1)
+- Symptom: with the n-wells on the kit's ps2nw diode the first junction-current figure read
+  1.0-1.6 mA at start-up and 0.26-0.44 mA in operation, while the wells' p+ junctions were
+  forward by at most 0.04 V in operation and the well-to-substrate junction was 1.2-3.3 V
+  reverse biased throughout (diagnostic copy of the bench at ss, run PJD).
+- Cause: in a transient a diode's [id] in ngspice holds its capacitance current ([capcur]): the
+  wells follow the plate edges and the ~0.1 pF junction carries up to 0.8 mA of displacement
+  current. The MOS model's [ibd]/[ibs] hold the conduction current only.
+- Fix: the ps2nw term is [id] - [capcur] (benches/pump.sp). The signoff netlister writes every
+  kit device of a cell as a subcircuit call, so the diode is called through a subcircuit of its
+  own name in models/ps2nw.spice (a bare D element failed: "unknown subckt ... xdw1").
