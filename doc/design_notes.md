@@ -302,10 +302,11 @@ into W1 and W2) at start-up and in operation.
   threshold above VRES and MAk is off; at start-up, while VRES is low, it ties the well to the
   top plate, which jumps by VDD in ~0.1 ns at each plate edge with V_SG up to 2.8 V. The well
   (~0.35-0.45 pF: the junctions on VRES, and the n-well to substrate, 57-66 fF at 3 V of
-  reverse bias in the kit's model) must follow within
-  0.5 V, and MAk's source junctions on Tk (~0.2 pF, about 0.5 % of the flying cap's boost)
-  couple it up with the plate. It still lags the plate by 0.55-0.74 V for 0.1-0.3 ns in all
-  at start-up (signoff/pending pump_start_junctions). Sizes tried (R6, notes/failures.md):
+  reverse bias in the kit's model) must follow within 0.5 V, and MAk's source junctions on Tk
+  (~0.2 pF, about 0.5 % of the flying cap's boost) couple it up with the plate. It still lags
+  the plate at start-up by 0.53-0.71 V, over 0.5 V for 0.03-0.15 ns in all (run PJ2, with the
+  kit's well junction; 0.55-0.74 V for 0.1-0.3 ns with the estimated linear capacitors, P3;
+  signoff/pending pump_start_junctions). Sizes tried (R6, notes/failures.md):
   40 um lagged the plate by 0.93-0.99 V; a series pair (gate on VRES and on the opposite
   plate) that held the well's peak left the well floating low at rest and was pulled down by
   MBk each cycle (1.11 V at ss).
