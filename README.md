@@ -306,7 +306,9 @@ Notes on these results (crossings/notes.md, hand-written, not generated):
     make sim CORNER=tt_1v80_27   # the main job: every bench at one corner, one table in
                                  # build/sim/CORNER/figures.txt (figure, value, unit, bench, load)
     make test                    # the tests: build from source, pytest, signoff run --release on
-                                 # each configuration in signoff/, then print signoff/pending
+                                 # each configuration in signoff/ (without --release, and saying
+                                 # so, on one with a signoff item open in signoff/pending), then
+                                 # print signoff/pending
 
 Both set themselves up on a fresh machine: the Makefile makes a virtual environment in
 build/venv from requirements.txt (numpy, scipy, matplotlib, pillow, pytest, pinned), maps the logic
@@ -350,8 +352,10 @@ Netgen and KLayout (DRC, LVS and extraction through signoff), Icarus Verilog (iv
 vvp), OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the sky130A kit under
 PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off command (`signoff
 help`). `make test` runs `signoff run --release` on signoff/arupump.toml (the whole circuit,
-the model and the logic) and signoff/regulator.toml (the drawn regulator alone); the last
-line of each is its verdict, and only SIGNOFF PASS is signed off. What is not met stands in
+the model and the logic) and signoff/regulator.toml (the drawn regulator alone); a
+configuration with a signoff item (a NAME:CHECK key) open in signoff/pending runs without
+--release instead, and make test says so: its SIGNOFF OPEN exits 0 and is not signed off. The
+last line of each is its verdict, and only SIGNOFF PASS is signed off. What is not met stands in
 signoff/pending, which `make test` prints.
 
 ## Layout of the project
