@@ -163,15 +163,18 @@ def check_start(start_dev_mv):
 def rail(t, vout, idd, *, t0, t1, period, vnom, band_mv, settle_mv):
     """Regulated rail over the whole periods from t0 to at most t1.
 
-    The window must have settled, unless VOUT stays outside vnom +- band over all
-    of it: a rail that is latched or still far off fails its band wherever it
-    ends, so its worst deviation in the window is printed, not refused.
+    A window wholly inside vnom +- band, which could pass, must have settled (R9: a
+    figure read on a ramp is no figure). A window in which VOUT is outside the band
+    anywhere fails its band whatever VOUT does later (a rail latched, still far off,
+    or hunting through the band under a loop turned positive), so its worst
+    deviation is printed, not refused: refusing it would guard no pass, and would
+    hide a planted slip whose rail swings through the band.
     """
     a, b, _ = whole_window(t0, t1, period)
     check_cover(t, a, b, SLACK * period, "rail window")
     v = clip(t, vout, a, b, "rail window")[1]
     dev = np.abs(v - vnom)
-    if dev.min() * 1e3 <= band_mv:
+    if dev.max() * 1e3 <= band_mv:
         check_settled(t, vout, a, b, period, settle_mv / 1e3, "rail window")
     error_mv = dev.max() * 1e3
     return {

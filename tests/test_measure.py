@@ -88,6 +88,9 @@ RAIL = {
                            vout_v=2.2428571),
     "rail_drift_high": dict(error_mv=271.4285714, ripple_mv=57.1428571, idd_ma=0.2, within=0,
                             vout_v=2.7428571),
+    # ramping through the band and out of it: measured (it fails the band wherever it ends)
+    "rail_ramp": dict(error_mv=142.8571429, ripple_mv=228.5714286, idd_ma=0.2, within=0,
+                      vout_v=2.5285714),
 }
 
 
@@ -479,7 +482,7 @@ def test_positive_integral():
 # --- refusals: nothing printed, non-zero exit ------------------------------------
 
 FAILS = [
-    ("rail", "rail_ramp", "not settled"),
+    ("rail", "rail_ramp_in", "not settled"),
     ("step", "step_ramp", "not settled"),
     ("pump", "pump_unsettled", "not settled"),
     ("pump", "pump_garbled", "not a number"),

@@ -133,8 +133,17 @@ def rail_flat1v():
 
 
 def rail_ramp():
-    """VOUT still ramping 2.3 -> 2.7 V across the window: not settled."""
+    """VOUT still ramping 2.3 -> 2.7 V, through the band and out of it within the window
+    (1-3 us: 2.4142857 -> 2.6428571 V): not settled, but out of the band in part of the
+    window, so measured, not refused; worst at the window's end."""
     return rail_case(None, 0.4e-3, vout=pwl(rail_grid(), (0, 2.3), (3.5 * US, 2.7)))
+
+
+def rail_ramp_in():
+    """VOUT ramping 2.4925 -> 2.51 V: inside the +-10 mV band over the whole window (1-3 us:
+    2.4975 -> 2.5075 V) but not settled (half-window means 5 mV apart): refused (it could
+    read a false pass, R9)."""
+    return rail_case(None, 0.4e-3, vout=pwl(rail_grid(), (0, 2.4925), (3.5 * US, 2.51)))
 
 
 def rail_drift_low():
@@ -751,7 +760,8 @@ def bad_startline():
 
 
 CASES = {f.__name__: f for f in [
-    rail_tri, rail_offset, rail_pos, rail_neg, rail_flat1v, rail_ramp, rail_drift_low, rail_drift_high,
+    rail_tri, rail_offset, rail_pos, rail_neg, rail_flat1v, rail_ramp, rail_ramp_in, rail_drift_low,
+    rail_drift_high,
     step_a, step_b, step_ramp,
     startup_a, startup_b, startup_c, startup_short, startup_never, startup2_never, startup2_short,
     startup2_nokey, startup2_garbled,

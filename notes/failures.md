@@ -559,3 +559,19 @@ E).
 - Fix: the ps2nw term is [id] - [capcur] (benches/pump.sp). The signoff netlister writes every
   kit device of a cell as a subcircuit call, so the diode is called through a subcircuit of its
   own name in models/ps2nw.spice (a bare D element failed: "unknown subckt ... xdw1").
+
+## R1 fault blind at ff: the swapped rail hunted through the band (signoff/regulator.toml faults, run C6, 2026-12-26)
+- Symptom: with tests/faults/r1_pair_swap.patch the reg bench gave out-of-band figures at five
+  of six points (136-389 mV) but at ff_1v98_85, 100 uA its post refused the window ("not
+  settled: half-window means 2.718 and 2.538 V"), so the output_accuracy row errored instead of
+  failing and the faults check read 2 of 3.
+- Cause: with the loop turned positive, the boosts (which compare FB and VREF the right way)
+  and the start-up section now make VOUT hunt between ~2.5 and 2.9 V instead of latching; the
+  window caught it on the way down into the band. The rail measure refused any unsettled
+  window that touched the band.
+- Fix: the rail measure refuses an unsettled window only when VOUT stays inside the band over
+  all of it (such a window could read a false pass, R9); a window that leaves the band
+  anywhere fails its band whatever VOUT does later, so it is measured (383.1 mV at that point
+  from C6's record). Tests: rail_ramp (through the band) is now measured with a known answer,
+  and rail_ramp_in (an unsettled ramp inside the band) must be refused. Every rail run of C6
+  reads the same as before.
