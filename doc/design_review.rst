@@ -405,3 +405,6 @@ schematics; "schematic" means every block from its schematic.
   SU7 at ss and tt on the startup bench with both runs' overshoot and band exit.
 - **C6** (2026-12-26): ``bash .ci/run`` on a clean clone of the code with the level shift,
   the start-up section and the pump's junctions, with an empty HOME (the README's results).
+- **W2** (2026-12-26): ``make window`` with the level shift (four fixed-seed samples at
+  ss_1v62_m40, 100 uA, read to 17 us, extracted): the shortest start holding 0.95 of every
+  offset is 7.0 us (shares 0.952 / 0.987 / 0.989 / 0.993); the bench keeps 7.5 us.
