@@ -408,3 +408,7 @@ schematics; "schematic" means every block from its schematic.
 - **W2** (2026-12-26): ``make window`` with the level shift (four fixed-seed samples at
   ss_1v62_m40, 100 uA, read to 17 us, extracted): the shortest start holding 0.95 of every
   offset is 7.0 us (shares 0.952 / 0.987 / 0.989 / 0.993); the bench keeps 7.5 us.
+- **LP5** (2026-12-26): the loop bench with its window at 5-55 us instead of 10-60 us, at
+  ss_1v62_m40 and ff_1v98_85, 0 uA (extracted): PM within 0.3 deg, but the 20 kHz tone read
+  20.7 and 17.6 dB against 24.1 dB at 10 us (VB's 30 us filter still settling); the bench
+  keeps its 10 us start.
