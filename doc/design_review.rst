@@ -404,7 +404,12 @@ schematics; "schematic" means every block from its schematic.
   100 uA, on the former 40 us bench (VOUT's peak and band exits read from its records);
   SU7 at ss and tt on the startup bench with both runs' overshoot and band exit.
 - **C6** (2026-12-26): ``bash .ci/run`` on a clean clone of the code with the level shift,
-  the start-up section and the pump's junctions, with an empty HOME (the README's results).
+  the start-up section and the pump's junctions, with an empty HOME (the README's results):
+  signoff/arupump.toml SIGNOFF PASS; signoff/regulator.toml failed its faults check (the R1
+  slip's run at ff, 100 uA refused as unsettled; notes/failures.md); 194.0 CPU-minutes.
+- **C7** (2026-12-26): the same on the code with the rail measure's change (commit ea8c7af):
+  both configurations SIGNOFF PASS with --release (faults 2 of 2 and 3 of 3), every row's
+  figures equal to C6's (both tables identical); pytest 396 passed; 193.5 CPU-minutes.
 - **W2** (2026-12-26): ``make window`` with the level shift (four fixed-seed samples at
   ss_1v62_m40, 100 uA, read to 17 us, extracted): the shortest start holding 0.95 of every
   offset is 7.0 us (shares 0.952 / 0.987 / 0.989 / 0.993); the bench keeps 7.5 us.

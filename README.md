@@ -149,7 +149,8 @@ CFF two, VB's filter one 40-finger high-poly snake.
 ![regulator layout](doc/regulator_layout.png)
 
 **CI's cost** (C6): `.ci/run` took 194.0 CPU-minutes (user + sys, printed by the run; 33.2
-minutes of wall time on this 8-core machine), over the 150 CPU-minutes set for this step:
+minutes of wall time on this 8-core machine; C7: 193.5 CPU-minutes, 36.9 minutes while make
+curves ran beside it), over the 150 CPU-minutes set for this step:
 the startup bench now runs at 0 uA too (6 runs of about 5.5 CPU-minutes), the rail bench's
 window moved to 7.5-9.5 us for the mismatch row (P6), and the loop bench's runs carry the
 supply tones. A 2-core machine would need about 100 of the 120 minutes that CI allows. Of
