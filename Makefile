@@ -102,7 +102,7 @@ sim: venv rtl layout
 	exit $$status
 
 # The settled start of the rail, step and loop decks (benches/start.spice): the settle bench
-# at each corner and load, 40 us from an EN-low start, on the extracted regulator; its state
+# at each corner and load, 50 us from an EN-low start, on the extracted regulator; its state
 # at a clock edge becomes benches/settled.spice (generated, committed with arupump/settled.py).
 # Rerun after any change to the circuit or its layout.
 SETTLE_CORNERS := tt_1v80_27,ss_1v62_m40,ff_1v98_85

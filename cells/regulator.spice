@@ -148,7 +148,7 @@ XMEN G ENH VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8
 * the PMOS mirror MPD/MPO2 (x b), which faces the threshold sink MNS at KN; only the excess goes
 * into the diode MKN and, 40 times, through MKM into the up boost's PMOS mirror (MPW/MPUP), which
 * lifts G. While the limit acts, MYS holds the down boost's comparator output Y low.
-* Holding the rail at s* takes Cc s* ~ 4 uA out of G (VRES steady): the start pull-down MNG
+* Holding the rail at s* takes Cc s* ~ 2.2 uA out of G (Cc 8.8 pF, VRES steady): the start pull-down MNG
 * gives up to 8.8 uA while FB is far under VREF and fades near it (the down boost fades above
 * ~200 uA of pass current through its replica, at the 100 uA load already while ramping).
 * In regulation, load steps and ripple SR sits below MSD's conduction and KN and DN at VSS; the

@@ -44,9 +44,10 @@ dummies drawn beside the input pair and the mirror are written in the schematic,
 compares like with like; each is off (gate on its source's rail) with drain and source on one
 net.
 
-**Currents** (loop_model op points, every corner, 0-100 uA): 2.1-2.8 uA from VRES (tail
-1.4 uA, mirror, replica and its limit bias), 0.9-1.1 uA from VDD (boost comparators), no
-static current in the level shifter.
+**Currents** (loop_model op points, every corner, 0-100 uA, before the level shift of P1):
+2.1-2.8 uA from VRES (tail 1.4 uA, mirror, replica and its limit bias), 0.9-1.1 uA from VDD
+(boost comparators), no static current in the EN level shifter. The level shift MLA/MLF adds
+I_MP/20 = 2.6-7.6 uA from VRES (below).
 
 **Tail M5.** 11.5/2 against the bias diode's 16/2 at 2 uA gives 1.4 uA (1.39-1.42 uA at the
 corners, op point). It sets gm1 in weak inversion: gm1 = 0.7 uA/(n U_T) = 11.8 uS (ff/85 C)
@@ -195,7 +196,8 @@ bench and a diagnostic copy of it, extracted core; notes/failures.md).
   (run SA3). SR stays under 1 V, so 1.8 V devices. MSR (ENI) holds SR at VSS while EN is low
   (VOUT falls then, and would pull SR below VSS); presetting SR to VDD instead cost ~50 uA
   while disabled (run SA4).
-- The pull-down: holding the rail at s* while VRES is steady takes Cc s* ~ 4 uA out of G, and
+- The pull-down: holding the rail at s* while VRES is steady takes Cc s* out of G (~4 uA with the
+  former 16 pF, ~2.2 uA with 8.8 pF since the level shift), and
   the down boost fades through its replica above ~200 uA of pass current, at 100 uA of load
   already while ramping (before this section, the last ~0.4 V at ff closed at the pair's
   0.09 V/us: 13.9 us in run C4). MPO3 copies the down comparator's MA current (DA: ~0.03 uA at
