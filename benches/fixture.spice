@@ -10,6 +10,8 @@
 * reltol 1e-4; notes/failures.md). chgtol = 1e-16 C puts those nodes under step control;
 * Gear integration damps the stiff switching steps.
 .option method=gear chgtol=1e-16
+* KLU sparse solver: the same time steps and figures as Sparse 1.3, 22 % less time (run KLU)
+.option klu
 
 * Core supply from the corner ({vdd}); its current is the supply-current figure.
 VDD vdd 0 {vdd}

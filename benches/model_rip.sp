@@ -10,6 +10,8 @@ arupump model_rip: the regulator on the pump stand-in with its ripple
 VFB fb fbd 0
 .ic v(vres)={vres_ic}
 .save v(vout) v(vres)
+* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

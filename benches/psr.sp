@@ -81,6 +81,8 @@ RLD ldref 0 100meg
 
 .csparam tmax={tmax}
 .save v(vdd) v(vout) v(vres)
+* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

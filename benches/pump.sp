@@ -57,6 +57,8 @@ VAM vres vres_s 0
 .save @m.x1.xmb1.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.x1.xmb2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @d.x1.xdw1.d0[id] @d.x1.xdw2.d0[id] @d.x1.xdw1.d0[capcur] @d.x1.xdw2.d0[capcur]
 
+* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+.option klu
 .control
 set num_threads=1
 * step: the plate edges take 0.1-0.2 ns, so the edge figures (reverse charge, skew,

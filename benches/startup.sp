@@ -6,17 +6,17 @@ arupump startup: enable to VOUT within 2.5 V +-2 %, overshoot and band exits at 
 * into 2.5 V +-2 %, held for `hold` after it), overshoot1_mv (VOUT's peak after EN less
 * 2.5 V), exit1_us (time VOUT's clock-period mean spends outside 2.5 V +-50 mV after its first
 * entry; 0 for a clean start).
-* Run 2 (R2): EN tied high at power-up (it follows VDD) until t_off = 22 us: above_us (time
+* Run 2 (R2): EN tied high at power-up (it follows VDD) until t_off = 20 us: above_us (time
 * over 2.55 V), overshoot2_mv, exit2_us as in run 1, from power-up to t_off. Then EN low to
-* 24 us (both plates low, checked over [22.5, 24] us) and high again: with run 1 this gives
+* 22 us (both plates low, checked over [20.5, 22] us) and high again: with run 1 this gives
 * EN low -> high -> low -> high (R4).
 * The post script also prints overshoot_mv and exit_us, the worse of the two runs.
-* Windows: the clean start enters the band at most ~14.5 us after EN (ff_1v98_85, 100 uA:
-* the loop's crossover is lowest there, 48 kHz), so run 1 ends at t_end = 24 us and run 2's
-* EN-high window at t_off = 22 us: each leaves at least `hold` = 5 us after the last band
-* entry, 1.5 times the loop's slowest settling time constant (1/(2 pi 48 kHz) = 3.3 us), in
-* which a re-exit from the loop's own recovery would show; the measures refuse a record that
-* does not hold it. Run 1's EN-low rest and run 2's EN-low window are 1.5 us each: both plates
+* Windows: VOUT last enters 2.5 V +-2 % at most 15.6 us after t = 0 in run 1 (EN at 3 us) and
+* 13.2 us in run 2 (ff_1v98_85, 100 uA; run C8), so run 1 ends at t_end = 22 us and run 2's
+* EN-high window at t_off = 20 us: each leaves at least `hold` = 5 us after the last band
+* entry, over three times the loop's slowest settling time constant (1/(2 pi 103 kHz) =
+* 1.5 us), in which a re-exit from the loop's own recovery would show; the measures refuse a
+* record that does not hold it. Run 1's EN-low rest and run 2's EN-low window are 1.5 us each: both plates
 * are low within ~0.2 us of EN falling (ctrl clears at once) and stay so.
 .param iload=100u en_high_at_powerup=0
 .include benches/fixture.spice
@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * --- run 1: EN low for 2 us after VDD is up
-tran 0.5n 24u 0 1n
+tran 0.5n 22u 0 1n
 let vout = v(vout)
 let en = v(en)
 let pa = v(xdut.pa)
@@ -44,22 +44,22 @@ echo "hold = 5e-6" >> startup.par
 echo "period = 100e-9" >> startup.par
 echo "dis_t0 = 1.5e-6" >> startup.par
 echo "dis_t1 = 3e-6" >> startup.par
-echo "t_end = 24e-6" >> startup.par
-* --- run 2: EN tied high at power-up (follows the VDD ramp), low from 22 to 24 us
+echo "t_end = 22e-6" >> startup.par
+* --- run 2: EN tied high at power-up (follows the VDD ramp), low from 20 to 22 us
 let vd = @vdd[dc]
-alter @ven[pwl] = [ 0 0 1e-6 $&vd 22e-6 $&vd 22.001e-6 0 24e-6 0 24.001e-6 $&vd ]
-tran 0.5n 24.5u 0 1n
+alter @ven[pwl] = [ 0 0 1e-6 $&vd 20e-6 $&vd 20.001e-6 0 22e-6 0 22.001e-6 $&vd ]
+tran 0.5n 22.5u 0 1n
 let vout = v(vout)
 let pa = v(xdut.pa)
 let pb = v(xdut.pb)
 wrdata startup2.dat vout pa pb
-echo "t_off = 22e-6" > startup2.par
+echo "t_off = 20e-6" > startup2.par
 echo "vnom = 2.5" >> startup2.par
 echo "band_mv = 50" >> startup2.par
 echo "hold = 5e-6" >> startup2.par
 echo "period = 100e-9" >> startup2.par
 echo "hi_level = 2.55" >> startup2.par
-echo "dis_t0 = 22.5e-6" >> startup2.par
-echo "dis_t1 = 24e-6" >> startup2.par
+echo "dis_t0 = 20.5e-6" >> startup2.par
+echo "dis_t1 = 22e-6" >> startup2.par
 .endc
 .end
