@@ -102,8 +102,10 @@ sim: venv rtl layout
 	exit $$status
 
 # The settled start of the rail, step and loop decks (benches/start.spice): the settle bench
-# at each corner and load, 50 us from an EN-low start, on the extracted regulator; its state
-# at a clock edge becomes benches/settled.spice (generated, committed with arupump/settled.py).
+# at each corner and load, 60 us from an EN-low start, on the extracted regulator; its state
+# at a clock edge, and the dc pass's state that the rail deck's per-sample start is shifted
+# from (benches/dcpass.spice), become benches/settled.spice (generated, committed with
+# arupump/settled.py).
 # Rerun after any change to the circuit or its layout.
 SETTLE_CORNERS := tt_1v80_27,ss_1v62_m40,ff_1v98_85
 settled: venv rtl layout
@@ -199,12 +201,11 @@ layout-png: layout
 # systematic error and its sigma from the block mismatch set, printed and drawn over the histogram.
 MC_CORNER := ss_1v62_m40
 MC_LOAD   := 100u
-# The window starts at 12 us, not at the rail bench's 7.5 us: every sample starts from the
-# nominal circuit's settled state and approaches its own level with the loop's time constant
-# (~2 us at ss); the bench's 7.5-9.5 us window, which the mismatch_yield row reads, holds at
-# least 0.95 of a sample's offset, and the 12-14 us window 0.996-0.998 of it (run MB3: 4
-# samples read to 17 us; benches/rail.sp). Before the bench's window became 2 us long make mc
-# took 10-15 us (run MC2).
+# The window starts at 12 us, not at the rail bench's 1 us: the rail deck's dc pass starts
+# each sample within 2 % of its own offset (run W3: 1.000-1.016 of each offset from t = 0, four
+# samples read to 17 us), and the later window also leaves out the nominal circuit's slow tail
+# (VB's filter), which moves VOUT by about 0.06 mV between 8 and 16 us at ss (runs W3, C9).
+# Before the dc pass make mc took 10-15 us (run MC2).
 MC_TWIN   := 12u
 mc: venv rtl layout
 	status=0; \

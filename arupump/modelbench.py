@@ -51,7 +51,7 @@ DEFAULT_ILOAD = 100e-6      # A: the model_agreement row has no `at`; the bench'
 # keeps under 0.1 % of it (run MB3); the model's agreement is judged in tenths of a millivolt.
 T_WIN_WHOLE = "15u"
 # The rail bench's parameter line, which the model bench replaces by its own parameters
-RAIL_PARAMS = ".param iload=100u t_win=7.5u\n"
+RAIL_PARAMS = ".param iload=100u t_win=1u\n"
 MM_SAMPLES = 40             # block mismatch set, seeds 1..MM_SAMPLES (make mc's N)
 F_CLK = 10e6                # Hz: the benches' clock (benches/fixture.spice, model_pump.sp)
 NOISE_BAND = (10.0, 1e6)    # Hz: band of the noise estimate (model_cl.sp's .noise)

@@ -5,9 +5,10 @@ t_win=15u`` (``make window``): the nominal run in DIR/spec/rail/POINT/ and misma
 (K = 1..N, fixed seeds) in DIR/spec/rail/POINT_sample_K/, each with the bench's record
 (rail.dat: time, vout, idd from t = 0) and its window (rail.par: t0, t1, period).
 
-Every run starts from the nominal circuit's settled state (benches/start.spice), so a
-sample's offset from the nominal run, d(t) = VOUT_K(t) - VOUT_nom(t), starts near 0 and
-settles at the sample's own offset. The reference is the mean of d over the runs' own window
+A sample's offset from the nominal run, d(t) = VOUT_K(t) - VOUT_nom(t), settles at the
+sample's own offset: from near 0 where a run starts from the nominal circuit's settled state,
+from near the offset where the rail deck's dc pass shifts that state by the sample's own
+(benches/rail.sp). The reference is the mean of d over the runs' own window
 (t_win = 15 us: settled). For a window [t0, t0 + T] of whole clock periods the share of the
 offset it holds is
 
@@ -20,7 +21,9 @@ shortest start, a whole number of clock periods, from which every sample holds a
 settling, R(t) = 1 - d(t)/offset on the clock periods' means, fitted as A*exp(-t/tau) where
 0.02 < R < 0.5 (the tail after the first excursion). The reference must be settled: the
 fit's rest in the reference window, A*tau/T_ref*(exp(-a/tau) - exp(-b/tau)), must be under
-0.01 of the offset, and a sample whose settling cannot be fitted fails.
+0.01 of the offset. A sample started at its own level (the rail deck's per-sample start)
+has no tail to fit: every clock period's R must then be within 0.5, and those of the 5 us
+before the reference within 0.01; a sample that neither fits nor holds that fails.
 
 A sample whose reference offset is under `--min-offset` (0.1 mV) holds too little to read a
 share from; it is printed and left out, and fewer than two samples left fails. A missing or
@@ -41,6 +44,8 @@ from .waves import WaveError, read_par, read_wrdata
 
 BENCH = "rail"
 REF_REST = 0.01     # the most of a sample's distance to its level that the reference may keep
+NO_TAIL = 0.5       # with no tail to fit: the most |R| of any clock period's mean
+NEAR_REF = 5e-6     # s: with no tail to fit, the span before the reference judged by REF_REST
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 
@@ -119,6 +124,18 @@ def settling_fit(run, nom, ref, lo=0.02, hi=0.5):
     return (-1 / k if k < 0 else float("nan")), math.exp(c)
 
 
+def near_rest(run, nom, ref, a_ref):
+    """For a sample with no tail to fit: the largest |R| of the clock periods' means over
+    the NEAR_REF before a_ref, or None where some period before that has |R| over NO_TAIL."""
+    p = nom.period
+    n = int(math.floor(a_ref / p + measure.SLACK))
+    starts = p * np.arange(n)
+    r = np.abs(np.array([1 - offset(run, nom, s, s + p) / ref for s in starts]))
+    if r.max() > NO_TAIL:
+        return None
+    return float(r[starts >= a_ref - NEAR_REF - measure.SLACK * p].max())
+
+
 def shares(root, samples, length, step, share, min_offset):
     """Everything the report prints: the grid of starts, each usable sample's shares, the
     shortest start, the samples left out and each sample's fit."""
@@ -144,11 +161,18 @@ def shares(root, samples, length, step, share, min_offset):
         used.append(k)
         table[k] = np.array([offset(r, nom, s, s + T) / ref for s in starts])
         tau, amp = settling_fit(r, nom, ref)
-        if not math.isfinite(tau):
-            raise WindowError(f"sample {k}: its settling could not be fitted (fewer than 5 clock "
-                              "periods with 0.02 < R < 0.5, or R not falling)")
-        # what the fit leaves in the reference window: the reference must be settled
-        rest = amp * tau / (b_ref - a_ref) * (math.exp(-a_ref / tau) - math.exp(-b_ref / tau))
+        if math.isfinite(tau):
+            # what the fit leaves in the reference window: the reference must be settled
+            rest = amp * tau / (b_ref - a_ref) * (math.exp(-a_ref / tau) - math.exp(-b_ref / tau))
+        else:
+            # no tail to fit (a per-sample start puts the sample near its level from t = 0):
+            # the clock periods' means of R over the NEAR_REF before the reference must then
+            # each be within REF_REST of its level, and every earlier one within NO_TAIL
+            rest = near_rest(r, nom, ref, a_ref)
+            if rest is None:
+                raise WindowError(f"sample {k}: its settling could not be fitted (fewer than 5 "
+                                  "clock periods with 0.02 < R < 0.5, or R not falling) and R is "
+                                  f"not within {NO_TAIL:g} of its level from the first period on")
         if rest > REF_REST:
             raise WindowError(f"sample {k}: the reference window {a_ref:g}-{b_ref:g} s still holds "
                               f"{rest:.3g} of its offset's distance (tau {tau:.3g} s, A {amp:.3g}; "
@@ -181,8 +205,13 @@ def report(f):
     lines.append("")
     for k in f["used"]:
         ref, tau, amp, rest = f["fits"][k]
-        lines.append(f"sample {k}: offset {ref * 1e3:+.3f} mV; settling tau {tau * us:.2f} us, "
-                     f"A {amp:.2f}; left in the reference window by the fit {rest:.1e}")
+        if math.isfinite(tau):
+            lines.append(f"sample {k}: offset {ref * 1e3:+.3f} mV; settling tau {tau * us:.2f} us, "
+                         f"A {amp:.2f}; left in the reference window by the fit {rest:.1e}")
+        else:
+            lines.append(f"sample {k}: offset {ref * 1e3:+.3f} mV; no settling tail to fit (within "
+                         f"{NO_TAIL:g} of its level from the first clock period); largest |R| over "
+                         f"the {NEAR_REF * us:g} us before the reference {rest:.1e}")
     for k, ref in f["left"]:
         lines.append(f"sample {k}: offset {ref * 1e3:+.3f} mV, too small to read a share from: left out")
     i = int(round(f["shortest"] / f["period"]))

@@ -209,9 +209,10 @@ whether it comes from the schematic, the extracted core or the model.
        sample's offset; make budget's 3 sigma used 6.53 mV while the model bench printed
        6.96 mV.
      - medium
-     - The rail bench's window is 7.5-9.5 us (2 us, settled check 0.8 mV), derived from
-       four samples' settling and written down in benches/rail.sp, checked again by
-       ``make window``. One sigma: VOUT's over the model's mismatch set, in make budget
+     - The rail bench's window was 7.5-9.5 us (2 us, settled check 0.8 mV), derived from
+       four samples' settling, checked again by ``make window``; since the dc pass
+       (benches/dcpass.spice: each run starts near its own level) it is 1-3 us
+       (doc/design_notes.md, Benches). One sigma: VOUT's over the model's mismatch set, in make budget
        and model_error; the parts' root sum of squares printed beside it with their
        correlation.
      - Met on 4 samples (not yet in CI): at 7.5 us the samples read 0.960 / 0.973 /
@@ -221,7 +222,8 @@ whether it comes from the schematic, the extracted core or the model.
        61-63 s before (W1, MB3, W0). make budget: 3 sigma 20.892 mV = 3 x 6.964 mV
        (root sum of squares 19.603 mV, r = +0.31), worst 25.043 mV (run BU);
        pytest: window.py on synthetic runs, the budget's refusal of a doubled or
-       swapped sigma.
+       swapped sigma. With the dc pass: four samples hold 1.000-1.016 of their offsets
+       at 15 us from t = 0 (run W3), and CI's 40 samples are read at 1-3 us (run V2, C10).
 
    * - P2
      - Start-up overshoot: 184.7 mV at ss (VOUT 2.685 V) with VOUT in dropout behind the
@@ -417,3 +419,31 @@ schematics; "schematic" means every block from its schematic.
   ss_1v62_m40 and ff_1v98_85, 0 uA (extracted): PM within 0.3 deg, but the 20 kHz tone read
   20.7 and 17.6 dB against 24.1 dB at 10 us (VB's 30 us filter still settling); the bench
   keeps its 10 us start.
+- **C8** (2026-12-26): ``bash .ci/run`` on a clean clone of the landed code (commit 5b2553c)
+  with other runs on the machine beside it: both configurations SIGNOFF PASS; every row's
+  figure equal to C7's; 240.5 CPU-minutes (inflated by the runs beside it). The reference
+  records of the runs below.
+- **OPT** (2026-12-26): the rail bench at tt_1v80_27, 100 uA under seven step-control
+  settings (scratch copies of the fixture; ``rusage all``): time points, Newton iterations,
+  error, ripple and supply current of each.
+- **OPTS** (2026-12-26): the startup bench at ss_1v62_m40, 100 uA under four step-control
+  settings (scratch copies).
+- **E1** (2026-12-26): ``signoff run signoff/arupump.toml`` with chgtol 1e-15 C and trtol 14 in
+  the rail, step and loop decks (scratch branch): three pump deliveries lost in the loop run
+  at ff_1v98_85, 100 uA, its window refused; not taken (notes/failures.md).
+- **KLU, SOLO, PAR, PAR4** (2026-12-26): the rail bench at tt_1v80_27, 100 uA with Sparse 1.3
+  and with KLU: side by side, each alone on the machine (SOLO: 75.2 and 56.6 s of analysis),
+  four of each at once (PAR: 80.8 and 77.7 s on average), and KLU at four points at once
+  (PAR4: 68-82 s); the startup bench at ss_1v62_m40, 100 uA, the loop bench at ff_1v98_85,
+  100 uA and the pump bench at ss_1v62_m40 with KLU against C8.
+- **C9** (2026-12-26): ``bash .ci/run`` on a clean clone with KLU and the startup bench's
+  shorter runs, nothing else on the machine: both configurations SIGNOFF PASS; 201.1
+  CPU-minutes.
+- **ST3** (2026-12-26): ``make settled``'s runs with the dc pass (settle bench, three corners,
+  0, 10 and 100 uA, extracted): refused at ff_1v98_85, 10 and 100 uA at 50 us (VRES still
+  moving), passed at 60 us, which wrote benches/settled.spice.
+- **W3** (2026-12-26): ``make window`` with the dc pass (four fixed-seed samples at
+  ss_1v62_m40, 100 uA, read to 17 us, extracted): every sample holds 1.000-1.016 of its
+  offset from t = 0.
+- **V2** (2026-12-26): ``signoff run signoff/arupump.toml`` on the committed circuit and
+  benches with the dc pass, in a working tree (not a clean clone).

@@ -71,7 +71,7 @@ def value(corner_i, load_i, node_i):
     return 1.0 + 0.5 * corner_i + 0.01 * load_i + 0.1 * node_i
 
 
-def write_runs(root, skip=None, garble=None):
+def write_runs(root, skip=None, garble=None, skip_op=None, garble_op=None):
     for ci, (corner, _) in enumerate(settled.corners(LIMITS)):
         for li, (_, token, _) in enumerate(settled.LOADS):
             name = f"{corner}_iload_{token}"
@@ -83,6 +83,12 @@ def write_runs(root, skip=None, garble=None):
             if name == garble:
                 lines[2] = lines[2].replace("= ", "= x")
             (d / "post.log").write_text("\n".join(lines) + "\n")
+            if name == skip_op:
+                continue
+            ops = [f"{n}_op_v = {value(ci, li, ni) - 0.003 * (ni + 1):.6f}" for ni, n in enumerate(settled.OP_NODES)]
+            if name == garble_op:
+                ops[1] = ops[1].replace("= ", "= 1.2.")
+            (d / "settle_op.par").write_text("hold_v = 3.3\n" + "\n".join(ops) + "\n")
 
 
 def evaluate(text, vdd, load):
@@ -105,6 +111,27 @@ def test_table_is_exact_at_the_nine_points(tmp_path):
             env = evaluate(text, vdd, load)
             for ni, n in enumerate(settled.NODES):
                 assert env[f"ic_{n}"] == pytest.approx(value(ci, li, ni), abs=1e-6), (vdd, load, n)
+
+
+def test_dc_pass_is_exact_at_the_nine_points(tmp_path):
+    # op_NODE: each run's dc state (known, 3 mV a node apart from its ic value)
+    write_runs(tmp_path)
+    text = settled.write(tmp_path, LIMITS)
+    for ci, (_, vdd) in enumerate(settled.corners(LIMITS)):
+        for li, (_, _, load) in enumerate(settled.LOADS):
+            env = evaluate(text, vdd, load)
+            for ni, n in enumerate(settled.OP_NODES):
+                want = value(ci, li, ni) - 0.003 * (ni + 1)
+                assert env[f"op_{n}"] == pytest.approx(want, abs=1e-6), (vdd, load, n)
+
+
+def test_missing_or_garbled_dc_pass_fails(tmp_path):
+    write_runs(tmp_path / "a", skip_op="ff_1v98_85_iload_0.0")
+    with pytest.raises(settled.SettledError, match="settle_op.par"):
+        settled.write(tmp_path / "a", LIMITS)
+    write_runs(tmp_path / "b", garble_op="tt_1v80_27_iload_10u")
+    with pytest.raises(settled.SettledError, match="settle_op.par"):
+        settled.write(tmp_path / "b", LIMITS)
 
 
 def test_missing_run_fails(tmp_path):

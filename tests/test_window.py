@@ -155,3 +155,32 @@ def test_length_not_whole_periods_fails(tmp_path):
     ws.write_set(tmp_path, [SLOW, FAST])
     code, _, err = cli(tmp_path, "--samples", "2", "--length", "1.05e-7")
     assert code == 1 and "whole clock periods" in err
+
+
+# a per-sample start (benches/rail.sp's dc pass): the sample starts 1 % from its level
+NEAR = (4e-3, 2e-6, 0.01)
+
+
+@pytest.mark.parametrize("samples", [[NEAR, FAST], [FAST, NEAR]])
+def test_sample_started_at_its_level(tmp_path, samples):
+    ws.write_set(tmp_path, samples)
+    f = window.shares(tmp_path, 2, T, 0.5e-6, 0.95, 0.1e-3)
+    k = samples.index(NEAR) + 1
+    for i in (0, 30, 65):
+        assert f["table"][k][i] == pytest.approx(ws.share(NEAR, f["starts"][i], T), abs=2e-4)
+    assert f["table"][k][0] > 0.99
+    # no tail to fit: reported so, with R near the reference under 1e-3
+    ref, tau, amp, rest = f["fits"][k]
+    assert not np.isfinite(tau) and rest < 1e-3
+    # the fast sample (tau 1 us, A 2) still sets the start
+    assert f["shortest"] == pytest.approx(shortest([FAST]), abs=1e-12)
+    code, out, err = cli(tmp_path, "--samples", "2")
+    assert code == 0, err
+    assert re.search(rf"^sample {k}: offset \S+ mV; no settling tail to fit", out, re.M), out
+
+
+def test_sample_past_its_level_with_no_tail_fails(tmp_path):
+    # starts 80 % beyond its level and comes back: nothing to fit, and R is not within 0.5
+    ws.write_set(tmp_path, [(4e-3, 2e-6, -0.8), FAST])
+    code, _, err = cli(tmp_path, "--samples", "2")
+    assert code == 1 and "could not be fitted" in err

@@ -416,3 +416,61 @@ ad = as = 0.29 W, pd = ps = 2 (W + 0.29) on the total W (for nf > 1 an upper bou
 - NBIAS needs no added capacitor: the sink's gate (~1.8 pF) already holds it against VOUT's
   steps, and it sets the enable time (estimate: 1.8 pF x 0.9 V / 2 uA ~ 1 us). CWNB is an
   estimate of the NBIAS wire to the regulator, ~100 um of met1/met2 (20 fF).
+
+## Benches (benches/)
+
+The whole-circuit decks (rail, step, startup, loop, settle) share benches/fixture.spice; the
+runs named here are listed in doc/design_review.rst.
+
+**Integration and solver.** Gear integration with chgtol = 1e-16 C: ctrl's kit latches hold
+internal nodes of a few fF whose charge the default 1e-14 C leaves outside step control, and
+mismatch samples lost a capture or a latched level without it (notes/failures.md). About 200
+of the 250 time points of a clock period fall in the 5 ns after each clock edge, with steps
+down to 2 ps (rail bench, tt_1v80_27, 100 uA, run OPT). Looser step control (chgtol 1e-15 C,
+trtol 14) took 0.60 of the Newton iterations and read every rail and step figure within
+0.01 mV, but lost three pump deliveries in one loop run (run E1): it is not used. The sparse
+solver is KLU (`.option klu`) in every deck without .noise, whose ngspice KLU path breaks:
+the same Newton iterations to within one in 98610 and the same rail figures to every printed
+digit as Sparse 1.3, 0.75 of its analysis time in a run alone (56.6 against 75.2 s, run SOLO),
+but 0.96 of it with eight runs sharing the machine (77.7 against 80.8 s, run PAR): the runs
+are then bound by memory, not by the solver.
+
+**Settled start** (benches/start.spice, benches/settled.spice from `make settled`). EN high
+from t = 0, the synchroniser and clock-gate latch preset, and every node that holds charge
+(VOUT, VRES, G, the Rz-Cc node, the flying-capacitor plates, G2, VB, the hold timer T) at its
+value at a rising clock edge after 60 us of the settle bench (benches/settle.sp). At 50 us
+VRES still moved 1.1-1.3 mV in the last 5 us at ff_1v98_85, 10 and 100 uA, which the settle
+measure refuses (run ST3): hence 60 us. The start check refuses a run whose .ic nodes sit more
+than 1 mV off in all at t = 0.
+
+**Per-sample start** (the rail deck with benches/dcpass.spice). A mismatch sample has its own
+level: from the nominal state it first moved the wrong way and then settled with the loop's
+time constant, R(t) = A*exp(-t/tau), tau 1.9-2.1 us, A 1.9-3.4 at ss_1v62_m40, 100 uA (run
+MB3), so a 2 us window had to start at 7.5 us to hold 0.95 of every offset (runs MB3, W2).
+The rail deck now runs one op first, with VRES held at its settled value and ctrl's ENS and
+ENB held at their enabled levels through 1 ohm (open, 1e15 ohm, in the transient: op
+ignores .ic, and under dynamic gmin stepping the latches lost their nodesets and the op
+solved the regulator disabled); it adds this op's VOUT, G, the Rz-Cc node, G2 and VB less the
+nominal circuit's own op at the same corner and load (op_NODE in benches/settled.spice, from
+the same pass at the end of the settle bench) to the settled start, and runs the transient
+from there. The dc pass moves VOUT by -1.38 / -5.82 / -6.60 / -7.78 mV in four samples whose
+offsets at 15-17 us are -1.44 / -5.82 / -6.60 / -7.80 mV, and a window from t = 0 holds
+1.016 / 1.001 / 1.000 / 1.003 of them (run W3, `make window`); the nominal run's dc pass
+moves it by 0.003 mV. The window therefore starts at t_win = 1 us (ten clock periods after
+t = 0) and ends at 3 us: the measure needs whole clock periods and its settled check (halves'
+means within 0.8 mV), and a window wholly inside the band that has not settled is refused.
+What the early window keeps of the start: the nodes that hold no .ic start at their op values
+and settle over a few us, so at ss_1v62_m40, 100 uA the nominal run's 1-3 us window reads
+error 6.752 mV and ripple 0.689 mV against 6.629 / 0.606 mV from 3 us, 6.574 / 0.570 mV from
+7.5 us and 6.569 / 0.567 mV from 15 us (run W3; a sample alike, 8.240 / 0.738 against 8.031 /
+0.605 mV). Both figures read high, on the side of their rows (at most 50 and 15 mV), by at
+most 0.2 mV; a start at 3 us would halve that for 2 us more of each of the 46 runs.
+Away from the corners that benches/settled.spice holds (make crossings) VRES is held at the
+locked corner's value at the same supply, and those runs keep t_win = 35 us.
+
+**Start-up windows** (benches/startup.sp). VOUT last enters 2.5 V +-2 % at most 15.6 us after
+t = 0 in run 1 (EN at 3 us) and 13.2 us in run 2 (ff_1v98_85, 100 uA, run C8); run 1 ends at
+22 us and run 2's EN-high part at 20 us, each 5 us (three times the loop's slowest settling
+time constant, 1/(2 pi 103 kHz) = 1.5 us) after that entry. Its overshoot at ss_1v62_m40,
+100 uA moves within about +-1.6 mV with the solver's round-off (runs OPTS, KLU;
+notes/failures.md).

@@ -575,3 +575,53 @@ E).
   from C6's record). Tests: rail_ramp (through the band) is now measured with a known answer,
   and rail_ramp_in (an unsettled ramp inside the band) must be refused. Every rail run of C6
   reads the same as before.
+
+## CI over its CPU budget (runs OPT, E1, SOLO, PAR, C9, W3, 2026-12-26)
+- Symptom: `.ci/run` took 194.0 CPU-minutes (run C6) against the 150 set for it; the
+  whole-circuit decks spend about 200 of every 250 time points of a clock period in the 5 ns
+  after each clock edge, with steps down to 2 ps (rail bench, tt_1v80_27, 100 uA, run OPT).
+- Tried: looser step control in the settled-start decks (rail, step, loop): chgtol 1e-15 C and
+  trtol 14 in place of the fixture's 1e-16 C and the default 7. At tt, 100 uA the rail run took
+  0.60 of the Newton iterations with the same error (3.3377 against 3.3380 mV) and ripple
+  (run OPT), and a whole `signoff run signoff/arupump.toml` (run E1) gave every rail run,
+  the 40 mismatch samples among them, within 0.004 mV of its error and every step figure
+  within 0.01 mV. But in the loop bench at ff_1v98_85, 100 uA VRES's clock-period mean fell 68,
+  71 and 63 mV below run C8's in single periods at 19.8, 20.9 and 25.1 us and recovered over
+  ten periods: the pump skipped whole deliveries, the numerical loss of a latched level that chgtol 1e-16 C
+  was set against (entry "ctrl: a mismatch sample's synchroniser never released ENS"). The
+  measure refused the window (VRES drift 4.08 mV), so phase_margin and supply_rejection had
+  no value there. Dropped: the step control stays as the fixture sets it.
+- Tried next: the sparse solver, not the step control. `.option klu` in benches/fixture.spice
+  and in every block deck without .noise (ngspice's KLU breaks .noise): at tt_1v80_27,
+  100 uA the rail run took 98611 Newton iterations against 98610 with Sparse 1.3 and gave the
+  same error, ripple and supply current to every printed digit; alone on the machine it took
+  56.6 s of analysis against 75.2 s (run SOLO), but with eight runs sharing the eight cores
+  77.7 s against 80.8 s (four of each, run PAR; four runs at once: 68-82 s, run PAR4). CI
+  runs eight at once, and there the runs are bound by memory, not by the solver: `.ci/run`
+  took 201.1 CPU-minutes with KLU and the startup bench's runs 2 us shorter each (run C9),
+  against 194.0 in C6. Kept (it is faster wherever fewer runs share the machine).
+- Tried third: the rail bench's 46 runs, 40 of them mismatch samples, each 9.5 us long because
+  a sample starting from the nominal state needs 7.5 us to hold 0.95 of its offset. A dc pass
+  before the transient (benches/dcpass.spice, doc/design_notes.md, Benches) starts each
+  sample near its own level. First cut: a plain op with VRES held; ngspice fell back to
+  dynamic gmin stepping, ctrl's latches lost their nodesets and the op solved the regulator
+  disabled (ENS 0 V, VOUT 0.5 uV, settle bench scratch copy, tt_1v80_27, 100 uA). Fix: ENS and
+  ENB held at their enabled levels through 1 ohm for the op as well; the op then gives VOUT
+  2.49695 V against the settled 2.49676 V there (settle bench, run ST3). With the pass, four samples hold 1.000-1.016
+  of their offsets from t = 0 (run W3), and the rail bench's window moved from 7.5-9.5 us to
+  1-3 us.
+- Result: see the review table (S2) for CI's CPU time with all three; the step control stays
+  as the fixture sets it.
+
+## Start-up overshoot moves by up to 3 mV with the solver's round-off (startup bench at ss_1v62_m40, 100 uA, runs OPTS and KLU, 2026-12-26)
+- Symptom: the same deck at the same corner gave overshoot1_mv / overshoot2_mv of
+  36.37 / 38.55 mV (fixture as it was, run C8), 36.31 / 39.04 mV with tighter step control
+  (chgtol 1e-17 C, trtol 3.5), 35.86 / 37.42 (chgtol 1e-15 C), 38.82 / 37.55 (trtol 14),
+  37.22 / 36.45 (both) and 39.14 / 38.27 mV with KLU alone (run KLU), whose time steps
+  differ from Sparse 1.3's only by round-off. settle_us moved by at most 0.05 us.
+- Cause: VOUT's peak after EN at ss, 100 uA is where the slew-limited start meets the pump's
+  first full deliveries; which clock period carries the peak, and so its height within about
+  +-1.6 mV, follows the step sequence, which round-off changes. No setting converges on one
+  figure: tighter control did not narrow the spread.
+- Fix: none needed for the row (startup_overshoot, at most 50 mV: the worst of these is
+  39.1 mV); the figure is read as uncertain by about +-2 mV, and the README says so.
