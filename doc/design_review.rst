@@ -144,7 +144,11 @@ whether it comes from the schematic, the extracted core or the model.
        bad_start, bad_nostart). Windows 8 / 23 / 60 us (were 30 / 45 / 75 us); rail at a
        1 ns and loop at a 4 ns maximum step (REF). .ci/run took 136.0 and 129.0
        CPU-minutes before the model and the flow (C1, C2) and 163.3 CPU-minutes with them
-       (C4), against the 180 set for that step (about 85 minutes on 2 cores).
+       (C4), against the 180 set for that step (about 85 minutes on 2 cores). Against
+       the 150 set since P1 and P2: 194.0 (C6), 201.1 with the KLU solver (C9) and
+       158.4 CPU-minutes with the rail bench's dc pass and 1-3 us window (C10): still
+       over, open in signoff/pending (ci_cpu_budget; three attempts in
+       notes/failures.md, one of them, looser step control, dropped after run E1).
    * - S3
      - A crossing cannot be a corner for one row (an added corner runs every row; ``at``
        reaches only vdd, temp and parameters).
@@ -447,3 +451,8 @@ schematics; "schematic" means every block from its schematic.
   offset from t = 0.
 - **V2** (2026-12-26): ``signoff run signoff/arupump.toml`` on the committed circuit and
   benches with the dc pass, in a working tree (not a clean clone).
+- **C10** (2026-12-26): ``bash .ci/run`` on a clean clone of commit ae8c707 (the dc pass),
+  with a signoff run's last faults (model bench) beside it in its first ten minutes: both
+  configurations SIGNOFF PASS with --release (arupump: spec 21 of 21, faults 2 of 2;
+  regulator: faults 3 of 3); pytest 401 passed; 158.4 CPU-minutes, 30.2 minutes of wall
+  time. Every row's figure and every model figure equal to V2's (table.md identical).

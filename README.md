@@ -35,107 +35,110 @@ together in use and opened only by the loop bench.
 ## Results
 
 Every figure below names its run; the runs are listed in doc/design_review.rst. Unless it
-says otherwise a figure comes from run **C6**: `bash .ci/run` on a clean clone with an empty
-HOME, 2026-12-26, of the circuit with the level shift (supply rejection), the start-up
-section and the pump's kit junctions, whose `signoff run --release` of signoff/arupump.toml
-simulated the regulator core **extracted** from its layout (Magic, C only, 2925 fF of
-wiring) with nolclk, pump, bias and the logic from their netlists, at the three corners of
+says otherwise a figure comes from run **C10**: `bash .ci/run` on a clean clone with an empty
+HOME, 2026-12-26 (commit ae8c707), whose `signoff run --release` of signoff/arupump.toml simulated the
+regulator core **extracted** from its layout (Magic, C only, 2925 fF of wiring) with nolclk,
+pump, bias and the logic from their netlists, at the three corners of
 signoff/arupump.limits.toml, and ran the error model, the logic's benches and flow and the
-planted faults: **SIGNOFF PASS** (spec 21 of 21, faults 2 of 2). Run **C7** is the same on
-the final code (the rail measure's one change, below): it gave every row the same figures and
-both configurations' verdicts, **SIGNOFF PASS** (signoff/regulator.toml: DRC clean in Magic
-and KLayout, LVS 113 devices and 9 ports, its two rows at every corner, and the R1, layout and
-level-shift faults caught; in C6 the R1 fault's run at ff_1v98_85, 100 uA was refused as
-unsettled, which the measure's change mended, notes/failures.md). No signoff item stands open.
+planted faults. Its circuit is that of run C6 (the level shift, the start-up section, the
+pump's kit junctions); since C6 the benches changed: the KLU solver, the rail bench's dc pass
+and 1-3 us window, the startup bench's shorter runs and benches/settled.spice from a 60 us
+settle (doc/design_notes.md, Benches). Both configurations: **SIGNOFF PASS** (arupump:
+spec 21 of 21, faults 2 of 2; regulator: DRC, LVS, extraction, spec 3 of 3, faults 3 of 3).
+No signoff item stands open.
 
-signoff's table of run C6 (build/signoff/arupump/spec/table.md), as signoff wrote it. Its
-status reads "met on the schematic" wherever any block of a bench is a schematic; in every
-row but pump_headroom (the pump bench holds no regulator) and the logic's the regulator
-simulated was the extraction, build/signoff/arupump/netlists/regulator.spice. The last three
-rows are the project's own (not locked): supply_rejection, startup_overshoot and
-startup_band_exit.
+signoff's table (build/signoff/arupump/spec/table.md), as signoff wrote it. Its status reads
+"met on the schematic" wherever any block of a bench is a schematic; in every row but
+pump_headroom (the pump bench holds no regulator) and the logic's the regulator simulated was
+the extraction, build/signoff/arupump/netlists/regulator.spice. The last three rows are the
+project's own (not locked): supply_rejection, startup_overshoot and startup_band_exit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit regulates: VOUT error at 100 uA, typical corner | at most 50 | 3.338 | mV | tt_1v80_27 iload=100u | 3.338 | 3.338 | met on the schematic |
-| Whole circuit regulates: VOUT error at 100 uA, every corner | at most 50 | 6.6287 | mV | ss_1v62_m40 iload=100u | 1.1577 | 6.6287 | met on the schematic |
-| VOUT within 2.5 V +-50 mV, 0 and 100 uA, extracted core | at most 50 | 6.6287 | mV | ss_1v62_m40 iload=100u | 0.25504 | 6.6287 | met on the schematic |
+| Whole circuit regulates: VOUT error at 100 uA, typical corner | at most 50 | 3.4352 | mV | tt_1v80_27 iload=100u | 3.4352 | 3.4352 | met on the schematic |
+| Whole circuit regulates: VOUT error at 100 uA, every corner | at most 50 | 6.752 | mV | ss_1v62_m40 iload=100u | 1.1322 | 6.752 | met on the schematic |
+| VOUT within 2.5 V +-50 mV, 0 and 100 uA, extracted core | at most 50 | 6.752 | mV | ss_1v62_m40 iload=100u | 0.36325 | 6.752 | met on the schematic |
 | Share of 40 mismatch samples within +-50 mV (39 of 40), 1.62 V, slow, -40 C | at least 0.975 | 1 |  | ss_1v62_m40 iload=100u, mean of 40 samples | 1 | 1 | met on the schematic |
-| Regulator loop phase margin, 0 to 100 uA, extracted core | at least 50 | 83.382 | deg | ff_1v98_85 iload=0 | 83.382 | 98.181 | met on the schematic |
-| Undershoot, 10 to 100 uA step with 100 ns edges | at most 150 | 51.462 | mV | ff_1v98_85 | 37.58 | 51.462 | met on the schematic |
-| Overshoot, 100 to 10 uA step with 100 ns edges | at most 150 | 44.926 | mV | ff_1v98_85 | 31.743 | 44.926 | met on the schematic |
-| VOUT ripple peak to peak at 100 uA | at most 15 | 0.58022 | mV | ss_1v62_m40 iload=100u | 0.38213 | 0.58022 | met on the schematic |
-| Enable to VOUT within 2.5 V +-2 % at 100 uA | at most 20 | 12.564 | us | ff_1v98_85 iload=100u | 8.7702 | 12.564 | met on the schematic |
-| VDD supply current at 100 uA load, typical corner | at most 0.85 | 0.40548 | mA | tt_1v80_27 iload=100u | 0.40548 | 0.40548 | met on the schematic |
+| Regulator loop phase margin, 0 to 100 uA, extracted core | at least 50 | 83.408 | deg | ff_1v98_85 iload=0 | 83.408 | 98.09 | met on the schematic |
+| Undershoot, 10 to 100 uA step with 100 ns edges | at most 150 | 51.128 | mV | ff_1v98_85 | 37.458 | 51.128 | met on the schematic |
+| Overshoot, 100 to 10 uA step with 100 ns edges | at most 150 | 44.754 | mV | ff_1v98_85 | 31.713 | 44.754 | met on the schematic |
+| VOUT ripple peak to peak at 100 uA | at most 15 | 0.68891 | mV | ss_1v62_m40 iload=100u | 0.40703 | 0.68891 | met on the schematic |
+| Enable to VOUT within 2.5 V +-2 % at 100 uA | at most 20 | 12.564 | us | ff_1v98_85 iload=100u | 8.7234 | 12.564 | met on the schematic |
+| VDD supply current at 100 uA load, typical corner | at most 0.85 | 0.40605 | mA | tt_1v80_27 iload=100u | 0.40605 | 0.40605 | met on the schematic |
 | Doubler output minimum while delivering 175 uA, 1.62 V, slow, -40 C | at least 2.65 | 2.9383 | V | ss_1v62_m40 iload=175u | 2.9383 | 2.9383 | met on the schematic |
-| Error model against the extracted whole circuit on VOUT error | at most 10 | 0.021034 | mV | ss_1v62_m40 | 0.0031897 | 0.021034 | met on the schematic |
+| Error model against the extracted whole circuit on VOUT error | at most 10 | 0.10631 | mV | ff_1v98_85 | 0.01835 | 0.10631 | met on the schematic |
 | ctrl self-checking bench around its model: failures | at most 0 | 0 |  | tt_1v80_27 | 0 | 0 | met |
 | ctrl reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt_1v80_27 | 0 | 0 | met |
 | ctrl after the stock flow: worst setup slack, slow and fast, 5 % derate | at least 0 | 48.402 | ns | tt_1v80_27 | 48.402 | 48.402 | met |
 | ctrl after the stock flow: worst hold slack, slow and fast, 5 % derate | at least 0 | 0.1916 | ns | tt_1v80_27 | 0.1916 | 0.1916 | met |
 | ctrl after the stock flow: routing violations | at most 0 | 0 |  | tt_1v80_27 | 0 | 0 | met |
-| Stretch: regulator loop phase margin, 0 to 100 uA, extracted core | at least 60 | 83.382 | deg | ff_1v98_85 iload=0 | 83.382 | 98.181 | met on the schematic (stretch) |
-| Stretch: VOUT ripple peak to peak at 100 uA | at most 5 | 0.58022 | mV | ss_1v62_m40 iload=100u | 0.38213 | 0.58022 | met on the schematic (stretch) |
+| Stretch: regulator loop phase margin, 0 to 100 uA, extracted core | at least 60 | 83.408 | deg | ff_1v98_85 iload=0 | 83.408 | 98.09 | met on the schematic (stretch) |
+| Stretch: VOUT ripple peak to peak at 100 uA | at most 5 | 0.68891 | mV | ss_1v62_m40 iload=100u | 0.40703 | 0.68891 | met on the schematic (stretch) |
 | Error model: predicted worst VOUT error, \|systematic\| + 3 sigma (mismatch) + half the predicted ripple, 100 uA | at most 50 | 21.191 | mV | ss_1v62_m40 | 21.191 | 21.191 | met on the schematic |
-| Supply rejection: worst tone's attenuation from VDD to VOUT, 20 kHz to 2.8 MHz, 0 to 100 uA | at least 20 | 23.049 | dB | ff_1v98_85 iload=0 | 23.049 | 24.673 | met on the schematic |
-| Start-up overshoot: VOUT's peak after EN less 2.5 V, worse of EN after VDD and EN high at power-up, 0 and 100 uA | at most 50 | 38.554 | mV | ss_1v62_m40 iload=100u | -3.975 | 38.554 | met on the schematic |
+| Supply rejection: worst tone's attenuation from VDD to VOUT, 20 kHz to 2.8 MHz, 0 to 100 uA | at least 20 | 23.268 | dB | ff_1v98_85 iload=0 | 23.268 | 24.704 | met on the schematic |
+| Start-up overshoot: VOUT's peak after EN less 2.5 V, worse of EN after VDD and EN high at power-up, 0 and 100 uA | at most 50 | 39.138 | mV | ss_1v62_m40 iload=100u | -6.2753 | 39.138 | met on the schematic |
 | Start-up: time VOUT's clock-period mean spends outside 2.5 V +-50 mV after first entering it, worse of the two runs, 0 and 100 uA | at most 0 | 0 | us | tt_1v80_27 iload=0 | 0 | 0 | met on the schematic |
 
-The drawn regulator alone (signoff/regulator.toml, run C6), extracted, on a stand-in for the
-pump with its Rp and ripple: output_accuracy 0.24-6.87 mV at 0 and 100 uA over the three
-corners; supply_rejection (the psr bench: tones on VDD and twice them on the stand-in's
-source) 22.57-25.47 dB over the corners and 0 / 10 / 100 uA, worst at ff, 0 uA.
+The rail rows are read at 1-3 us after a dc pass that starts each run near its own level: at
+ss_1v62_m40, 100 uA that window reads 0.18 mV more error and 0.12 mV more ripple than one at
+15-17 us (run W3), on the side of the rows' limits. The start-up overshoot at ss_1v62_m40,
+100 uA moves within about +-1.6 mV with the solver's round-off (36.4-39.1 mV in runs C8,
+OPTS and KLU; notes/failures.md).
 
-**Supply rejection** (loop bench, whole circuit, C6; per tone in doc/datasheet.md and
-doc/supply_rejection.png): the worst tone's attenuation from VDD to VOUT at 0 / 10 /
-100 uA is 23.69 / 23.71 / 24.67 dB at tt_1v80_27, 24.10 / 24.26 / 24.37 dB at ss_1v62_m40
-and 23.05 / 23.63 / 24.29 dB at ff_1v98_85 (at least 20 dB: project row supply_rejection);
-before the level shift it was -3.88 dB (tt, 100 uA, run L1). VRES still carries about twice
-VDD's tone below 1 MHz (vres_<f>k_db, +5 to +6 dB); the level shift keeps it out of the pass
-device's V_SG. Phase margin 83.4-98.2 deg with the crossover at 103-210 kHz (it was
-79.3-91.8 deg at 48-84 kHz in C4): Cc went from 16 to 8.8 pF once the pump's Rp no longer
-degenerated the pass device. The regulator's supply rejection is weakest at 20 kHz (VB's
-30 us filter) and at 200-560 kHz.
+The drawn regulator alone (signoff/regulator.toml, run C9; its decks have not changed since),
+extracted, on a stand-in for the pump with its Rp and ripple: output_accuracy 0.24-6.87 mV
+at 0 and 100 uA over the three corners; supply_rejection (the psr bench: tones on VDD and
+twice them on the stand-in's source) 22.57-25.47 dB over the corners and 0 / 10 / 100 uA,
+worst at ff, 0 uA. DRC clean in Magic and KLayout, LVS 113 devices and 9 ports; the R1,
+layout and level-shift faults caught.
 
-**A clean start** (startup bench, C6): VOUT's peak after EN less 2.5 V, in the run with EN
-after VDD and the run with EN high at power-up: at most +38.6 mV (ss, 100 uA; +36.4 mV in
-the first run), +2.8 mV at ss, 0 uA, and under 2.5 V (-4.2 to -1.7 mV) at tt and ff; once
-inside 2.5 V +-50 mV after EN, VOUT never leaves it (0 us) in any run. Enable to +-2 % in
-8.7-12.6 us. Before: 184.7 mV at ss (C4), 1.62 us above 2.55 V with EN high at power-up.
+**Supply rejection** (loop bench, whole circuit; per tone in doc/supply_rejection.png): the
+worst tone's attenuation from VDD to VOUT at 0 / 10 / 100 uA is 23.76 / 23.78 / 24.70 dB at
+tt_1v80_27, 24.19 / 24.34 / 24.40 dB at ss_1v62_m40 and 23.27 / 23.84 / 24.32 dB at
+ff_1v98_85 (at least 20 dB: project row supply_rejection); before the level shift it was
+-3.88 dB (tt, 100 uA, run L1). VRES still carries about twice VDD's tone below 1 MHz
+(vres_<f>k_db up to +5.6 dB); the level shift keeps it out of the pass device's V_SG. Phase
+margin 83.4-98.1 deg with the crossover at 103-210 kHz. The regulator's supply rejection is
+weakest at 20 kHz (VB's 30 us filter) and at 200-560 kHz.
+
+**A clean start** (startup bench): VOUT's peak after EN less 2.5 V, in the run with EN after
+VDD and the run with EN high at power-up: at most +39.1 mV (ss, 100 uA; +38.3 mV in the
+second run), +2.5 mV at ss, 0 uA, and under 2.5 V (-6.9 to -2.9 mV) at tt and ff; once inside
+2.5 V +-50 mV after EN, VOUT never leaves it (0 us) in any run. Enable to +-2 % in
+8.7-12.6 us. Before the start-up section: 184.7 mV at ss (C4).
 
 Figures judged by no row:
 
-- **Load steps** (step bench, C6): undershoot 37.6 / 44.7 / 51.5 mV and overshoot 31.7 /
-  38.4 / 44.9 mV at ss / tt / ff (94-97 mV in C4), ripple at 100 uA at most 0.58 mV (2.31 mV
-  in C4), supply current 0.405 mA at tt, 100 uA (0.395 mA in C4; the level shift's
-  2.6-7.6 uA from VRES).
-- **Pump** (pump bench at 175 uA, schematic, run PJ2 and C6 at ss): VRES minimum 2.938 /
-  3.331 / 3.711 V at ss / tt / ff; Rp 1.29 / 1.08 / 0.96 kohm; peak PMOS reverse current
-  0.908 mA at ss (C6). The n-wells are now the kit's substrate to n-well junction
-  (models/ps2nw.spice with the kit's diode model): their p+ to n-well forward bias at start-up
-  0.527 / 0.607 / 0.705 V (above the 0.5 V aim: signoff/pending, pump_start_junctions) with
-  a peak forward junction current of 0.00014 / 0.083 / 46.6 uA, at most 0.00014 uA in
-  operation (PJ2); the isolated p-well's junctions at start-up 0.474 / 0.777 / 0.760 V.
-- **Mismatch**: the mismatch_yield row reads each of its 40 samples at the rail bench's
-  7.5-9.5 us window, which holds 0.956-0.973 of each sample's offset at 15 us (run MB3, four
-  samples, before the level shift; `make window` with the level shift gives 0.952-0.993 at
-  7.0 us, run W2); 40 of 40 within +-50 mV (C6). `make mc N=40` (the histogram,
-  doc/mc_histogram.png, run MC2) has not been run with the level shift.
-- **Error model** (the model bench in C6, parameters from block runs of the extracted
-  regulator and the schematic pump): predicted systematic error -6.23 / -3.03 / -0.90 mV at
-  ss / tt / ff, 100 uA, against the whole circuit's -6.25 / -3.03 / -0.90 mV (agreement
-  0.021 / 0.003 / 0.006 mV); finite gain -4.56 / -1.90 / +0.29 mV, load regulation -1.64 /
-  -1.10 / -1.12 mV; ripple predicted 0.62 / 0.50 / 0.40 mV p-p against 0.57 / 0.47 / 0.38 mV
-  measured; predicted sigma 4.89 mV at ss, 3 sigma 14.66 mV, predicted worst 21.19 mV
-  (model_error). `make budget CORNER=...` prints the budget term by term (run BU, before the
-  level shift).
+- **Load steps** (step bench): undershoot 37.5 / 44.5 / 51.1 mV and overshoot 31.7 / 38.4 /
+  44.8 mV at ss / tt / ff; ripple at 100 uA at most 0.69 mV; supply current 0.406 mA at tt,
+  100 uA.
+- **Pump** (pump bench at 175 uA, schematic; ss in C10, tt and ff run PJ2): VRES minimum
+  2.938 / 3.331 / 3.711 V at ss / tt / ff; Rp 1.29 kohm at ss; peak PMOS reverse current
+  0.908 mA at ss. The n-wells are the kit's substrate to n-well junction (models/ps2nw.spice
+  with the kit's diode model): their p+ to n-well forward bias at start-up 0.527 / 0.607 /
+  0.705 V (above the 0.5 V aim: signoff/pending, pump_start_junctions) with a peak forward
+  junction current of 0.00014 / 0.083 / 46.6 uA, at most 0.00014 uA in operation (PJ2); the
+  isolated p-well's junctions at start-up 0.474 / 0.777 / 0.760 V.
+- **Mismatch**: the mismatch_yield row's 40 samples, each from its own dc pass, read at
+  1-3 us: 40 of 40 within +-50 mV, mean -6.72 mV, sigma 6.07 mV, worst -16.48 mV (the same
+  samples read at 7.5-9.5 us from the nominal start in C9: -6.66 / 6.02 / -16.31 mV). Four
+  samples hold 1.000-1.016 of their offsets at 15 us from t = 0 (run W3). `make mc N=40`
+  (the histogram, doc/mc_histogram.png, run MC2) has not been run with the level shift.
+- **Error model** (the model bench, parameters from block runs of the extracted regulator
+  and the schematic pump): predicted systematic error -6.23 / -3.03 / -0.90 mV at ss / tt /
+  ff, 100 uA, against the whole circuit's -6.21 / -2.98 / -0.80 mV over 15-17 us (agreement
+  0.018 / 0.051 / 0.106 mV; 0.021 / 0.003 / 0.006 mV in C6, from the former settled start);
+  finite gain -4.56 / -1.90 / +0.29 mV, load regulation -1.64 / -1.10 / -1.12 mV; ripple
+  predicted 0.62 / 0.50 / 0.40 mV p-p against 0.57 / 0.47 / 0.37 mV measured; predicted sigma
+  4.89 mV at ss, 3 sigma 14.66 mV, predicted worst 21.19 mV (model_error). `make budget
+  CORNER=...` prints the budget term by term (run BU, before the level shift).
 - **Noise** (an estimate from .noise on the regulator at its operating point, extracted, with
   the averaged pump; ngspice has no periodic noise analysis, so the pump's switching is not
   in it): VOUT noise 10 Hz to 1 MHz 80.0 / 88.3 / 93.9 uV rms at ss / tt / ff, of which the
-  res_high_po units (divider, Rz and VB's filter) make 37.1 / 39.6 / 41.1 uV rms (C6).
-- **Logic** (C6): unchanged: ctrl's bench 0 failures, reset test 0 unknown outputs, setup
-  slack 48.40 ns, hold slack 0.19 ns, 0 routing violations (the stock flow at ss 1.60 V and
-  ff 1.95 V, -40 and 100 C, 5 % derate; the kit's fast library is 30 mV under 1.98 V).
+  res_high_po units (divider, Rz and VB's filter) make 37.1 / 39.6 / 41.1 uV rms.
+- **Logic**: ctrl's bench 0 failures, reset test 0 unknown outputs, setup slack 48.40 ns, hold
+  slack 0.19 ns, 0 routing violations (the stock flow at ss 1.60 V and ff 1.95 V, -40 and
+  100 C, 5 % derate; the kit's fast library is 30 mV under 1.98 V).
 
 **The drawn core** (layout/regulator.tcl, `make layout`; picture doc/regulator_layout.png,
 generated by `make layout-png`): 575 x 169 um, area 97042 um^2 (61284 um^2 before the level
@@ -148,17 +151,19 @@ CFF two, VB's filter one 40-finger high-poly snake.
 
 ![regulator layout](doc/regulator_layout.png)
 
-**CI's cost** (C6): `.ci/run` took 194.0 CPU-minutes (user + sys, printed by the run; 33.2
-minutes of wall time on this 8-core machine; C7: 193.5 CPU-minutes, 36.9 minutes while make
-curves ran beside it), over the 150 CPU-minutes set for this step:
-the startup bench now runs at 0 uA too (6 runs of about 5.5 CPU-minutes), the rail bench's
-window moved to 7.5-9.5 us for the mismatch row (P6), and the loop bench's runs carry the
-supply tones. A 2-core machine would need about 100 of the 120 minutes that CI allows. Of
-it, the spec check of the whole circuit took 1594 s of wall time and its two faults 259 s.
-The rail, step and loop benches start from a settled state (benches/start.spice with
-benches/settled.spice, generated by make settled, run ST2) and their runs are 9.5, 23 and
-60 us long; the rail bench runs at a 2 ns maximum step (run REF2 against 1 ns), the loop
-bench at 4 ns (run REF).
+**CI's cost** (C10): `.ci/run` took 158.4 CPU-minutes (user + sys, printed by the run; 30.2 minutes of
+wall time on this 8-core machine) against the 150 CPU-minutes set for it: still over, and
+listed in signoff/pending (ci_cpu_budget) after three recorded attempts (notes/failures.md).
+It was 194.0 in C6 and 201.1 with the KLU solver alone (C9). Sums of each run's wall time in
+C10: loop 9 runs 68.8 minutes, startup 6 runs 32.9, rail 46 runs 21.8 (65.0 in C9, before
+the dc pass), model 11.7, step 8.3, pump 1.8; the spec check of the whole circuit took 1336 s
+of wall time and its two faults 285 s. Eight runs at once each take 1.3-1.4 times the CPU
+time of the same run alone (runs SOLO, PAR); a 2-core machine, which runs two at once, would
+take roughly 0.75 x 158 / 2 = 60 minutes for the simulations, an estimate from those runs and
+not a measured 2-core run. The rail, step and loop benches start from a settled state
+(benches/start.spice with benches/settled.spice, generated by make settled, run ST3; the rail
+bench's dc pass on top) and their runs are 3, 23 and 60 us long; the rail bench runs at a
+2 ns maximum step (run REF2 against 1 ns), the loop bench at 4 ns (run REF).
 
 ## Corners at the crossings
 
@@ -360,7 +365,7 @@ signoff/pending, which `make test` prints.
 | rtl/ctrl.sv, rtl/tb/ | enable synchroniser (cleared at once by EN low), latch clock gate, ENS, ENB; its self-checking bench and reset test (Icarus) and their runner |
 | flow/ | run.sh and flow/ctrl/ (config.mk, constraint.sdc, sta.tcl): ctrl through the stock OpenROAD flow and its final timing at the slow and fast corners |
 | tools/ | netlist_spice.py writes build/rtl/ctrl.spice from Yosys's map; layout_png.py draws the layout picture |
-| benches/ | plain ngspice decks: pump, rail, step, startup, loop (whole circuit: loop gain and supply rejection), reg and psr (the drawn regulator alone: accuracy, supply rejection), settle (source of the generated settled.spice, included by start.spice); loop_model, reg_model (averaged pump, model); model_*.sp (the error model's block runs) |
+| benches/ | plain ngspice decks: pump, rail, step, startup, loop (whole circuit: loop gain and supply rejection), reg and psr (the drawn regulator alone: accuracy, supply rejection), settle (source of the generated settled.spice, included by start.spice), dcpass.spice (the rail deck's per-sample start); loop_model, reg_model (averaged pump, model); model_*.sp (the error model's block runs) |
 | arupump/ | the error model (model.py) and its bench's command (modelbench.py), the budget (budget.py); waveform measurements (waves.py, measure.py), the post scripts (post.py), the make sim table (simtable.py), the settled start (settled.py), the mismatch histogram (mc.py), the crossings table (crossings.py), the flow's figures (flowfig.py), the datasheet (datasheet.py) and its curves (curves.py) |
 | crossings/ | the configurations of `make crossings`: the locked corners plus the four crossings |
 | tests/ | pytest on synthetic waveforms and hand-written inputs (tests/cases/); tests/faults/ planted bugs (the four of the sign-off, and the bench's own planted bugs used by tests/test_ctrl_tb.py) |

@@ -610,8 +610,10 @@ E).
   2.49695 V against the settled 2.49676 V there (settle bench, run ST3). With the pass, four samples hold 1.000-1.016
   of their offsets from t = 0 (run W3), and the rail bench's window moved from 7.5-9.5 us to
   1-3 us.
-- Result: see the review table (S2) for CI's CPU time with all three; the step control stays
-  as the fixture sets it.
+- Result: `.ci/run` took 158.4 CPU-minutes with all three (run C10; 30.2 minutes of wall
+  time), against 150: still over, listed in signoff/pending (ci_cpu_budget). What is left is
+  the loop bench (nine 60 us runs, 68.8 run-minutes in C10: its 10 us start waits for VB's
+  30 us filter at the 20 kHz tone), the startup bench (32.9) and the model bench (11.7).
 
 ## Start-up overshoot moves by up to 3 mV with the solver's round-off (startup bench at ss_1v62_m40, 100 uA, runs OPTS and KLU, 2026-12-26)
 - Symptom: the same deck at the same corner gave overshoot1_mv / overshoot2_mv of
