@@ -456,3 +456,6 @@ schematics; "schematic" means every block from its schematic.
   configurations SIGNOFF PASS with --release (arupump: spec 21 of 21, faults 2 of 2;
   regulator: faults 3 of 3); pytest 401 passed; 158.4 CPU-minutes, 30.2 minutes of wall
   time. Every row's figure and every model figure equal to V2's (table.md identical).
+- **C11** (2026-12-26): ``bash .ci/run`` on a clean clone of commit 30a0b36 (C10's benches,
+  the docs from it): both configurations SIGNOFF PASS with --release; pytest 401 passed;
+  172.1 CPU-minutes, 30.8 minutes of wall time.

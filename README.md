@@ -154,7 +154,9 @@ CFF two, VB's filter one 40-finger high-poly snake.
 **CI's cost** (C10): `.ci/run` took 158.4 CPU-minutes (user + sys, printed by the run; 30.2 minutes of
 wall time on this 8-core machine) against the 150 CPU-minutes set for it: still over, and
 listed in signoff/pending (ci_cpu_budget) after three recorded attempts (notes/failures.md).
-It was 194.0 in C6 and 201.1 with the KLU solver alone (C9). Sums of each run's wall time in
+It was 194.0 in C6 and 201.1 with the KLU solver alone (C9); run C11, the same benches on
+the commit with these figures, took 172.1 CPU-minutes (30.8 minutes of wall time): between
+two runs of the same decks the machine's figure moved by 9 %. Sums of each run's wall time in
 C10: loop 9 runs 68.8 minutes, startup 6 runs 32.9, rail 46 runs 21.8 (65.0 in C9, before
 the dc pass), model 11.7, step 8.3, pump 1.8; the spec check of the whole circuit took 1336 s
 of wall time and its two faults 285 s. Eight runs at once each take 1.3-1.4 times the CPU
