@@ -10,7 +10,7 @@
 * reltol 1e-4; notes/failures.md). chgtol = 1e-16 C puts those nodes under step control;
 * Gear integration damps the stiff switching steps.
 .option method=gear chgtol=1e-16
-* KLU sparse solver: the same time steps and figures as Sparse 1.3, 22 % less time (run KLU)
+* sparse solver
 .option klu
 
 * Core supply from the corner ({vdd}); its current is the supply-current figure.

@@ -5,7 +5,7 @@ arupump model_mm: one mismatch sample of the regulator, loop closed, operating p
 * VREF/beta - 2.5 V and the amplifier's (FB - VREF)/beta.
 .include benches/model_fixture.spice
 VFB fb fbd 0
-* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+* sparse solver
 .option klu
 .control
 set num_threads=1

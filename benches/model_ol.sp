@@ -13,7 +13,7 @@ arupump model_ol: the regulator with its loop opened at FB, FB swept around VREF
 .include benches/model_fixture.spice
 VFB fb 0 1.2
 .save v(vout) v(fbd) v(vref) v(xreg.g) v(xreg.d1) v(fb)
-* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+* sparse solver
 .option klu
 .control
 set num_threads=1

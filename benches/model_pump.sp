@@ -27,7 +27,7 @@ XML1 nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 XML2 vres_s nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 VAM vres vres_s 0
 .save v(vres) i(vam)
-* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+* sparse solver
 .option klu
 .control
 set num_threads=1

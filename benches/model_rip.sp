@@ -10,7 +10,7 @@ arupump model_rip: the regulator on the pump stand-in with its ripple
 VFB fb fbd 0
 .ic v(vres)={vres_ic}
 .save v(vout) v(vres)
-* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+* sparse solver
 .option klu
 .control
 set num_threads=1

@@ -81,7 +81,7 @@ RLD ldref 0 100meg
 
 .csparam tmax={tmax}
 .save v(vdd) v(vout) v(vres)
-* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+* sparse solver
 .option klu
 .control
 set num_threads=1

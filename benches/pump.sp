@@ -57,7 +57,7 @@ VAM vres vres_s 0
 .save @m.x1.xmb1.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.x1.xmb2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save @d.x1.xdw1.d0[id] @d.x1.xdw2.d0[id] @d.x1.xdw1.d0[capcur] @d.x1.xdw2.d0[capcur]
 
-* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+* sparse solver
 .option klu
 .control
 set num_threads=1

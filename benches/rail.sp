@@ -15,11 +15,7 @@ XDUT vdd 0 clk en ibias vref vout vres fb fb arupump
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* maximum step 2 ns: with the level-shifted regulator (extracted) it gives error 3.3388 /
-* 6.6167 mV, ripple 0.4795 / 0.5804 mV and supply 0.4053 / 0.4002 mA at tt / ss, 100 uA, against
-* 3.3375 / 6.6158 mV, 0.4741 / 0.5705 mV and 0.4103 / 0.4049 mA at 1 ns (run REF2, signoff sim of
-* 2026-12-26), in 15-35 % less time; 1 ns had agreed with 0.5 ns within 0.02 mV (run REF)
-* dc pass: this run's dc loop state less the nominal one's, added to the settled start
+* dc pass: own dc loop state less the nominal one's, added to the settled start
 alter rhold = 1
 alter rhens = 1
 alter rhenb = 1
@@ -39,6 +35,7 @@ alterparam ic_vb = $&n_vb
 reset
 let rail_t1 = rail_t0 + 2u
 set rail_t1_s = "$&rail_t1"
+* maximum step 2 ns (doc/design_notes.md, Benches)
 tran 0.5n $rail_t1_s 0 2n
 * the run's analysis time (CPU seconds) in its log, for CI's time budget
 rusage time

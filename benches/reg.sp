@@ -70,7 +70,7 @@ XLD2 vout ldref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 
 RLD ldref 0 100meg
 
 .save v(vout) v(vres) i(vdd) v(xreg.g) v(xreg.nz)
-* KLU sparse solver: same time steps and figures as Sparse 1.3, less time (run KLU)
+* sparse solver
 .option klu
 .control
 set num_threads=1

@@ -2,8 +2,7 @@ arupump settle: the whole circuit regulating at {iload}, run long from an EN-low
 * The source of benches/settled.spice (make settled): the state of the circuit at a clock
 * edge after 60 us of regulation, which the rail, step and loop decks take as their .ic.
 * 60 us: the regulator's hold timer T releases VB 13-40 us after EN, once VRES is up, so VB has
-* followed G2 until then; the agree check below refuses a record whose nodes still move (at
-* 50 us VRES still moved 1.1-1.3 mV in the last 5 us at ff_1v98_85, 10 and 100 uA: run ST3). T
+* followed G2 until then; the agree check below refuses a record whose nodes still move. T
 * ramps on towards VRES after that (to ~70 us at ff) and is not recorded: the other decks start
 * it at VRES.
 * Start as the first circuit's rail bench did: EN low for 50 ns (the operating point is
@@ -14,9 +13,7 @@ arupump settle: the whole circuit regulating at {iload}, run long from an EN-low
 * The post script prints each node's value at t_end and refuses the record unless VOUT has
 * settled over the last 5 us (halves within 0.2 mV) and each node's phase-0 samples 5 us
 * apart agree within 1 mV.
-* After the record, the dc pass (benches/dcpass.spice) with EN high and VRES held at its
-* value at t_end writes the loop's dc state to settle_op.par: the rail deck's per-sample
-* start shifts this run's state by a sample's own dc pass less this one.
+* then the dc pass (benches/dcpass.spice): EN high, VRES held, loop state to settle_op.par
 .param iload=100u hold_v={2*vdd-0.35}
 .include benches/fixture.spice
 .include benches/dcpass.spice

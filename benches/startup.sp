@@ -11,12 +11,8 @@ arupump startup: enable to VOUT within 2.5 V +-2 %, overshoot and band exits at 
 * 22 us (both plates low, checked over [20.5, 22] us) and high again: with run 1 this gives
 * EN low -> high -> low -> high (R4).
 * The post script also prints overshoot_mv and exit_us, the worse of the two runs.
-* Windows: VOUT last enters 2.5 V +-2 % at most 15.6 us after t = 0 in run 1 (EN at 3 us) and
-* 13.2 us in run 2 (ff_1v98_85, 100 uA; run C8), so run 1 ends at t_end = 22 us and run 2's
-* EN-high window at t_off = 20 us: each leaves at least `hold` = 5 us after the last band
-* entry, over three times the loop's slowest settling time constant (1/(2 pi 103 kHz) =
-* 1.5 us), in which a re-exit from the loop's own recovery would show; the measures refuse a
-* record that does not hold it. Run 1's EN-low rest and run 2's EN-low window are 1.5 us each: both plates
+* Windows: each run leaves at least `hold` = 5 us after VOUT's last band entry (derivation:
+* doc/design_notes.md, Benches); the measures refuse a record that does not hold it. Run 1's EN-low rest and run 2's EN-low window are 1.5 us each: both plates
 * are low within ~0.2 us of EN falling (ctrl clears at once) and stay so.
 .param iload=100u en_high_at_powerup=0
 .include benches/fixture.spice

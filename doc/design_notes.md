@@ -420,7 +420,11 @@ ad = as = 0.29 W, pd = ps = 2 (W + 0.29) on the total W (for nf > 1 an upper bou
 ## Benches (benches/)
 
 The whole-circuit decks (rail, step, startup, loop, settle) share benches/fixture.spice; the
-runs named here are listed in doc/design_review.rst.
+runs named here are listed in doc/design_review.rst. Every figure here is from the whole
+circuit with the regulator extracted and the other blocks schematic, unless it says otherwise.
+The rail bench's maximum step is 2 ns: error within 0.002 mV, ripple within 0.01 mV and
+supply current within 1.2 % of a 1 ns run at tt and ss, 100 uA, in 15-35 % less time (run
+REF2; 1 ns had agreed with 0.5 ns within 0.02 mV, run REF).
 
 **Integration and solver.** Gear integration with chgtol = 1e-16 C: ctrl's kit latches hold
 internal nodes of a few fF whose charge the default 1e-14 C leaves outside step control, and
