@@ -52,7 +52,7 @@ N          ?= 40
 # runs the drawn regulator's own benches reg and psr (signoff/regulator.toml) into build/sim/CORNER/reg/,
 # and a third the model bench loop_model on the schematic (it probes the pass device's
 # small-signal parameters by name, which an extraction renumbers) into build/sim/CORNER/model/.
-SIM_BENCHES := pump rail step startup loop
+SIM_BENCHES := pump rail step startup dropout loop
 
 .PHONY: all venv rtl flow ctrl-tb sim settled crossings test pytest signoff mc mc-png window layout extract layout-png budget datasheet curves clean
 

@@ -105,6 +105,7 @@ BENCHES = {
     "rail": "whole circuit, VOUT over whole clock periods",
     "step": "whole circuit, 10 -> 100 -> 10 uA load steps",
     "startup": "whole circuit from rest, EN rising",
+    "dropout": "whole circuit, VDD removed for 9 and 30 us and restored with EN tied to VDD",
     "loop": "whole circuit, tones injected at FB (transient), loop gain by DFT; supply tones on VDD",
     "pump": "ctrl, nolclk and pump, open loop (no regulator)",
     "reg": "drawn regulator alone, bias from its schematic, pump stand-in",
@@ -119,7 +120,7 @@ BENCHES = {
 # benches whose post script prints figures into each run's post.log (the others print theirs
 # in run.log, and only their rows' figures are shown); the supply benches' per-tone figures
 # (psr_<f>_db, vres_<f>_db) and psr_worst_khz are shown in the supply rejection section instead
-POST_BENCHES = ("rail", "step", "startup", "loop", "pump", "reg", "psr")
+POST_BENCHES = ("rail", "step", "startup", "dropout", "loop", "pump", "reg", "psr")
 # configuration -> the bench of its supply_rejection row (the section reads its runs)
 SUPPLY_BENCHES = {"arupump": "loop", "regulator": "psr"}
 UNITS = {"mv": "mV", "v": "V", "ma": "mA", "us": "us", "pc": "pC", "kohm": "kohm", "deg": "deg",

@@ -337,6 +337,58 @@ def startup_worst(figs):
     }
 
 
+def dropout(t, vout, vdd, vres, *, run, t_down, t_off, t_ret, t_rise, t_end, vdd_on, vnom, band_pct, hold):
+    """VDD removed and restored with EN tied to VDD (benches/dropout.sp), one run.
+
+    The supply record must be what the run names: at vdd_on from 0 to t_down, under
+    5 % of it for the t_off before t_ret, and back at vdd_on from t_ret + t_rise to t_end.
+    recover<run>_us: t_ret to VOUT's last entry into vnom*(1 +- band_pct/100), held for
+    `hold` after it; 0 when VOUT does not leave that band from t_ret on.
+    overshoot<run>_mv: VOUT's highest point over [t_ret, t_end] less vnom (signed).
+    vout_min<run>_v: VOUT's lowest point over [t_down, t_end].
+    vres_ret<run>_v: VRES at t_ret, the state the supply's absence left.
+    """
+    if not (0 < t_down and t_down + t_off <= t_ret and t_ret + t_rise < t_end):
+        raise MeasureError(f"dropout{run}: need 0 < t_down, t_down + t_off <= t_ret, t_ret + t_rise < t_end, "
+                           f"got {t_down:g}, {t_off:g}, {t_ret:g}, {t_rise:g}, {t_end:g}")
+    if not (t_off > 0 and vdd_on > 0):
+        raise MeasureError(f"dropout{run}: t_off {t_off:g} and vdd_on {vdd_on:g} must be positive")
+    what = f"dropout{run}"
+    check_cover(t, 0.0, t_end, SLACK * t_end, f"{what} record")
+    if window_min(t, vdd, 0.0, t_down, f"{what} supply on") < 0.99 * vdd_on:
+        raise MeasureError(f"{what}: VDD under 0.99 x {vdd_on:g} V before t_down = {t_down:g} s")
+    if window_max(t, vdd, t_ret - t_off, t_ret, f"{what} supply off") > 0.05 * vdd_on:
+        raise MeasureError(f"{what}: VDD not off (under 5 % of {vdd_on:g} V) over the {t_off:g} s "
+                           f"before t_ret = {t_ret:g} s")
+    if window_min(t, vdd, t_ret + t_rise, t_end, f"{what} supply back") < 0.99 * vdd_on:
+        raise MeasureError(f"{what}: VDD not back at 0.99 x {vdd_on:g} V from t_ret + t_rise = "
+                           f"{t_ret + t_rise:g} s to t_end")
+    lo, hi = vnom * (1 - band_pct / 100), vnom * (1 + band_pct / 100)
+    ts, vs = clip(t, vout, t_ret, t_end, f"{what} recovery")
+    if vs.min() >= lo and vs.max() <= hi:
+        recover = 0.0
+    else:
+        entry = last_band_entry(ts, vs, lo, hi, t_ret)
+        if t_end - entry < hold:
+            raise NotSettled(f"{what}: too short: record ends {t_end - entry:.4g} s after the last band "
+                             f"entry, hold is {hold:g} s")
+        recover = entry - t_ret
+    return {
+        f"recover{run}_us": recover * 1e6,
+        f"overshoot{run}_mv": (vs.max() - vnom) * 1e3,
+        f"vout_min{run}_v": window_min(t, vout, t_down, t_end, f"{what} vout"),
+        f"vres_ret{run}_v": float(np.interp(t_ret, t, vres)),
+    }
+
+
+def dropout_worst(figs):
+    """recover_us: the slower recovery of the two runs (9 and 30 us without VDD)."""
+    for key in ("recover9_us", "recover30_us"):
+        if key not in figs:
+            raise MeasureError(f"dropout: figure {key} missing, the worse of the two runs needs it")
+    return {"recover_us": max(figs["recover9_us"], figs["recover30_us"])}
+
+
 def plates_max(t, pa, pb, a, b):
     """Worst (highest) of the two pump plates over [a, b]."""
     if not a < b:

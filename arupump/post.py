@@ -8,6 +8,7 @@ message on stderr, and exits 1.
 """
 
 import argparse
+import functools
 import os
 import sys
 from pathlib import Path
@@ -43,16 +44,20 @@ BENCHES = {
     "psr": [PSR],
     "pump": [("pump", ["vres", "irev", "vfwd", "ijw", "vbs", "jn"], ["vres", "irev", "vfwd", "ijw", "vbs", "jn"],
               ["t_a0", "t_a1", "i_a", "t_b0", "t_b1", "i_b", "period", "settle_mv"], [], measure.pump)],
+    # VDD removed for 9 us and for 30 us and restored, EN tied to VDD: two runs
+    "dropout": [(f"dropout{run}", ["vout", "vdd", "vres"], ["vout", "vdd", "vres"],
+                 ["t_down", "t_off", "t_ret", "t_rise", "t_end", "vdd_on", "vnom", "band_pct", "hold"], [],
+                 functools.partial(measure.dropout, run=run)) for run in ("9", "30")],
     "settle": [("settle", list(measure.SETTLE_NODES), list(measure.SETTLE_NODES),
                 ["t_end", "span", "period", "settle_mv", "agree_mv"], [], measure.settle)],
 }
 
 
 # benches that start from benches/start.spice and write start.par (their start check)
-STARTS = ("rail", "step", "loop")
+STARTS = ("rail", "step", "loop", "dropout")
 
 # figures made from those of several runs of one bench, after all of them
-COMBINED = {"startup": measure.startup_worst}
+COMBINED = {"startup": measure.startup_worst, "dropout": measure.dropout_worst}
 
 
 def run_dir(arg):

@@ -479,6 +479,59 @@ def test_positive_integral():
     assert measure.positive_integral(t, y, 0.0, 3.0) == pytest.approx(9 / 8 + 3 + 9 / 8)
 
 
+# --- dropout ---------------------------------------------------------------------
+
+DROP_TOL = {f"{k}{r}_{u}": tol for r in ("9", "30") for k, u, tol in
+            (("recover", "us", 1e-4), ("overshoot", "mv", 1e-4), ("vout_min", "v", 1e-6),
+             ("vres_ret", "v", 1e-6))}
+DROP_TOL["recover_us"] = 1e-4
+DIP = 8 * 1.45 / 1.5        # "dip": 1.0 V at t_ret, 2.5 V at +8 us: enters 2.45 V at +7.733 us
+DROPOUT = {
+    # the worse recovery is the 9 us run's, then the 30 us run's (both orders), then one run
+    # that never leaves the band beside one that does; VOUT is 2.52 V before t_down, so a peak
+    # read from before t_ret would be 20 mV
+    "dropout_a": dict(recover9_us=DIP, overshoot9_mv=10.0, vout_min9_v=1.0, vres_ret9_v=2.0,
+                      recover30_us=5.0, overshoot30_mv=100.0, vout_min30_v=1.5, vres_ret30_v=2.0,
+                      recover_us=DIP),
+    "dropout_b": dict(recover9_us=5.0, overshoot9_mv=100.0, vout_min9_v=1.5, vres_ret9_v=2.0,
+                      recover30_us=10.0, overshoot30_mv=5.0, vout_min30_v=2.0, vres_ret30_v=2.0,
+                      recover_us=10.0),
+    "dropout_c": dict(recover9_us=0.0, overshoot9_mv=0.0, vout_min9_v=2.47, vres_ret9_v=2.0,
+                      recover30_us=DIP, overshoot30_mv=10.0, vout_min30_v=1.0, vres_ret30_v=2.0,
+                      recover_us=DIP),
+}
+DROP_KEYS = ["t_down", "t_off", "t_ret", "t_rise", "t_end", "vdd_on", "vnom", "band_pct", "hold"]
+
+
+@pytest.mark.parametrize("case", DROPOUT)
+def test_dropout_cli(case):
+    rc, figs, err = cli("dropout", CASES / case)
+    assert rc == 0, err
+    check(figs, DROPOUT[case], DROP_TOL)
+
+
+@pytest.mark.parametrize("case", DROPOUT)
+def test_dropout_function(case):
+    got = {}
+    for run in ("9", "30"):
+        d, p = load(case, f"dropout{run}", ["vout", "vdd", "vres"])
+        got.update(measure.dropout(d["time"], d["vout"], d["vdd"], d["vres"], run=run,
+                                   **floats(p, DROP_KEYS)))
+    got.update(measure.dropout_worst(got))
+    check(got, DROPOUT[case], DROP_TOL)
+
+
+def test_dropout_reads_vres_at_the_return():
+    # VRES is 3.0 V until t_down and 2.0 V at t_ret: read at the wrong edge it would be 3.0 V
+    d, p = load("dropout_a", "dropout9", ["vout", "vdd", "vres"])
+    assert np.interp(p.float("t_down"), d["time"], d["vres"]) == pytest.approx(3.0)
+
+
+def test_dropout_worst_needs_both_runs():
+    with pytest.raises(measure.MeasureError, match="recover30_us"):
+        measure.dropout_worst({"recover9_us": 1.0})
+
+
 # --- refusals: nothing printed, non-zero exit ------------------------------------
 
 FAILS = [
@@ -494,6 +547,11 @@ FAILS = [
     ("startup", "startup2_short", "too short"),
     ("startup", "startup2_nokey", "no key 't_off'"),
     ("startup", "startup2_garbled", "not a number"),
+    ("dropout", "dropout_never", "not settled"),
+    ("dropout", "dropout_short", "too short"),
+    ("dropout", "dropout_lateret", "VDD not back"),
+    ("dropout", "dropout_nofile", "dropout30.dat"),
+    ("dropout", "dropout_garbled", "not a number"),
     ("loop", "loop_flip", "wrong loop sign"),
     ("loop", "loop_low", "does not cross 1"),
     ("loop", "loop_drift", "loop window not settled"),

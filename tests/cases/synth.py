@@ -759,12 +759,115 @@ def bad_startline():
             "start.par": HEADER + "\n\nstart_dev_mv = \n"}
 
 
+# --- dropout -------------------------------------------------------------------
+
+# VDD 1.8 V falls from t_down = 1 us to 0 V at 2 us, stays off for t_off, rises from t_ret
+# in t_rise = 1 us; each record ends t_after = 20 us after t_ret
+DROP_AFTER = 20 * US
+
+
+def dropout_par(t_off, **kw):
+    t_ret = 2 * US + t_off
+    return dict(t_down=1 * US, t_off=t_off, t_ret=t_ret, t_rise=1 * US, t_end=t_ret + DROP_AFTER,
+                vdd_on=1.8, vnom=2.5, band_pct=2, hold=5 * US, **kw)
+
+
+# VOUT after t_ret (offsets in us from t_ret), each from 2.52 V at t_down (higher than any
+# shape's peak after t_ret but "over"'s), falling linearly to its first value at t_ret; the
+# band is 2.45..2.55 V
+DROPOUT_SHAPES = {
+    # 1.0 V at t_ret, back to 2.5 V at +8 us: last entry +8 x 1.45/1.5 = 7.733333 us; then up to
+    # 2.51 V at +10 us (peak +10 mV); min 1.0 V
+    "dip": [(0, 1.0), (8, 2.5), (10, 2.51)],
+    # 1.5 V, up to 2.6 V at +4 us, back to 2.5 V at +6 us: last entry on the upper edge at
+    # +5 us (a first-entry measure would read +4 x 0.95/1.1 = 3.454545 us); peak +100 mV; min 1.5 V
+    "over": [(0, 1.5), (4, 2.6), (6, 2.5)],
+    # 2.47 V, back to 2.5 V at +2 us: never leaves the band from t_ret on: 0; peak 0 mV; min 2.47 V
+    "stays": [(0, 2.47), (2, 2.5)],
+    # 2.0 V, in at +2 x 0.45/0.5 = 1.8 us, sags to 2.4 V at +9 us, back to 2.5 V at +11 us:
+    # last entry +10 us (the first, +1.8 us, must not be taken); 2.505 V at +13 us (peak +5 mV);
+    # min 2.0 V
+    "sag": [(0, 2.0), (2, 2.5), (7, 2.5), (9, 2.4), (11, 2.5), (13, 2.505)],
+    # settles at 2.3 V: never back in the band
+    "never": [(0, 1.0), (8, 2.3)],
+    # 1.0 V, back to 2.5 V only at +18 us: last entry +17.4 us, 2.6 us before the record ends
+    "slow": [(0, 1.0), (18, 2.5)],
+}
+
+
+def dropout_files(run, t_off, shape, vdd_back=0.0, **kw):
+    """One run's record: VDD's dropout (its return delayed by vdd_back s against t_ret, for
+    a record whose par names the wrong edge), VOUT's shape, VRES 3.0 V falling to 2.0 V at
+    t_ret and back to 3.2 V at t_end."""
+    p = dropout_par(t_off, **kw)
+    t_ret, t_end = p["t_ret"], p["t_end"]
+    back = t_ret + vdd_back
+    t = grid((0, t_end, 0.1 * US), (t_ret, t_ret + 12 * US, 0.02 * US))
+    vdd = pwl(t, (0, 1.8), (1 * US, 1.8), (2 * US, 0.0), (back, 0.0), (back + 1 * US, 1.8))
+    pts = [(1 * US, 2.52)] + [(t_ret + dt * US, v) for dt, v in DROPOUT_SHAPES[shape]]
+    vout = pwl(t, (0, 2.52), *pts)
+    vres = pwl(t, (0, 3.0), (1 * US, 3.0), (t_ret, 2.0), (t_end, 3.2))
+    return {f"dropout{run}.dat": dat(["time", "vout", "vdd", "vres"], t, vout, vdd, vres),
+            f"dropout{run}.par": par(**p)}
+
+
+def dropout_a():
+    """9 us run "dip" (7.733333 us) and 30 us run "over" (5 us): the worse is the 9 us run's."""
+    return {**dropout_files("9", 9 * US, "dip"), **dropout_files("30", 30 * US, "over"), **start()}
+
+
+def dropout_b():
+    """9 us run "over" (5 us) and 30 us run "sag" (10 us): the worse is the 30 us run's."""
+    return {**dropout_files("9", 9 * US, "over"), **dropout_files("30", 30 * US, "sag"), **start()}
+
+
+def dropout_c():
+    """9 us run "stays" (0) and 30 us run "dip" (7.733333 us)."""
+    return {**dropout_files("9", 9 * US, "stays"), **dropout_files("30", 30 * US, "dip"), **start()}
+
+
+def dropout_never():
+    """The 30 us run settles at 2.3 V, out of the band at the record's end: refused."""
+    return {**dropout_files("9", 9 * US, "dip"), **dropout_files("30", 30 * US, "never"), **start()}
+
+
+def dropout_short():
+    """The 9 us run enters the band 2.6 us before its record ends, under the 5 us hold: refused."""
+    return {**dropout_files("9", 9 * US, "slow"), **dropout_files("30", 30 * US, "dip"), **start()}
+
+
+def dropout_lateret():
+    """The 30 us run's VDD returns 2 us after the t_ret its par names: refused."""
+    return {**dropout_files("9", 9 * US, "dip"), **dropout_files("30", 30 * US, "dip", vdd_back=2 * US),
+            **start()}
+
+
+def dropout_nofile():
+    """dropout_a without the 30 us run's record: refused."""
+    files = dropout_a()
+    del files["dropout30.dat"]
+    return files
+
+
+def dropout_garbled():
+    """dropout_a with a word in one VOUT sample of the 9 us run: refused."""
+    files = dropout_a()
+    lines = files["dropout9.dat"].split("\n")
+    fields = lines[40].split()
+    fields[1] = "2.5e+00x"
+    lines[40] = " ".join(fields)
+    files["dropout9.dat"] = "\n".join(lines)
+    return files
+
+
 CASES = {f.__name__: f for f in [
     rail_tri, rail_offset, rail_pos, rail_neg, rail_flat1v, rail_ramp, rail_ramp_in, rail_drift_low,
     rail_drift_high,
     step_a, step_b, step_ramp,
     startup_a, startup_b, startup_c, startup_short, startup_never, startup2_never, startup2_short,
     startup2_nokey, startup2_garbled,
+    dropout_a, dropout_b, dropout_c, dropout_never, dropout_short, dropout_lateret, dropout_nofile,
+    dropout_garbled,
     loop_pm55, loop_flip, loop_low, loop_drift, loop_creep,
     psr_first, psr_last, psr_20db, psr_gain, psr_ripple, psr_creep, psr_drift, psr_absent,
     psr_truncated, psr_sparse, psr_nonwhole, psr_garbled, psr_nocolumn, loop_psr,

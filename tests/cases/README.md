@@ -14,6 +14,12 @@ figure of each case.
   column), `startup2_never`, `startup2_short`, `startup2_nokey` and
   `startup2_garbled` must be refused;
   `loop_creep` drifts less than its `settle_mv` and is measured).
+- `dropout_*`: the dropout bench's two runs (VDD off for 9 and for 30 us, `dropout9` and
+  `dropout30`) with known recovery times, the slower in either run (`dropout_a`,
+  `dropout_b`) and one run that never leaves the band (`dropout_c`); `dropout_never`
+  (out of the band at the end), `dropout_short` (entry under the hold before the end),
+  `dropout_lateret` (VDD returns 2 us after the t_ret its par names), `dropout_nofile` and
+  `dropout_garbled` must be refused.
 - `psr_*`: supply-tone records (vdd, vout, vres) of known rejection and VRES
   gain per tone (`psr_first` and `psr_last` hold the worst at either end,
   `psr_gain` a VOUT larger than VDD, `psr_ripple` a 20 MHz ripple, `psr_creep`
