@@ -13,9 +13,9 @@ arupump dropout: VDD removed and restored with EN tied to VDD, at {iload}
 * point) and vres_ret<N>_v (VRES at t_ret).
 * Each run ends t_after after t_ret: with hold = 5 us it times a recovery of up to 15 us,
 * and refuses the record when VOUT is out of the band at its end.
-.param iload=100u t_after=20u
+.param iload=100u t_after=20u tmax=2n
 .param t_down=1u t_ret1=11u t_ret2=32u
-.csparam t_down={t_down} t_ret1={t_ret1} t_ret2={t_ret2} t_after={t_after}
+.csparam t_down={t_down} t_ret1={t_ret1} t_ret2={t_ret2} t_after={t_after} tmax={tmax}
 .include benches/fixture.spice
 ILD 0 ldref {iload}
 * the core supply: VDD -> 0 V -> VDD, 1 us edges (run 2's times are set by alter below)
@@ -41,11 +41,13 @@ set wr_vecnames
 let vd = @vdd[dc]
 let tdn = t_down
 let taf = t_after
+set tmax_s = "$&tmax"
+* maximum step tmax, 2 ns (doc/design_notes.md, Benches)
 * --- run 1: 9 us without VDD
 let tr = t_ret1
 let tend = tr + taf
 set tend_s = "$&tend"
-tran 0.5n $tend_s 0 1n
+tran 0.5n $tend_s 0 $tmax_s
 rusage time
 let vout = v(vout)
 let vdd = v(vdd_d)
@@ -67,7 +69,7 @@ set tend_s = "$&tend"
 let tdn1 = tdn + 1u
 let tr1 = tr + 1u
 alter @vddd[pwl] = [ 0 $&vd $&tdn $&vd $&tdn1 0 $&tr 0 $&tr1 $&vd ]
-tran 0.5n $tend_s 0 1n
+tran 0.5n $tend_s 0 $tmax_s
 rusage time
 let vout = v(vout)
 let vdd = v(vdd_d)

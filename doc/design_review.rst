@@ -287,6 +287,12 @@ whether it comes from the schematic, the extracted core or the model.
        line with unit, limit and margin, the cost said before a long target starts,
        per-block layout figures.
      - Not built (the next step). make sim now also runs the regulator's psr bench.
+   * - P12
+     - Dropout, EN tied to VDD: hold and slew limit not re-armed; 23-39 us to +-2 % (100 uA,
+       D0).
+     - high
+     - RST, a VDD-absent detector, resets T and SR.
+     - Met: 2.7-12.8 us (C12); +211 mV overshoot at ff, 0 uA open.
 
 Runs
 ----
@@ -459,3 +465,22 @@ schematics; "schematic" means every block from its schematic.
 - **C11** (2026-12-26): ``bash .ci/run`` on a clean clone of commit 30a0b36 (C10's benches,
   the docs from it): both configurations SIGNOFF PASS with --release; pytest 401 passed;
   172.1 CPU-minutes, 30.8 minutes of wall time.
+- **D0** (2026-12-27): ``signoff sim signoff/arupump.toml dropout --at t_after=60u`` at the
+  three corners, 0 and 100 uA, before the power-up re-arm (extracted): the recovery after
+  VDD's return (the run at ss_1v62_m40, 100 uA stopped at signoff sim's 30 minutes in its
+  30 us part).
+- **DET** (2026-12-27): a dc sweep of VDD (0-2 V) on the re-arm's detector MPR, MNR and a
+  reset device alone, VRES 1.5 / 2 / 3 / 3.9 V, at the three corners (scratch deck with the
+  kit's library): the trip and the static current from VRES.
+- **F1, F2, F3, F4** (2026-12-27): the dropout bench with the re-arm: F1 with the enable clamp
+  also on RST (schematic, ss_1v62_m40, 100 uA); F2 the same, extracted, three corners, 0 and
+  100 uA; F3 without the clamp (schematic, ss and ff, 0 and 100 uA); F4 the circuit as
+  committed (extracted, three corners, 0 and 100 uA). **M2**: F4's bench at ss and ff,
+  100 uA with a 2 ns maximum step.
+- **G0, G1** (2026-12-27): a diagnostic copy of the dropout bench (its 9 us run, the
+  regulator's inner nodes written) at ff_1v98_85, 0 uA, schematic, before (G0) and with
+  (G1) the re-arm.
+- **S4** (2026-12-27): ``signoff sim signoff/arupump.toml startup`` with the re-arm
+  (extracted, three corners, 0 and 100 uA): start-up 8.8-12.6 us, overshoot at most
+  32.7 mV, band exit 0.
+- **ST4** (2026-12-27): ``make settled`` with the re-arm, which wrote benches/settled.spice.

@@ -15,8 +15,9 @@
 #     tail, then the pass device MP (40 fingers), the level shift's matched pair MLA and MLF
 #     (two of MP's fingers each, MLF in its own n-well on G2) with the hold MH, T's ramp
 #     (MTI, MTR) and the hold's two inverters, the enable clamp, the replica, the two slew
-#     boosts, the enable level shifter, and at the right end the start-up slew limit (its
-#     sense capacitor, a PMOS in accumulation, first) and start pull-down;
+#     boosts, the enable level shifter, the start-up slew limit (its sense capacitor, a
+#     PMOS in accumulation, first) and start pull-down, and at the right end the power-up
+#     re-arm (the VDD-absent detector and its two resets);
 #   - above the row, a channel of horizontal metal3 tracks, one a net; every source/drain
 #     stripe, gate group and guard ring rises to its net's track in metal2 (via2 at the
 #     track);
@@ -369,11 +370,20 @@ gap 2.0
 mos xmnd $N 1 1 1 {DN VSS} {DN} VSS
 gap 2.0
 mos xmng $N 10 1 2 {G VSS G} {DN DN} VSS
+# power-up re-arm: the VDD-absent detector (MPR, MNR) and its resets of T and SR
+gap 3.0
+mos xmpr $P 0.5 20 1 {RST VRES} {VDD} VRES
+gap 3.0
+mos xmnr $N 1 1 1 {RST VSS} {VDD} VSS
+gap 2.0
+mos xmtp $N 1 0.5 1 {T VSS} {RST} VSS
+gap 2.0
+mos xmsp $N 1 0.5 1 {SR VSS} {RST} VSS
 set rowend $rowx
 
 # ---- the channel -------------------------------------------------------------------------
 # One metal3 track a net, 0.4 um wide (1.0 um for the supplies and the rail), above the row.
-set tracks {VSS VDD VRES VOUT G G2 D1 S FB FBD VREF NBIAS EN ENI ENH X1 SA DA Y NL SC DC Z NU NL2 RP RS PB VB T H HB SR PD KN DN}
+set tracks {VSS VDD VRES VOUT G G2 D1 S FB FBD VREF NBIAS EN ENI ENH X1 SA DA Y NL SC DC Z NU NL2 RP RS PB VB T H HB SR PD KN DN RST}
 set wide {VSS VDD VRES VOUT}
 set ychan [expr {$rowtop + 2.0}]
 set y $ychan

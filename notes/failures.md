@@ -627,3 +627,35 @@ E).
   figure: tighter control did not narrow the spread.
 - Fix: none needed for the row (startup_overshoot, at most 50 mV: the worst of these is
   39.1 mV); the figure is read as uncertain by about +-2 mV, and the README says so.
+
+## Dropout: a power-up with EN tied to VDD did not re-arm the start-up section (dropout bench, runs D0, F1-F4, G0, G1, 2026-12-27)
+- Symptom: VDD to 0 V for 9 or 30 us (1 us edges) with EN tied to VDD, from regulation with the
+  hold released: VOUT back within 2.5 V +-2 % 12.6 / 39.2 us after VDD's return at tt_1v80_27,
+  100 uA, 13.6 / 23.2 us at ff_1v98_85, 100 uA, 23.5 us at ss_1v62_m40, 100 uA after 9 us
+  (the 30 us run did not end within signoff sim's 30 minutes with a 60 us tail), against
+  20 us (run D0, extracted regulator); 2.8-4.6 us at 0 uA. A start from rest takes 9-13 us
+  (startup bench, C10).
+- Cause: T (the hold timer) and SR (the slew limit) were reset only by MTR and MSR, whose gate
+  ENI is a 1.8 V inverter on VDD of the regulator's enable (ctrl's ENS); with EN tied to VDD it
+  never rises while VDD falls and returns. T kept the hold released and VB kept CB's charge; after the return MLA ran hard on
+  and loaded VRES while VB crept back over its 30 us filter (run G0 at ff_1v98_85, 0 uA: VB
+  2.53 V against VRES 3.58 V 1.5 us after the return, VRES 3.65 V against 3.84 V settled).
+- Fix: a VDD-absent detector on VRES (MPR 0.5/20 against MNR 1/1, both gates on VDD; RST high
+  while VDD is under 0.53-1.08 V) with two resets beside MTR and MSR: MTP on T and MSP on SR.
+  Result on the extracted regulator (run F4): 2.7-12.8 us at every corner, 0 and 100 uA; the
+  startup bench's rows unchanged in substance (run S4: 8.8-12.6 us, overshoot at most 32.7 mV,
+  no band exit).
+- Tried first: RST also pulling ENH low, so that G is clamped to VRES while VDD is absent, as
+  with EN low. VRES kept more charge (1.64-1.90 V at the return at 100 uA, run F2, against
+  0.80-1.73 V without), and the recovery was 3.6-13.0 us, but the return at ss_1v62_m40, 0 uA
+  overshot by 55 / 177 mV (9 / 30 us) against 7 / 37 mV without the clamp (F2, F4; 6 / 27 mV
+  on the schematic without it, run F3). Dropped.
+- Left open: at ff_1v98_85, 0 uA the return overshoots by 209 / 211 mV (F4; +10 / +11 mV
+  before the fix, D0). VRES falls to 1.89 V while VDD is absent and drags G down with it
+  through the drain junctions of the PMOS devices on G; after the return the re-armed hold
+  (VB tied to G2) makes MP's V_SG follow (VRES - G)/2 while VRES climbs back to 3.7 V within
+  2 us and the pair slews G up at 0.16 V/us; VOUT rises under the slew limit's 0.25 V/us and
+  FB stays under the up boost's trip (diagnostic copies of the bench at ff_1v98_85, 0 uA, runs
+  G0 before and G1 after, schematic). Before the fix the stale VB ran MLA hard, which held G2
+  up and MP's drive down. It is a restart's overshoot (design review P10, open): listed in
+  signoff/pending (dropout_overshoot).
