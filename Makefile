@@ -101,7 +101,7 @@ sim: venv rtl layout
 	echo "table: build/sim/$(CORNER)/figures.txt"; \
 	exit $$status
 
-# The settled start of the rail, step and loop decks (benches/start.spice): the settle bench
+# The settled start of the rail, step, loop and dropout decks (benches/start.spice): the settle bench
 # at each corner and load, 60 us from an EN-low start, on the extracted regulator; its state
 # at a clock edge, and the dc pass's state that the rail deck's per-sample start is shifted
 # from (benches/dcpass.spice), become benches/settled.spice (generated, committed with

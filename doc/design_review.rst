@@ -484,3 +484,11 @@ schematics; "schematic" means every block from its schematic.
   (extracted, three corners, 0 and 100 uA): start-up 8.8-12.6 us, overshoot at most
   32.7 mV, band exit 0.
 - **ST4** (2026-12-27): ``make settled`` with the re-arm, which wrote benches/settled.spice.
+- **C12** (2026-12-27): ``bash .ci/run`` on a clean clone of commit 3f9e753 (the power-up
+  re-arm and the dropout bench), with an empty HOME and nothing else on the machine: both
+  configurations SIGNOFF PASS with --release (arupump: spec 22 of 22, faults 2 of 2;
+  regulator: spec 3 of 3, faults 3 of 3); pytest 419 passed; 296.3 CPU-minutes, 47.1 minutes of
+  wall time.
+- **TS** (2026-12-27): ``signoff sim signoff/arupump.toml step --corner tt_1v80_27`` on
+  clean clones of commit 4cd9130 (before the re-arm) and 3f9e753, side by side on the idle
+  machine: 212 and 226 s of wall time, undershoot 44.48 and 44.47 mV.
