@@ -288,7 +288,7 @@ whether it comes from the schematic, the extracted core or the model.
        per-block layout figures.
      - Not built (the next step). make sim now also runs the regulator's psr bench.
    * - P12
-     - Dropout, EN tied to VDD: hold and slew limit not re-armed; 23-39 us to +-2 % (100 uA,
+     - Dropout, EN tied to VDD: hold and slew limit not re-armed; up to 39 us to +-2 % (100 uA,
        D0).
      - high
      - RST, a VDD-absent detector, resets T and SR.
