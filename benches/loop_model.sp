@@ -84,8 +84,8 @@ echo "gm2_ms = $&gm2_ms"
 let gm1_us = gm1*1e6
 echo "gm1_us = $&gm1_us"
 let rp_ohm = v(rpn)
-* Cc: nine MIM units XCC1-XCC9 in parallel
-let cc = @c.xreg.xcc1.c1[capacitance] + @c.xreg.xcc2.c1[capacitance] + @c.xreg.xcc3.c1[capacitance] + @c.xreg.xcc4.c1[capacitance] + @c.xreg.xcc5.c1[capacitance] + @c.xreg.xcc6.c1[capacitance] + @c.xreg.xcc7.c1[capacitance] + @c.xreg.xcc8.c1[capacitance] + @c.xreg.xcc9.c1[capacitance]
+* Cc: five MIM units XCC1-XCC5 in parallel
+let cc = @c.xreg.xcc1.c1[capacitance] + @c.xreg.xcc2.c1[capacitance] + @c.xreg.xcc3.c1[capacitance] + @c.xreg.xcc4.c1[capacitance] + @c.xreg.xcc5.c1[capacitance]
 let rz = @r.xreg.xrz.x0.rbody[resistance] + @r.xreg.xrz.x0.rhead[resistance]
 let cc_pf = cc*1e12
 echo "cc_pf = $&cc_pf"

@@ -140,16 +140,13 @@ XMP1 X1 ENH VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.
 XMP2 ENH X1 VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * G clamp 4/0.5: on while EN is low (ENH = 0), holds G at VRES so MP is off
 XMEN G ENH VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- power-up re-arm: every power-up resets the start-up section as EN low does ---------
-* RST, on VRES, is high while VDD is absent and at VSS once VDD is up (trip 0.5-1.1 V): T and SR
-* go to VSS as with ENI high, whatever charge VDD's absence leaves on CT, CB, VRES and VOUT.
-* The enable clamp stays with EN (notes/failures.md, the dropout).
-* MPR 0.5/20: weak pull-up, on with V_SG = VRES while VDD is absent; in operation V_SG = VRES - VDD
-* (1.3-1.9 V), 0.06-0.4 uA through MNR
+* power-up re-arm: RST (on VRES) high while VDD is absent resets T and SR, as ENI does
+* hazard: with EN tied to VDD, ENI never rises across a supply dropout
+* MPR 0.5/20: weak pull-up, trip at VDD 0.53-1.08 V; 0.06-0.4 uA in operation
 XMPR RST VDD VRES VRES sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* MNR 1/1: holds RST at VSS once VDD is above its trip (0.5-1.1 V over the corners and VRES)
+* MNR 1/1: holds RST at VSS while VDD is up
 XMNR RST VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MTP 1/0.5 and MSP 1/0.5: T and SR to VSS while RST is high, beside MTR and MSR
+* MTP, MSP 1/0.5: T and SR resets beside MTR and MSR
 XMTP T RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP SR RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- start-up: output slew limit and start pull-down (a clean start, design review P2) -----

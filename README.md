@@ -113,17 +113,14 @@ second run), +1.2 mV at ss, 0 uA, and under 2.5 V (-6.8 to -2.7 mV) at tt and ff
 2.5 V +-50 mV after EN, VOUT never leaves it (0 us) in any run. Enable to +-2 % in
 8.8-12.6 us. Before the start-up section: 184.7 mV at ss (C4).
 
-**A power-up after a dropout** (dropout bench: VDD to 0 V in 1 us, off for 9 or 30 us, back in
-1 us, EN tied to VDD, from regulation with the hold released): VDD's return to VOUT within 2.5
-V +-2 %, 9 / 30 us off, is 9.46 / 10.91 us at tt, 8.47 / 9.04 us at ss and 11.22 / 12.81 us at
-ff at 100 uA, and 2.3-7.5 us at 0 uA (project row dropout_recovery, at most 20 us); VOUT falls
-to 0.10-0.59 V after 9 us and to 0 V after 30 us at 100 uA, and VRES to 0.80-1.73 V (1.88-2.22
-V at 0 uA). Before the re-arm: 12.6 / 39.2 us at tt and 13.6 / 23.2 us at ff, 100 uA, and 23.5
-us at ss after 9 us (run D0). **Open**: VOUT's peak after the return is 209 / 211 mV above 2.5
-V at ff, 0 uA (+10 / +11 mV before the re-arm), 7-37 mV at ss and under 9 mV at tt and at ff,
-100 uA: the re-armed hold lets the pass device's drive follow VRES's climb back while G slews
-up, a restart's overshoot (design review P10; signoff/pending, dropout_overshoot;
-doc/design_notes.md).
+**A power-up after a dropout** (dropout bench, whole circuit, regulator extracted: VDD to 0 V
+in 1 us, off for 9 or 30 us, back in 1 us, EN tied to VDD, from regulation with the hold
+released): VDD's return to VOUT within 2.5 V +-2 %, 9 / 30 us off, is 9.46 / 10.91 us at tt,
+8.47 / 9.04 us at ss and 11.22 / 12.81 us at ff at 100 uA, and 2.3-7.5 us at 0 uA (project
+row dropout_recovery, at most 20 us); VOUT falls to 0.10-0.59 V after 9 us and to 0 V after
+30 us at 100 uA, and VRES to 0.80-1.73 V (1.88-2.22 V at 0 uA). **Open**: VOUT's peak after
+the return is 209 / 211 mV above 2.5 V at ff, 0 uA, 7-37 mV at ss and under 9 mV at tt and at
+ff, 100 uA: a restart's overshoot (design review P10; signoff/pending, dropout_overshoot).
 
 Figures judged by no row:
 

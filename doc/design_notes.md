@@ -212,37 +212,27 @@ bench and a diagnostic copy of it, extracted core; notes/failures.md).
   C4): the limit holds the ramp to ~0.25 V/us, and at ff the loop's own 3.3 us time constant
   closes the last ~0.3 V once CFF's lead has ended the pull-down.
 
-**Power-up re-arm** (the section "power-up re-arm" of cells/regulator.spice, drawn at the
-right end of the row). A power-up with EN tied to VDD is a start, also when VDD has only been
-absent for a few microseconds and CT, CB, VRES and VOUT still hold charge; ENI never rises
-then, so MTR and MSR alone left the hold timer T and the slew limit's SR as they were.
+**Power-up re-arm** (cells/regulator.spice, drawn at the right end of the row). A power-up
+with EN tied to VDD is a start, also when VDD has been absent for only a few microseconds and
+CT, CB, VRES and VOUT still hold charge; ENI never rises then, so the hold timer T and the
+slew limit's SR need a reset of their own.
 
 - The detector: MPR (0.5/20, gate on VDD, source on VRES) against MNR (1/1, gate on VDD) makes
   RST, which follows VRES while VDD is absent and sits at VSS once VDD is up. Its trip is at
   VDD = 0.53-1.08 V over the three corners and VRES = 1.5-3.9 V; in operation MPR's V_SG is
-  VRES - VDD = 1.3-1.9 V and it passes 0.06-0.4 uA from VRES (dc sweep of the two devices,
-  scratch deck, run DET). MTP and MSP (1/0.5, gates on RST) put T and SR at VSS beside MTR and
-  MSR.
-- Why RST acts at the start of the dropout: the doubler's plates follow VDD down, and VRES
-  falls with them within the 1 us of VDD's fall (3.84 to 1.91 V at ff_1v98_85, 0 uA, run G1,
-  schematic; 2.95 to 2.22 V at ss_1v62_m40, 100 uA before the re-arm, run D0). RST crosses
-  MTP's threshold as VDD crosses the trip, with VRES still near 2 V or above, and T, once at
-  VSS, stays there: MTI's bias PB has no current without NBIAS. After a long dropout VRES and
-  T are both near VSS, as at a start from rest. VB follows G2 again through MH from the
-  dropout on, and the hold lasts its 20-35 us after VDD's return.
-- The enable clamp is left to EN. With RST also pulling ENH low (G clamped to VRES, MP off
-  during the dropout) VRES kept more charge (1.64-1.90 V at the return at 100 uA against
-  0.80-1.73 V), but the return at ss_1v62_m40, 0 uA overshot by 177 mV against 37 mV without
-  it (runs F2, F4; notes/failures.md).
-- Figures (dropout bench, runs F4 and C12): see the README; the start-up rows are unchanged in
-  substance (run S4).
-- Open: at ff_1v98_85, 0 uA the return overshoots by 209-211 mV. VRES falls to 1.89 V during
-  the dropout and drags G with it through the PMOS drain junctions on G (M4, MEN, MPUP, their
-  wells on VRES); after the return the re-armed hold ties VB to G2, so MP's V_SG is (VRES -
-  G)/2, which would grow by about 1 V as the pump lifts VRES back to 3.7 V within 2 us, while
-  the pair slews G up at 1.4 uA / 8.8 pF = 0.16 V/us (run G1). VOUT rises at about 0.2 V/us,
-  under the slew limit's 0.25 V/us, and the up boost trips only at 170 mV at FB. This is a
-  restart's overshoot (design review P10), listed in signoff/pending (dropout_overshoot).
+  VRES - VDD = 1.3-1.9 V and it passes 0.06-0.4 uA from VRES (dc sweep of the devices alone,
+  run DET). MTP and MSP (1/0.5, gates on RST) put T and SR at VSS beside MTR and MSR.
+- RST acts at the start of a dropout: the doubler's plates follow VDD down and VRES falls with
+  them within VDD's 1 us fall (3.84 to 1.91 V at ff_1v98_85, 0 uA; run G1, schematic), so RST
+  crosses MTP's threshold while VRES is still near 2 V or above. T then stays at VSS (MTI's
+  bias PB has no current without NBIAS), VB follows G2 through MH, and the hold lasts its
+  20-35 us after VDD's return. After a long dropout VRES and T are both near VSS, as at a start
+  from rest.
+- The enable clamp stays with EN: clamping G to VRES on RST as well raised the overshoot after
+  the return (notes/failures.md, the dropout).
+- Open: the return overshoots by 209-211 mV at ff_1v98_85, 0 uA (run C12, extracted), a
+  restart's overshoot (design review P10); the mechanism is in notes/failures.md, the item in
+  signoff/pending (dropout_overshoot).
 
 ## Divider (cells/divider.spice)
 
@@ -452,11 +442,11 @@ ad = as = 0.29 W, pd = ps = 2 (W + 0.29) on the total W (for nf > 1 an upper bou
 ## Benches (benches/)
 
 The whole-circuit decks (rail, step, startup, dropout, loop, settle) share
-benches/fixture.spice; the runs named here are listed in doc/design_review.rst. Every figure here is from the whole
-circuit with the regulator extracted and the other blocks schematic, unless it says otherwise.
-The rail bench's maximum step is 2 ns: error within 0.002 mV, ripple within 0.01 mV and
-supply current within 1.2 % of a 1 ns run at tt and ss, 100 uA, in 15-35 % less time (run
-REF2; 1 ns had agreed with 0.5 ns within 0.02 mV, run REF).
+benches/fixture.spice; the runs named here are listed in doc/design_review.rst. Every figure
+here is from the whole circuit with the regulator extracted and the other blocks schematic,
+unless it says otherwise. The rail bench's maximum step is 2 ns: error within 0.002 mV, ripple
+within 0.01 mV and supply current within 1.2 % of a 1 ns run at tt and ss, 100 uA, in 15-35 %
+less time (run REF2; 1 ns had agreed with 0.5 ns within 0.02 mV, run REF).
 
 **Integration and solver.** Gear integration with chgtol = 1e-16 C: ctrl's kit latches hold
 internal nodes of a few fF whose charge the default 1e-14 C leaves outside step control, and
@@ -504,15 +494,21 @@ most 0.2 mV; a start at 3 us would halve that for 2 us more of each of the 46 ru
 Away from the corners that benches/settled.spice holds (make crossings) VRES is held at the
 locked corner's value at the same supply, and those runs keep t_win = 35 us.
 
-**Dropout** (benches/dropout.sp). Two runs from the settled start, VDD off for 9 and for
-30 us; each ends t_after = 20 us after VDD's return, so with the 5 us hold it times a
-recovery of up to 15 us and refuses a longer one as not settled (the row's limit is 20 us;
-the slowest recovery is 12.8 us at ff_1v98_85, 100 uA, run F4). While VDD is off nothing
-switches: the 52 us run took less analysis time than the 31 us one (208 against 234 s,
-ss_1v62_m40, 100 uA, schematic, run F1). Its maximum step is 2 ns (tmax): against 1 ns the
-recovery moved by 0.001 us at ff_1v98_85 and 0.08 us at ss_1v62_m40, 100 uA, the overshoot
-after the return by up to 6 mV (round-off, as in the startup bench), in 0.84 of the time
-(runs M2, F4).
+**Dropout** (benches/dropout.sp). Two runs from the settled start (the hold released): VDD
+falls to 0 V in 1 us from t = 1 us, stays off for 9 us (run 1) or 30 us (run 2) and returns in
+1 us. EN is tied to VDD through 100 ohm, so only VDD's absence can signal a new start. The
+bench's sources follow VDD as a sensor's would: CLK's high level is VDD (100 ohm, 1 ns edges),
+VREF is 1.2 V or 0.8 VDD, whichever is lower (10 kohm), IBIAS is 2 uA in proportion to VDD
+below 1.2 V; the load sink and the 500 pF stay on VOUT. The post script prints each run's
+recovery (VDD's return to VOUT's last entry into 2.5 V +-2 %, held 5 us), its overshoot after
+the return, VOUT's minimum and VRES at the return, and recover_us, the worse run. Each run
+ends t_after = 20 us after VDD's return, so it times a recovery of up to 15 us and refuses a
+longer one as not settled (the row's limit is 20 us; the slowest recovery is 12.8 us at
+ff_1v98_85, 100 uA, run C12, extracted). While VDD is off nothing switches: the 52 us run took
+less analysis time than the 31 us one (208 against 234 s, ss_1v62_m40, 100 uA, schematic, run
+F1). Its maximum step is 2 ns (tmax): against 1 ns the recovery moved by 0.001 us at
+ff_1v98_85 and 0.08 us at ss_1v62_m40, 100 uA, the overshoot after the return by up to 6 mV
+(round-off, as in the startup bench), in 0.84 of the time (runs M2 and F4, extracted).
 
 **Start-up windows** (benches/startup.sp). VOUT last enters 2.5 V +-2 % at most 15.6 us after
 t = 0 in run 1 (EN at 3 us) and 13.2 us in run 2 (ff_1v98_85, 100 uA, run C8); run 1 ends at
