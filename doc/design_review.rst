@@ -492,3 +492,6 @@ schematics; "schematic" means every block from its schematic.
 - **TS** (2026-12-27): ``signoff sim signoff/arupump.toml step --corner tt_1v80_27`` on
   clean clones of commit 4cd9130 (before the re-arm) and 3f9e753, side by side on the idle
   machine: 212 and 226 s of wall time, undershoot 44.48 and 44.47 mV.
+- **SIM** (2026-12-27): ``make sim CORNER=tt_1v80_27`` on a clean clone of commit 66f2f1e with
+  an empty HOME (loop_model's Cc sum mended): every bench to the end, exit 0, 282 lines in
+  figures.txt; the dropout figures equal to C12's at that corner.
