@@ -495,3 +495,8 @@ schematics; "schematic" means every block from its schematic.
 - **SIM** (2026-12-27): ``make sim CORNER=tt_1v80_27`` on a clean clone of commit 66f2f1e with
   an empty HOME (loop_model's Cc sum mended): every bench to the end, exit 0, 282 lines in
   figures.txt; the dropout figures equal to C12's at that corner.
+- **C13** (2026-12-27): ``bash .ci/run`` on a clean clone of commit 99bed5b (C12's circuit and
+  benches with the second reading's comments and loop_model's Cc sum), empty HOME, nothing
+  else on the machine: both configurations SIGNOFF PASS with --release; every row's figure
+  equal to C12's (table.md and values.csv identical); pytest 419 passed; 407.9 CPU-minutes,
+  64.4 minutes of wall time.
